@@ -1,0 +1,149 @@
+* GURNA cmloop testbench, common-mode loop phase margin
+* ==============================================================================
+* cmloop.sp   Tian probe between the CMFB output and the load gates
+* ==============================================================================
+
+.include spice/gurna_lna.spice
+.include benches/parts.spice
+
+.param lowsel=0 tracking=1
+
+* ------------------------------------------------------------------------------
+* Channel with its common-mode loop opened at vload
+* ------------------------------------------------------------------------------
+* vprobe runs from the driving side (the CMFB output) to the driven side (the
+* load gates and the Miller capacitor), and iprobe injects into the driven side.
+
+xdut      vdd 0 in outp outn low_range ibias vload_ota vload_core  gurna_lna_open
+vprobe    vload_core vload_ota dc 0 ac 0
+iprobe    0 vload_core dc 0 ac 0
+
+vdd       vdd 0 {vdd}
+xref      vdd 0 ibias                         bench_reference
+xelement  in 0 drive                          bench_transducer
+vecho     drive 0 0
+
+* samplers held tracking or holding
+xsample_p  outp hold_p clock 0                bench_sampler
+xsample_n  outn hold_n clock 0                bench_sampler
+xclock     vdd_clock 0 clock_in clock         bench_clock
+vclock     vdd_clock 0 {vdd}
+vclock_in  clock_in 0 {tracking*vdd}
+
+vrange    range_drive 0 {lowsel*vdd}
+rrange    range_drive low_range 1k
+
+.control
+* Each state takes a voltage and a current injection. The loop gain is
+* T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v(driving)/v(driven) from the
+* first and Ti = i/(1 - i) from the second.
+
+* high range, samplers tracking
+alterparam lowsel=0
+alterparam tracking=1
+reset
+alter vprobe acmag=1
+alter iprobe acmag=0
+ac dec 40 1k 2g
+let vdrive = v(vload_core)
+let vreturn = v(vload_ota)
+set injected = $curplot
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1k 2g
+let current = i(vprobe)
+let tv = -{$injected}.vreturn/{$injected}.vdrive
+let ti = current/(1 - current)
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac crossing when loop_db=0
+meas ac phase find loop_phase at=crossing
+let margin = 180 + phase
+set pm_high_track = $&margin
+
+* high range, samplers holding
+alterparam lowsel=0
+alterparam tracking=0
+reset
+alter vprobe acmag=1
+alter iprobe acmag=0
+ac dec 40 1k 2g
+let vdrive = v(vload_core)
+let vreturn = v(vload_ota)
+set injected = $curplot
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1k 2g
+let current = i(vprobe)
+let tv = -{$injected}.vreturn/{$injected}.vdrive
+let ti = current/(1 - current)
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac crossing when loop_db=0
+meas ac phase find loop_phase at=crossing
+let margin = 180 + phase
+set pm_high_hold = $&margin
+
+* low range, samplers tracking
+alterparam lowsel=1
+alterparam tracking=1
+reset
+alter vprobe acmag=1
+alter iprobe acmag=0
+ac dec 40 1k 2g
+let vdrive = v(vload_core)
+let vreturn = v(vload_ota)
+set injected = $curplot
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1k 2g
+let current = i(vprobe)
+let tv = -{$injected}.vreturn/{$injected}.vdrive
+let ti = current/(1 - current)
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac crossing when loop_db=0
+meas ac phase find loop_phase at=crossing
+let margin = 180 + phase
+set pm_low_track = $&margin
+
+* low range, samplers holding
+alterparam lowsel=1
+alterparam tracking=0
+reset
+alter vprobe acmag=1
+alter iprobe acmag=0
+ac dec 40 1k 2g
+let vdrive = v(vload_core)
+let vreturn = v(vload_ota)
+set injected = $curplot
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1k 2g
+let current = i(vprobe)
+let tv = -{$injected}.vreturn/{$injected}.vdrive
+let ti = current/(1 - current)
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac crossing when loop_db=0
+meas ac phase find loop_phase at=crossing
+let margin = 180 + phase
+set pm_low_hold = $&margin
+
+* worse of the two sampler states in each range
+let pm_high = $pm_high_track
+if $pm_high_hold < pm_high
+  let pm_high = $pm_high_hold
+end
+let pm_low = $pm_low_track
+if $pm_low_hold < pm_low
+  let pm_low = $pm_low_hold
+end
+echo "pm_high_deg = $&pm_high"
+echo "pm_low_deg = $&pm_low"
+.endc
+.end

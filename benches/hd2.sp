@@ -1,0 +1,57 @@
+* GURNA hd2 testbench, second harmonic at 5 MHz in both ranges
+* ==============================================================================
+* hd2.sp   5 MHz tone at full input, sampler clock running
+* ==============================================================================
+
+.include spice/gurna_lna.spice
+.include benches/parts.spice
+
+.param lowsel=0 amplitude=0.1
+
+* ------------------------------------------------------------------------------
+* Channel and its surroundings
+* ------------------------------------------------------------------------------
+
+xdut      vdd 0 in outp outn low_range ibias  gurna_lna
+vdd       vdd 0 {vdd}
+xref      vdd 0 ibias                         bench_reference
+xelement  in 0 drive                          bench_transducer
+vecho     drive 0 dc 0 ac 1 sin(0 {amplitude} 5meg)
+
+* samplers on a 40 MHz clock with 100 ps edges
+xsample_p  outp hold_p clock 0                bench_sampler
+xsample_n  outn hold_n clock 0                bench_sampler
+xclock     vdd_clock 0 clock_in clock         bench_clock
+vclock     vdd_clock 0 {vdd}
+vclock_in  clock_in 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
+
+vrange    range_drive 0 {lowsel*vdd}
+rrange    range_drive low_range 1k
+
+.control
+* The source amplitude is set from the element's transfer at 5 MHz so that the
+* pin swings 60 mVpp in the high range and 100 mVpp in the low range. Ten
+* periods up to 4 us are kept, well past the element's ring-up.
+option interp
+set wr_singlescale
+set wr_vecnames
+
+* high range
+ac lin 1 5meg 5meg
+let drive = 0.03/mag(v(in))
+alterparam amplitude = $&drive
+reset
+tran 0.2n 4u 1.9u
+wrdata hd2_high.txt v(outp)-v(outn)
+
+* low range
+alterparam lowsel=1
+reset
+ac lin 1 5meg 5meg
+let drive = 0.05/mag(v(in))
+alterparam amplitude = $&drive
+reset
+tran 0.2n 4u 1.9u
+wrdata hd2_low.txt v(outp)-v(outn)
+.endc
+.end

@@ -1,0 +1,49 @@
+* GURNA startup testbench, settling after a supply ramp
+* ==============================================================================
+* startup.sp   1 us supply ramp, outputs to within 10 mV
+* ==============================================================================
+
+.include spice/gurna_lna.spice
+.include benches/parts.spice
+
+* ------------------------------------------------------------------------------
+* Channel and its surroundings, all supplies ramped together
+* ------------------------------------------------------------------------------
+* The supplies carry their final level as DC, so op gives the operating point,
+* while the transient starts from zero on every node.
+
+xdut      vdd 0 in outp outn low_range ibias  gurna_lna
+vdd       vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+xref      vdd 0 ibias                         bench_reference
+xelement  in 0 drive                          bench_transducer
+vecho     drive 0 0
+
+xsample_p  outp hold_p clock 0                bench_sampler
+xsample_n  outn hold_n clock 0                bench_sampler
+xclock     vdd_clock 0 clock_in clock         bench_clock
+vclock     vdd_clock 0 dc {vdd} pwl(0 0 1u {vdd})
+vclock_in  clock_in 0 dc {vdd} pwl(0 0 1u {vdd})
+
+vrange    range_drive 0 0
+rrange    range_drive low_range 1k
+
+.control
+op
+let final_p = v(outp)
+let final_n = v(outn)
+set final_p = $&final_p
+set final_n = $&final_n
+
+tran 20n 200u 0 50n uic
+let error_p = abs(v(outp) - $final_p)
+let error_n = abs(v(outn) - $final_n)
+let error = error_p + (error_n - error_p) * (error_n gt error_p)
+meas tran settled when error=0.01 fall=last
+let settle_us = settled * 1e6
+let last = error[length(error) - 1]
+if last gt 0.01
+  let settle_us = 1000
+end
+echo "settle_us = $&settle_us"
+.endc
+.end

@@ -1,0 +1,49 @@
+* ==============================================================================
+* gurna_lna.spice   GURNA receive channel, top level
+* ==============================================================================
+* The leaf cells gurna_core, gurna_cmfb, gurna_range and gurna_bias are xschem
+* schematics, netlisted by make into build/xschem.
+
+* ------------------------------------------------------------------------------
+* Channel with the common-mode loop open at vload
+* ------------------------------------------------------------------------------
+* vload_ota is the CMFB amplifier's output and vload_core the load gates with
+* the Miller capacitor. The cmloop testbench places its Tian probe between them
+* so that every loop crosses it; every other user takes gurna_lna below.
+
+.subckt gurna_lna_open vdd vss in outp outn low_range ibias vload_ota vload_core
+
+xcore   vdd vss in outp outn vload_core inb vgate vsinkb junction      gurna_core
+xcmfb   vdd vss outp outn vcm junction vload_ota vload_core itail     gurna_cmfb
+xrange  vdd vss outp outn low_range                                   gurna_range
+xbias   vdd vss ibias inb vgate vsinkb vcm itail                      gurna_bias
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+* Routes between cells on metal2 and metal3 at about 0.1 fF/um to substrate,
+* with the core in the middle and the bias cell on one side. Each output also
+* runs to the shunt and to the averaging resistors.
+
+cw_outp        outp        vss  45f
+cw_outn        outn        vss  45f
+cw_vload_ota   vload_ota   vss  10f
+cw_vload_core  vload_core  vss  15f
+cw_junction    junction    vss  15f
+cw_in          in          vss  30f
+cw_inb         inb         vss  25f
+cw_vgate       vgate       vss  25f
+cw_vsinkb      vsinkb      vss  25f
+cw_vcm         vcm         vss  25f
+cw_itail       itail       vss  20f
+cw_ibias       ibias       vss  25f
+cw_low_range   low_range   vss  20f
+.ends gurna_lna_open
+
+* ------------------------------------------------------------------------------
+* Channel
+* ------------------------------------------------------------------------------
+
+.subckt gurna_lna vdd vss in outp outn low_range ibias
+xchannel  vdd vss in outp outn low_range ibias vload vload  gurna_lna_open
+.ends gurna_lna

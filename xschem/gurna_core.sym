@@ -1,0 +1,39 @@
+v {xschem version=3.4.7 file_version=1.2}
+K {type=subcircuit
+generator="make symbols, from xschem/gurna_core.sch"
+format="@name @pinlist @symname"
+template="name=x1"
+}
+T {@symname} -63 -6 0 0 0.3 0.3 {}
+T {@name} 135 -62 0 0 0.2 0.2 {}
+P 4 5 130 -50 -130 -50 -130 50 130 50 130 -50 {}
+B 5 147.5 -42.5 152.5 -37.5 {name=vdd dir=inout}
+L 7 130 -40 150 -40 {}
+T {vdd} 125 -44 0 1 0.2 0.2 {}
+B 5 147.5 -22.5 152.5 -17.5 {name=vss dir=inout}
+L 7 130 -20 150 -20 {}
+T {vss} 125 -24 0 1 0.2 0.2 {}
+B 5 -152.5 -42.5 -147.5 -37.5 {name=in dir=in}
+L 4 -150 -40 -130 -40 {}
+T {in} -125 -44 0 0 0.2 0.2 {}
+B 5 147.5 -2.5 152.5 2.5 {name=outp dir=out}
+L 4 130 0 150 0 {}
+T {outp} 125 -4 0 1 0.2 0.2 {}
+B 5 147.5 17.5 152.5 22.5 {name=outn dir=out}
+L 4 130 20 150 20 {}
+T {outn} 125 16 0 1 0.2 0.2 {}
+B 5 -152.5 -22.5 -147.5 -17.5 {name=vload dir=in}
+L 4 -150 -20 -130 -20 {}
+T {vload} -125 -24 0 0 0.2 0.2 {}
+B 5 -152.5 -2.5 -147.5 2.5 {name=inb dir=in}
+L 4 -150 0 -130 0 {}
+T {inb} -125 -4 0 0 0.2 0.2 {}
+B 5 -152.5 17.5 -147.5 22.5 {name=vgate dir=in}
+L 4 -150 20 -130 20 {}
+T {vgate} -125 16 0 0 0.2 0.2 {}
+B 5 -152.5 37.5 -147.5 42.5 {name=vsinkb dir=in}
+L 4 -150 40 -130 40 {}
+T {vsinkb} -125 36 0 0 0.2 0.2 {}
+B 5 147.5 37.5 152.5 42.5 {name=junction dir=out}
+L 4 130 40 150 40 {}
+T {junction} 125 36 0 1 0.2 0.2 {}

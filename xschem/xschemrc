@@ -1,0 +1,6 @@
+# ==============================================================================
+# xschemrc   GURNA schematics on the SKY130 kit
+# ==============================================================================
+
+source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
