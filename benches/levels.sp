@@ -93,6 +93,13 @@ echo "i_supply_ua = $&supply"
 let i_core = @m.xdut.xchannel.xcore.xmk.msky130_fd_pr__nfet_01v8[id] * 1e6
 echo "i_core_ua = $&i_core"
 
+* saturation voltages of the stack
+echo "vdsat_mk = $&@m.xdut.xchannel.xcore.xmk.msky130_fd_pr__nfet_01v8[vdsat]"
+echo "vdsat_mf = $&@m.xdut.xchannel.xcore.xmf.msky130_fd_pr__nfet_01v8[vdsat]"
+echo "vdsat_m1 = $&@m.xdut.xchannel.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]"
+let vdsat_m5 = abs(@m.xdut.xchannel.xcore.xm5.msky130_fd_pr__pfet_01v8[vdsat])
+echo "vdsat_m5 = $&vdsat_m5"
+
 * bias devices: overdrive
 let ov_mb0 = @m.xdut.xchannel.xbias.xmb0.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xchannel.xbias.xmb0.msky130_fd_pr__nfet_01v8[vth]
 let ov_mp0 = abs(@m.xdut.xchannel.xbias.xmp0.msky130_fd_pr__pfet_01v8[vgs]) - abs(@m.xdut.xchannel.xbias.xmp0.msky130_fd_pr__pfet_01v8[vth])

@@ -107,7 +107,7 @@ T {1.2 MOhm each, linear so the 5 MHz swing on g1 and in rectifies nothing} 940 
 
 T {Sink bias filter} 900 -260 0 0 0.35 0.35 {}
 L 4 900 -230 1700 -230 {}
-C {sky130_fd_pr/res_high_po.sym} 960 -140 0 0 {name=R4 W=0.35 L=1195 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 960 -140 0 0 {name=R4 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 -170 0 1 {name=l52 lab=vsinkb}
 C {devices/lab_pin.sym} 960 -110 0 1 {name=l53 lab=vsink}
 C {devices/lab_pin.sym} 940 -140 0 0 {name=l54 lab=vss}
@@ -124,3 +124,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -140 0 0 {name=C12 model=cap_mim_m3_1 W=3
 C {devices/lab_pin.sym} 1460 -170 0 1 {name=l61 lab=vsink}
 C {devices/lab_pin.sym} 1460 -110 0 1 {name=l62 lab=vss}
 T {7.3 pF; the sink's gate noise reaches the input at gm(MK)/gm(MF)} 940 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -140 0 0 {name=MC1 L=8 W=300 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -170 0 1 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 1580 -140 0 0 {name=l64 lab=vsink}
+C {devices/lab_pin.sym} 1620 -110 0 1 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 1620 -140 0 1 {name=l66 lab=vss}
+T {MOS capacitor, about 20 pF under the MIMs} 1560 -70 0 0 0.2 0.2 {}
