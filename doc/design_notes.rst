@@ -24,11 +24,9 @@ showed the same term falling from -29.6 to -53.9 dBc as VDS rose by 0.2 V.
 The fix has two parts. The CMFB amplifier now takes its reference from vcm
 through 2 MOhm and from the junction through 3.2 pF, so the output common mode
 follows the junction at 5 MHz and both devices' VDS swing symmetrically. The
-stack levels also keep the pair's VDS well above VDSsat (the levels bench). In
-the scratch runs the fix moved HD2 at tt from -37.6 to -48.9 dBc once the loop
-crossed over near 60 MHz, and to -52.8 dBc with an ideal loop. With the
-CMFB amplifier as drawn (crossover 6.6 MHz) the hd2 bench gives -49.7 dBc
-(high) and -44.7 dBc (low) at tt.
+stack levels also keep the pair's VDS well above VDSsat (the levels bench).
+With the first levels and the CMFB amplifier as drawn (crossover 6.6 MHz) the
+hd2 bench gave -49.7 dBc (high) and -44.7 dBc (low) at tt.
 
 2. Parasitic deep n-well diode model
 ------------------------------------
@@ -44,7 +42,9 @@ with extraction.
 
 With 1.8 pF after the 1.2 MOhm filter resistor, the resistor's noise reached
 the input through gm(MK)/gm(MF) and took 13 % of the output noise power at tt.
-The filter capacitor is now 7.3 pF, which puts its share under 1 nV/rtHz.
+The filter capacitor became 7.3 pF. Note 7 later added about 20 pF of MOS
+capacitance, and the resistor dropped to 300 kOhm so that vsink settles
+within the start-up time (162 us at slow_cold with 1.2 MOhm).
 
 4. Sink replica at the wrong VDS
 --------------------------------
@@ -72,7 +72,47 @@ kicks on the outputs left a fit of five harmonics with a residual 17 dB below
 the fundamental, which the HD2 measure refuses. The waveform is periodic in
 200 ns, so the hd2 bench fits 40 harmonics of 5 MHz.
 
-7. Tools
+7. Tail current moved by the sink's gate
+----------------------------------------
+
+In the low range at slow_cold HD2 stayed at -41 to -45 dBc while every device
+had margin, and the second harmonic sat on one output only. The junction moved
+17 mV where the pair's midpoint moves 22 mV, so the two devices' VGS swings
+were unequal and their square-law terms no longer cancelled. The tail current
+moved at 5 MHz because the sink's Cgd put 1 mV of the source swing on vsink.
+Doubling the sink's width made it worse (-37.4 dBc), while 29 pF on vsink made
+it better (-47.9 dBc). An nfet_01v8_lvt MOS capacitor of about 20 pF now sits
+under the MIMs on vsink (-46.9 dBc).
+
+8. Headroom at the cold corner
+------------------------------
+
+The first sign-off run missed hd2_high_mismatch at slow_cold (-38.27 dBc,
+sample 13), where the pair had 17 mV of VDS margin at the high-range peak.
+Every level is PTAT, while the margins needed hold a constant swing part, so
+the cold corner is short while the hot one has excess that the samplers cannot
+use. The attempts below were run with the hd2 bench, nominal at the four
+corners and on 30 samples where named.
+
+- Source and junction 13 mV lower, vcm 20 mV higher: high range -55.4 dBc at
+  slow_cold, but low range -39.2 dBc there, because the sink lost margin.
+- vcm 25 mV higher: slow_cold and tt improved, slow_hot fell to -46.7 dBc. At
+  an output peak of 0.92 V the sampler nearly opens, and its nonlinearity
+  times the output common mode (which follows the junction) gives HD2.
+- Cm 1.2 pF (crossover 10.5 MHz): high range better at slow_cold, worse at
+  slow_hot, phase margin down to 60 degrees.
+- Loads of 120/2 um: offset 0.94 to 0.64 mV sigma, worst sample unchanged
+  (-38.4 dBc).
+- Sink and follower twice as wide, levels lowered: high range -52.7 dBc at
+  slow_cold, low range -37.4 dBc (note 7).
+
+The fix kept is a soft clamp on vcm (an nfet_01v8 diode, 1/8 um, with
+77 kOhm) so that vcm rises 134 mV from slow_cold to slow_hot instead of
+170 mV, with 8 um lengths in the bias mirrors so that the fast_hot levels no
+longer climb with vdd, and the note 7 capacitor. The sign-off run named in the
+README meets every HD2 row, -41.2 dBc worst on mismatch.
+
+9. Tools
 --------
 
 - ngspice keeps device parameters saved with the control-block ``save``

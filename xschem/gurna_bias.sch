@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 120 -590 0 1 {name=MB0_d lab=ibias}
 C {devices/lab_pin.sym} 80 -560 0 0 {name=MB0_g lab=ibias}
 C {devices/lab_pin.sym} 120 -530 0 1 {name=MB0_s lab=vss}
 C {devices/lab_pin.sym} 120 -560 0 1 {name=MB0_b lab=vss}
-T {10 uA reference diode; L = 8 um for matching and low CLM} 60 -500 0 0 0.2 0.2 {}
+T {10 uA reference diode, L = 8 um for low CLM} 60 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -560 0 0 {name=MB1 L=8 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -590 0 1 {name=MB1_d lab=vbp}
 C {devices/lab_pin.sym} 380 -560 0 0 {name=MB1_g lab=ibias}
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 120 -810 0 1 {name=MP0_d lab=vdd}
 C {devices/lab_pin.sym} 80 -780 0 0 {name=MP0_g lab=vbp}
 C {devices/lab_pin.sym} 120 -750 0 1 {name=MP0_s lab=vbp}
 C {devices/lab_pin.sym} 120 -780 0 1 {name=MP0_b lab=vdd}
-T {pfet rail diode at 10 uA; L = 8 um keeps the replicas off vdd} 60 -720 0 0 0.2 0.2 {}
+T {pfet rail diode, L = 8 um keeps the levels off vdd} 60 -720 0 0 0.2 0.2 {}
 
 T {Level replicas} 0 -400 0 0 0.35 0.35 {}
 L 4 0 -370 1400 -370 {}
@@ -61,7 +61,7 @@ C {sky130_fd_pr/res_high_po.sym} 100 160 0 0 {name=R1 W=0.69 L=96 model=res_high
 C {devices/lab_pin.sym} 100 130 0 1 {name=R1_p lab=replica_source}
 C {devices/lab_pin.sym} 100 190 0 1 {name=R1_m lab=vss}
 C {devices/lab_pin.sym} 80 160 0 0 {name=R1_b lab=vss}
-T {42 kOhm, sink drain level 0.21 V PTAT} 60 220 0 0 0.2 0.2 {}
+T {46 kOhm, source level 0.23 V at tt, PTAT} 60 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -280 0 0 {name=MP2 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -310 0 1 {name=MP2_d lab=vdd}
 C {devices/lab_pin.sym} 380 -280 0 0 {name=MP2_g lab=vbp}
@@ -78,7 +78,7 @@ C {sky130_fd_pr/res_high_po.sym} 400 160 0 0 {name=R2 W=0.69 L=164 model=res_hig
 C {devices/lab_pin.sym} 400 130 0 1 {name=R2_p lab=replica_junction}
 C {devices/lab_pin.sym} 400 190 0 1 {name=R2_m lab=vss}
 C {devices/lab_pin.sym} 380 160 0 0 {name=R2_b lab=vss}
-T {72 kOhm, junction level 0.36 V PTAT} 360 220 0 0 0.2 0.2 {}
+T {78 kOhm, junction level 0.39 V at tt, PTAT} 360 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -280 0 0 {name=MP3 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -310 0 1 {name=MP3_d lab=vdd}
 C {devices/lab_pin.sym} 680 -280 0 0 {name=MP3_g lab=vbp}
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 720 -90 0 1 {name=MKR_d lab=vsinkb}
 C {devices/lab_pin.sym} 680 -60 0 0 {name=MKR_g lab=vsinkb}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=MKR_s lab=vss}
 C {devices/lab_pin.sym} 720 -60 0 1 {name=MKR_b lab=vss}
-T {sink at 1/44; the core sink sits at lower VDS} 660 0 0 0 0.2 0.2 {}
+T {sink at 1/46; the core sink works at lower VDS} 660 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -280 0 0 {name=MP4 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -310 0 1 {name=MP4_d lab=vdd}
 C {devices/lab_pin.sym} 980 -280 0 0 {name=MP4_g lab=vbp}
@@ -101,13 +101,13 @@ C {sky130_fd_pr/res_high_po.sym} 1000 -60 0 0 {name=R3 W=0.69 L=310 model=res_hi
 C {devices/lab_pin.sym} 1000 -90 0 1 {name=R3_p lab=vcm}
 C {devices/lab_pin.sym} 1000 -30 0 1 {name=R3_m lab=vss}
 C {devices/lab_pin.sym} 980 -60 0 0 {name=R3_b lab=vss}
-T {139 kOhm, output common mode 0.70 V at tt} 960 0 0 0 0.2 0.2 {}
+T {148 kOhm, output common mode 0.70 V at tt} 960 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -60 0 0 {name=MCL L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -90 0 1 {name=MCL_d lab=vcm}
 C {devices/lab_pin.sym} 1280 -60 0 0 {name=MCL_g lab=vcm}
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=MCL_s lab=clamp}
 C {devices/lab_pin.sym} 1320 -60 0 1 {name=MCL_b lab=vss}
-T {takes a growing share of the 5 uA as it warms, so vcm rises slower than PTAT} 1260 0 0 0 0.2 0.2 {}
+T {clamp takes more of the 5 uA when warm, so vcm rises slower than PTAT} 1260 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 160 0 0 {name=R4 W=0.69 L=160 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 130 0 1 {name=R4_p lab=clamp}
 C {devices/lab_pin.sym} 1300 190 0 1 {name=R4_m lab=vss}

@@ -33,7 +33,7 @@ T {matches R1} -600 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -200 0 0 {name=C1 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 -230 0 1 {name=p14 lab=vsense}
 C {devices/lab_pin.sym} -300 -170 0 1 {name=p15 lab=miller}
-T {Cm 2.4 pF, crossover 6 to 8 MHz} -340 -150 0 0 0.2 0.2 {}
+T {Cm 2.4 pF, crossover near 7 MHz, lower plate on the load gates} -340 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -20 -500 0 0 {name=M6 L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -530 0 1 {name=p16 lab=vdd}
 C {devices/lab_pin.sym} -40 -500 0 0 {name=p17 lab=itail}

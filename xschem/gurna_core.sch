@@ -55,13 +55,13 @@ C {devices/lab_pin.sym} 120 -330 0 1 {name=l17 lab=junction}
 C {devices/lab_pin.sym} 80 -300 0 0 {name=l18 lab=in}
 C {devices/lab_pin.sym} 120 -270 0 1 {name=l19 lab=source}
 C {devices/lab_pin.sym} 120 -300 0 1 {name=l20 lab=source}
-T {deep n-well, body on source; 200 um2 for flicker} 60 -240 0 0 0.2 0.2 {}
+T {deep n-well, body on source, 200 um2 for flicker} 60 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -140 0 0 {name=MK L=2 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -170 0 1 {name=l23 lab=source}
 C {devices/lab_pin.sym} 80 -140 0 0 {name=l24 lab=vsink}
 C {devices/lab_pin.sym} 120 -110 0 1 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 120 -140 0 1 {name=l26 lab=vss}
-T {250 uA, Vdsat 0.14 V; L = 2 um for ro} 60 -80 0 0 0.2 0.2 {}
+T {240 uA, Vdsat 0.14 V, L = 2 um for ro} 60 -80 0 0 0.2 0.2 {}
 
 T {Coupling and gate networks} 900 -900 0 0 0.35 0.35 {}
 L 4 900 -870 1700 -870 {}
@@ -103,7 +103,7 @@ C {sky130_fd_pr/res_high_po.sym} 1360 -420 0 0 {name=R3 W=0.35 L=1195 model=res_
 C {devices/lab_pin.sym} 1360 -450 0 1 {name=l49 lab=inb}
 C {devices/lab_pin.sym} 1360 -390 0 1 {name=l50 lab=in}
 C {devices/lab_pin.sym} 1340 -420 0 0 {name=l51 lab=vss}
-T {1.2 MOhm each, linear so the 5 MHz swing on g1 and in rectifies nothing} 940 -350 0 0 0.2 0.2 {}
+T {1.2 MOhm, linear, so the swing on g1 and in rectifies nothing} 940 -350 0 0 0.2 0.2 {}
 
 T {Sink bias filter} 900 -260 0 0 0.35 0.35 {}
 L 4 900 -230 1700 -230 {}
@@ -123,10 +123,10 @@ C {devices/lab_pin.sym} 1360 -110 0 1 {name=l60 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -140 0 0 {name=C12 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -170 0 1 {name=l61 lab=vsink}
 C {devices/lab_pin.sym} 1460 -110 0 1 {name=l62 lab=vss}
-T {7.3 pF; the sink's gate noise reaches the input at gm(MK)/gm(MF)} 940 -70 0 0 0.2 0.2 {}
+T {300 kOhm and 7.3 pF filter the replica, settles in start-up} 940 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -140 0 0 {name=MC1 L=8 W=300 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -170 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1580 -140 0 0 {name=l64 lab=vsink}
 C {devices/lab_pin.sym} 1620 -110 0 1 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 1620 -140 0 1 {name=l66 lab=vss}
-T {MOS capacitor, about 20 pF under the MIMs} 1560 -70 0 0 0.2 0.2 {}
+T {about 20 pF under the MIMs, holds vsink against the Cgd of MK} 1560 -70 0 0 0.2 0.2 {}

@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {gurna_range   LNA low-range output shunt} -400 -420 0 0 0.5 0.5 {}
+T {==========================================================
+gurna_range.sch   GURNA low-range output shunt
+==========================================================} -400 -480 0 0 0.3 0.3 {}
 
 T {Ports} -400 -340 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -380 -290 0 0 {name=p1 lab=vdd}
@@ -32,10 +34,7 @@ mult=1}
 C {devices/lab_pin.sym} 400 -250 0 1 {name=l4 lab=b}
 C {devices/lab_pin.sym} 400 -190 0 1 {name=l5 lab=outn}
 C {devices/lab_pin.sym} 380 -220 0 0 {name=l6 lab=vss}
-T {W = 1.41 for matching. L = 14.3 gives 3.57 kOhm with
-the heads, so each output sees 3.6 kOhm with half
-the gate closed and 2.17 kOhm against the 5.45 kOhm
-of the high range (11.5 dB).} 0 -150 0 0 0.2 0.2 {}
+T {3.57 kOhm, 3.6 kOhm per side with half the gate} 0 -150 0 0 0.2 0.2 {}
 
 T {Transmission gate} 0 -40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 20 30 0 0 {name=M1
@@ -56,11 +55,7 @@ C {devices/lab_pin.sym} 40 0 0 1 {name=l7 lab=a}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l8 lab=select}
 C {devices/lab_pin.sym} 40 60 0 1 {name=l9 lab=b}
 C {devices/lab_pin.sym} 40 30 0 1 {name=l10 lab=vss}
-T {Carries the gate. W = 40 (8 fingers of 5) holds the
-on-resistance near 100 Ohm at slow_cold (0.62 V) and
-near 220 Ohm at slow_hot (0.72 V) with the body effect
-of the 0.6 to 0.75 V common mode. Adds about 25 fF
-per side.} 0 90 0 0 0.2 0.2 {}
+T {100 to 300 Ohm at slow corners, 25 fF per side} 0 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 30 0 0 {name=M2
 L=0.35
 W=5
@@ -79,11 +74,7 @@ C {devices/lab_pin.sym} 440 0 0 1 {name=l11 lab=a}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l12 lab=select_n}
 C {devices/lab_pin.sym} 440 60 0 1 {name=l13 lab=b}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l14 lab=vdd}
-T {LVT because a pfet_01v8 (threshold 1.0 to 1.1 V, more
-with its well at vdd) stays off at this common mode.
-Even the LVT device carries only about 1 % of the
-current at tt and fast_hot. It is kept at minimum L
-and one 5 um finger to save capacitance.} 400 90 0 0 0.2 0.2 {}
+T {lvt, because a pfet_01v8 stays off at a 0.7 V common mode} 400 90 0 0 0.2 0.2 {}
 
 T {Range drive} 0 220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 20 300 0 0 {name=M3
@@ -158,6 +149,4 @@ C {devices/lab_pin.sym} 440 370 0 1 {name=l27 lab=select}
 C {devices/lab_pin.sym} 400 400 0 0 {name=l28 lab=select_n}
 C {devices/lab_pin.sym} 440 430 0 1 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 440 400 0 1 {name=l30 lab=vss}
-T {Two small inverters buffer the CMOS range pin into
-select_n and select. The pin is static during a
-line, so near-minimum devices (W 2 and 1) suffice.} 0 460 0 0 0.2 0.2 {}
+T {static pin, near-minimum inverters} 0 460 0 0 0.2 0.2 {}

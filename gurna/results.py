@@ -1,0 +1,118 @@
+# ==============================================================================
+# results.py   results table of a sign-off run
+# ==============================================================================
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
+WHERE   = re.compile(r"^(\w+)(?: sample (\d+)|, sigma of (\d+) samples)?$")
+
+
+class ResultsError(Exception):
+    pass
+
+
+def rows(configuration):
+    with open(configuration, "rb") as handle:
+        table = tomllib.load(handle)
+    found = list(table.get("spec", []))
+    if "include" in table:
+        found = rows(Path(configuration).parent.parent / table["include"]) + found
+    return found
+
+
+def values(path):
+    found = {}
+    try:
+        with open(path, newline="") as handle:
+            lines = list(csv.DictReader(handle))
+    except OSError as error:
+        raise ResultsError(f"{path}: {error.strerror}") from None
+    for number, line in enumerate(lines, 2):
+        match = WHERE.match(line.get("where") or "")
+        try:
+            value = float(line["value"])
+        except (KeyError, TypeError, ValueError):
+            match = None
+        if not match or not line.get("row"):
+            raise ResultsError(f"{path}: line {number} is not row,where,value,unit,netlist")
+        found.setdefault(line["row"], {}).setdefault(match[1], []).append((value, line["netlist"]))
+    if not found:
+        raise ResultsError(f"{path}: no values")
+    return found
+
+
+def worst(spec, samples):
+    # a row with only a lower limit is worst at its least value, else at its greatest
+    pick = min if "min" in spec and "max" not in spec else max
+    if "min" in spec and "max" in spec:
+        middle = (spec["min"] + spec["max"]) / 2
+        return max(samples, key=lambda value: abs(value - middle))
+    return pick(samples)
+
+
+def limit(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f"≥ {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"≤ {spec['max']:g}")
+    return " and ".join(parts) + f" {spec.get('unit', '')}".rstrip()
+
+
+def status(spec, found, pending):
+    key = f"gurna:spec:{spec['name']}"
+    if key in pending:
+        return "pending"
+    if not found:
+        return "not measured"
+    judged = [value for corner in found.values() for value, _ in corner]
+    met = all(("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
+              for value in judged)
+    if spec.get("stretch"):
+        return "stretch, met" if met else "stretch, missed"
+    return "met" if met else "missed"
+
+
+def markdown(specs, found, pending):
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | From | Status |",
+             "|---" * (len(CORNERS) + 4) + "|"]
+    for spec in specs:
+        row = found.get(spec["name"], {})
+        cells = []
+        for corner in CORNERS:
+            if corner in row:
+                cells.append(f"{worst(spec, [value for value, _ in row[corner]]):.4g}")
+            else:
+                cells.append("")
+        sources = sorted({netlist for corner in row.values() for _, netlist in corner}) or ["none"]
+        lines.append(f"| {spec['name']} | {limit(spec)} | " + " | ".join(cells)
+                     + f" | {', '.join(sources)} | {status(spec, row, pending)} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gurna.results",
+                                     description="markdown table of a sign-off run's rows")
+    parser.add_argument("--configuration", default="signoff/gurna.toml")
+    parser.add_argument("--values", default="build/signoff/gurna/spec/values.csv")
+    parser.add_argument("--pending", default="signoff/pending")
+    args = parser.parse_args(argv)
+    try:
+        specs = rows(args.configuration)
+        found = values(args.values)
+        pending = {line.split()[0] for line in Path(args.pending).read_text().splitlines() if line.strip()}
+    except (ResultsError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"results: {error}", file=sys.stderr)
+        return 1
+    print(markdown(specs, found, pending), end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

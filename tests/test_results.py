@@ -1,0 +1,58 @@
+# ==============================================================================
+# test_results.py   worst values and status of the results table
+# ==============================================================================
+
+import pytest
+
+from gurna.results import ResultsError, markdown, status, values, worst
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+@pytest.mark.parametrize("samples", [[-52.0, -41.5, -60.0], [-60.0, -41.5, -52.0]])
+def test_worst_of_an_upper_limit(samples):
+    assert worst({"max": -40}, samples) == -41.5
+
+
+@pytest.mark.parametrize("samples", [[71.0, 56.0], [56.0, 71.0]])
+def test_worst_of_a_lower_limit(samples):
+    assert worst({"min": 55}, samples) == 56.0
+
+
+@pytest.mark.parametrize("samples", [[17.0, 19.5, 18.1], [19.5, 18.1, 17.0]])
+def test_worst_of_a_window(samples):
+    assert worst({"min": 16, "max": 20}, samples) == 19.5
+
+
+def test_values_by_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "hd2_high_mismatch,tt sample 1,-52,dBc,schematic\n"
+                    "hd2_high_mismatch,tt sample 2,-41.5,dBc,schematic\n"
+                    'offset_sigma,"tt, sigma of 30 samples",0.94,mV,schematic\n'
+                    "gain_high,fast_hot,17.4,dB,schematic\n")
+    found = values(path)
+    assert [value for value, _ in found["hd2_high_mismatch"]["tt"]] == [-52, -41.5]
+    assert found["offset_sigma"]["tt"] == [(0.94, "schematic")]
+    table = markdown([{"name": "hd2_high_mismatch", "max": -40, "unit": "dBc"}], found, set())
+    assert "| hd2_high_mismatch | ≤ -40 dBc | -41.5 |  |  |  | schematic | met |" in table
+
+
+def test_status():
+    found = {"tt": [(-38.3, "schematic"), (-45.0, "schematic")]}
+    assert status({"name": "hd2", "max": -40}, found, set()) == "missed"
+    assert status({"name": "hd2", "max": -40}, found, {"gurna:spec:hd2"}) == "pending"
+    assert status({"name": "hd2", "max": -30}, found, set()) == "met"
+    assert status({"name": "hd2", "max": -40, "stretch": True}, found, set()) == "stretch, missed"
+    assert status({"name": "hd2", "max": -40}, {}, set()) == "not measured"
+
+
+def test_garbled_values(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "gain_high,tt,eighteen,dB,schematic\n")
+    with pytest.raises(ResultsError, match="line 2"):
+        values(path)
+    path.write_text(HEADER)
+    with pytest.raises(ResultsError, match="no values"):
+        values(path)
+    with pytest.raises(ResultsError):
+        values(tmp_path / "absent.csv")
