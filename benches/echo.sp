@@ -26,9 +26,7 @@ becho     burst 0 v = u(time - 2u) * u(4u - time) * {amplitude_high}
 +         + u(time - 7u) * u(9u - time) * {amplitude_low}
 +         * sin(2 * pi * 5meg * (time - 7u)) * 0.5 * (1 - cos(2 * pi * (time - 7u) / 2u))
 
-xsample_p  outp hold_p clock 0                bench_sampler
-xsample_n  outn hold_n clock 0                bench_sampler
-xclock     vdd_clock 0 clock_in clock         bench_clock
+xsamplers  vdd_clock 0 outp outn clock_in      bench_samplers
 vclock     vdd_clock 0 {vdd}
 vclock_in  clock_in 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
 
@@ -52,8 +50,8 @@ let power_mw = -supply * v(vdd)[0] * 1e3
 echo "power_mw = $&power_mw"
 
 let vin = v(in)
-let vheld = v(hold_p) - v(hold_n)
-let clk = v(clock)
+let vheld = v(xsamplers.hold_p) - v(xsamplers.hold_n)
+let clk = v(xsamplers.clock)
 set wr_singlescale
 set wr_vecnames
 wrdata echo.txt vin vheld clk

@@ -21,9 +21,7 @@ xref      vdd 0 ibias                         bench_reference
 xelement  in 0 drive                          bench_transducer
 vecho     drive 0 dc 0 ac 1 sin(0 {amplitude} 5meg)
 
-xsample_p  outp hold_p clock 0                bench_sampler
-xsample_n  outn hold_n clock 0                bench_sampler
-xclock     vdd_clock 0 clock_in clock         bench_clock
+xsamplers  vdd_clock 0 outp outn clock_in      bench_samplers
 vclock     vdd_clock 0 {vdd}
 vclock_in  clock_in 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
 

@@ -18,9 +18,7 @@ xref      vdd 0 ibias                         bench_reference
 xelement  in 0 drive                          bench_transducer  noisy=0
 vecho     drive 0 dc 0 ac 1
 
-xsample_p  outp hold_p clock 0                bench_sampler
-xsample_n  outn hold_n clock 0                bench_sampler
-xclock     vdd_clock 0 clock_in clock         bench_clock
+xsamplers  vdd_clock 0 outp outn clock_in      bench_samplers
 vclock     vdd_clock 0 {vdd}
 vclock_in  clock_in 0 {vdd}
 

@@ -59,6 +59,19 @@ xp2      clk_out  clk_b   vdd   vdd  sky130_fd_pr__pfet_01v8  W=8 L=0.15 nf=2
 .ends bench_clock
 
 * ------------------------------------------------------------------------------
+* Sampler pair
+* ------------------------------------------------------------------------------
+* One sampler on each output and their clock driver, on a supply of its own so
+* that the channel's power leaves the clock out. The holds are hold_p and
+* hold_n inside.
+
+.subckt bench_samplers vdd_clock vss outp outn clock_in
+xclock     vdd_clock vss clock_in clock       bench_clock
+xsample_p  outp hold_p clock vss              bench_sampler
+xsample_n  outn hold_n clock vss              bench_sampler
+.ends bench_samplers
+
+* ------------------------------------------------------------------------------
 * Bias reference
 * ------------------------------------------------------------------------------
 * The chip's shared PTAT reference as seen by one channel. A PTAT voltage across
