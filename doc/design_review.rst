@@ -37,7 +37,7 @@ unless another run is named.
      - A triode nfet from vgate to g1 has no overdrive at 1.62 V, so its resistance and the start-up time reach milliseconds.
      - high
      - The gate networks of in, g1 and g2 are 1.2 MOhm of res_high_po; the triode pfet option is dropped (case S1).
-     - levels bench: 1.09 to 1.35 MOhm over the corners; startup: 83 us least margin (slow_hot) against 100 us.
+     - levels bench: 1.09 to 1.35 MOhm over the corners; startup: 83 us at slow_hot, the slowest, against 100 us.
    * - R4
      - Gain centred on gm x R put the sampled echo near 16 dB at tt and under it at slow_hot.
      - high

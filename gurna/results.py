@@ -48,7 +48,8 @@ def values(path):
 
 
 def worst(spec, samples):
-    # a row with only a lower limit is worst at its least value, else at its greatest
+    # least value under a lone lower limit, greatest under a lone upper one,
+    # farthest from the middle of a window
     pick = min if "min" in spec and "max" not in spec else max
     if "min" in spec and "max" in spec:
         middle = (spec["min"] + spec["max"]) / 2
