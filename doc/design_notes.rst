@@ -110,7 +110,7 @@ The fix kept is a soft clamp on vcm (an nfet_01v8 diode, 1/8 um, with
 77 kOhm) so that vcm rises 134 mV from slow_cold to slow_hot instead of
 170 mV, with 8 um lengths in the bias mirrors so that the fast_hot levels no
 longer climb with vdd, and the note 7 capacitor. The sign-off run named in the
-README meets every HD2 row, -41.2 dBc worst on mismatch.
+README meets every HD2 row, -41.3 dBc worst on mismatch.
 
 9. Tools
 --------
@@ -122,3 +122,7 @@ README meets every HD2 row, -41.2 dBc worst on mismatch.
   it first.
 - ngspice ties any node named gnd to node 0, even a subcircuit port, so the
   transducer's second port is named ground.
+- The mismatch draws follow the order of the instances, so gathering the
+  samplers into one testbench part changed every sample. The worst HD2 on
+  mismatch moved from -41.19 to -41.26 dBc (high range, fast_hot) with no
+  change to the circuit.

@@ -67,12 +67,12 @@ unless another run is named.
      - The HD2 mismatch rows ran at tt only, while the window is narrow at slow_hot.
      - medium
      - Mismatch rows at every corner; the OTA input pair is sized for about 1.8 mV sigma.
-     - hd2, 30 samples at every corner: -41.2 dBc worst (high range, fast_hot).
+     - hd2, 30 samples at every corner: -41.3 dBc worst (high range, fast_hot).
    * - R10
      - The HD2 bound was checked in the high range only, while the low range binds.
      - low
      - Both ranges are rows at every corner and on mismatch.
-     - hd2 low range, 30 samples at every corner: -41.9 dBc worst (slow_cold).
+     - hd2 low range, 30 samples at every corner: -41.8 dBc worst (slow_cold).
 
 2. Findings from the first cut
 ------------------------------

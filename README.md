@@ -42,9 +42,10 @@ through Cc, and g2 is held at the same DC level).
 ## 2. Results
 
 Every row of the specification is listed below with its limit and its figure
-at each corner. The figures come from the sign-off run of this revision
-(`make test`, which runs `signoff run signoff/gurna.toml`), all from the
-schematics with estimated wire loads, since no cell is drawn yet. Rows with
+at each corner. The figures come from the CI run of commit 9d8a8d9 (`.ci/run`
+on a clean clone, whose `make test` runs `signoff run signoff/gurna.toml`),
+all from the schematics with estimated wire loads, since no cell is drawn
+yet. Later commits of this revision change only documents. Rows with
 mismatch samples give the worst of the 30 samples at each corner, and the
 offset row gives the sigma. The table is written by
 `python3 -m gurna.results` from that run's `build/signoff/gurna/spec/values.csv`.
@@ -58,8 +59,8 @@ The last two rows are the project's own.
 | bandwidth_low | ≥ 10 MHz | 58.39 | 44.72 | 37.93 | 74.6 | schematic | met |
 | hd2_high | ≤ -40 dBc | -54.38 | -63.26 | -57.77 | -48.26 | schematic | met |
 | hd2_low | ≤ -40 dBc | -48.69 | -45.55 | -50 | -53.01 | schematic | met |
-| hd2_high_mismatch | ≤ -40 dBc | -44.16 | -44.81 | -44.88 | -41.19 | schematic | met |
-| hd2_low_mismatch | ≤ -40 dBc | -44.37 | -41.87 | -46.13 | -48 | schematic | met |
+| hd2_high_mismatch | ≤ -40 dBc | -44.08 | -44.69 | -44.46 | -41.26 | schematic | met |
+| hd2_low_mismatch | ≤ -40 dBc | -44.36 | -41.83 | -46.2 | -47.98 | schematic | met |
 | hd2_high_stretch | ≤ -50 dBc | -54.38 |  |  |  | schematic | stretch, met |
 | hd2_low_stretch | ≤ -50 dBc | -48.69 |  |  |  | schematic | stretch, missed |
 | offset_sigma | ≤ 4 mV | 0.9445 |  |  |  | schematic | met |
