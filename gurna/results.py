@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
-WHERE   = re.compile(r"^(\w+)(?: sample (\d+)|, sigma of (\d+) samples)?$")
+WHERE   = re.compile(r"^(\w+)(?: sample \d+|, sigma of \d+ samples)?$")
 
 
 class ResultsError(Exception):
@@ -48,13 +48,11 @@ def values(path):
 
 
 def worst(spec, samples):
-    # least value under a lone lower limit, greatest under a lone upper one,
-    # farthest from the middle of a window
-    pick = min if "min" in spec and "max" not in spec else max
+    # farthest from the middle of a window, else nearest the lone limit's side
     if "min" in spec and "max" in spec:
         middle = (spec["min"] + spec["max"]) / 2
         return max(samples, key=lambda value: abs(value - middle))
-    return pick(samples)
+    return min(samples) if "min" in spec else max(samples)
 
 
 def limit(spec):
