@@ -10,6 +10,9 @@ PYTHON   ?= python3
 XSCHEM   ?= xschem
 BUILD    := build
 CELLS    := gurna_core gurna_cmfb gurna_range gurna_bias
+DRAWN    := gurna_core gurna_cmfb gurna_range
+MAGIC    ?= magic
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 XSCHEM_RUN = HOME=$${HOME:-/tmp} $(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc \
              --tcl 'set undo_type memory'
@@ -18,9 +21,9 @@ XSCHEM_RUN = HOME=$${HOME:-/tmp} $(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc 
 # Netlists
 # ------------------------------------------------------------------------------
 
-.PHONY: all netlists symbols levels crossings echo test clean
+.PHONY: all netlists layout symbols levels crossings echo test clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(CELLS:%=$(BUILD)/xschem/%.spice)
 
@@ -40,6 +43,20 @@ symbols:
 	  $(XSCHEM_RUN) --command "make_symbol xschem/$$cell.sch; exit" xschem/$$cell.sch >/dev/null 2>&1; \
 	  sed -i -e '0,/^K {type=subcircuit/s//K {type=subcircuit\ngenerator="make symbols, from xschem\/'$$cell'.sch"/' xschem/$$cell.sym; \
 	done
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
+
+# Each script draws its cell in the current folder and writes CELL.mag and
+# CELL.gds; a run that leaves no GDS fails with its log named.
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
+	test -s $@ || { echo "layout of $* was not written, see $(@D)/$*.log" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Benches

@@ -78,19 +78,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -780 0 0 {name=C4 model=cap_mim_m3_1 W=30
 C {devices/lab_pin.sym} 1260 -810 0 1 {name=l33 lab=g1}
 C {devices/lab_pin.sym} 1260 -750 0 1 {name=l34 lab=source}
 T {Cc 7.3 pF, ten times the gate load of M1} 940 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -600 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 960 -630 0 1 {name=l35 lab=g2}
-C {devices/lab_pin.sym} 960 -570 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -600 0 0 {name=C6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -630 0 1 {name=l37 lab=g2}
-C {devices/lab_pin.sym} 1060 -570 0 1 {name=l38 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 -600 0 0 {name=C7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 -630 0 1 {name=l39 lab=g2}
-C {devices/lab_pin.sym} 1160 -570 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -600 0 0 {name=C8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -630 0 1 {name=l41 lab=g2}
-C {devices/lab_pin.sym} 1260 -570 0 1 {name=l42 lab=vss}
-T {equal to Cc, so g1 and g2 settle together} 940 -530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 -600 0 0 {name=MC2 L=10 W=90 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 -630 0 1 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 940 -600 0 0 {name=l36 lab=g2}
+C {devices/lab_pin.sym} 980 -570 0 1 {name=l37 lab=vss}
+C {devices/lab_pin.sym} 980 -600 0 1 {name=l38 lab=vss}
+T {7.3 pF of gate, about Cc, so g1 and g2 settle together} 940 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 960 -420 0 0 {name=R1 W=0.35 L=1195 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 -450 0 1 {name=l43 lab=vgate}
 C {devices/lab_pin.sym} 960 -390 0 1 {name=l44 lab=g1}
@@ -111,22 +104,10 @@ C {sky130_fd_pr/res_high_po.sym} 960 -140 0 0 {name=R4 W=0.35 L=300 model=res_hi
 C {devices/lab_pin.sym} 960 -170 0 1 {name=l52 lab=vsinkb}
 C {devices/lab_pin.sym} 960 -110 0 1 {name=l53 lab=vsink}
 C {devices/lab_pin.sym} 940 -140 0 0 {name=l54 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 -140 0 0 {name=C9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 -170 0 1 {name=l55 lab=vsink}
-C {devices/lab_pin.sym} 1160 -110 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -140 0 0 {name=C10 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -170 0 1 {name=l57 lab=vsink}
-C {devices/lab_pin.sym} 1260 -110 0 1 {name=l58 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -140 0 0 {name=C11 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 -170 0 1 {name=l59 lab=vsink}
-C {devices/lab_pin.sym} 1360 -110 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -140 0 0 {name=C12 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1460 -170 0 1 {name=l61 lab=vsink}
-C {devices/lab_pin.sym} 1460 -110 0 1 {name=l62 lab=vss}
-T {300 kOhm and 7.3 pF filter the replica, settles in start-up} 940 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -140 0 0 {name=MC1 L=8 W=300 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {300 kOhm with MC1 filters the replica, settles in start-up} 940 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -140 0 0 {name=MC1 L=8 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -170 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1580 -140 0 0 {name=l64 lab=vsink}
 C {devices/lab_pin.sym} 1620 -110 0 1 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 1620 -140 0 1 {name=l66 lab=vss}
-T {about 20 pF under the MIMs, holds vsink against the Cgd of MK} 1560 -70 0 0 0.2 0.2 {}
+T {about 27 pF under the MIMs, holds vsink against the Cgd of MK} 1560 -70 0 0 0.2 0.2 {}
