@@ -16,7 +16,7 @@
 xcore   vdd vss in outp outn vload_core inb vgate vsinkb junction      gurna_core
 xcmfb   vdd vss outp outn vcm junction vload_ota vload_core itail     gurna_cmfb
 xrange  vdd vss outp outn low_range                                   gurna_range
-xbias   vdd vss ibias inb vgate vsinkb vcm itail                      gurna_bias
+xbias   vdd vss ibias inb vgate vsinkb vcm itail low_range            gurna_bias
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

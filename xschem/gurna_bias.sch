@@ -15,6 +15,7 @@ C {devices/opin.sym} -840 -600 0 0 {name=p5 lab=vgate}
 C {devices/opin.sym} -840 -560 0 0 {name=p6 lab=vsinkb}
 C {devices/opin.sym} -840 -520 0 0 {name=p7 lab=vcm}
 C {devices/iopin.sym} -840 -480 0 0 {name=p8 lab=itail}
+C {devices/ipin.sym} -840 -440 0 0 {name=p9 lab=low_range}
 
 T {Mirror} 0 -900 0 0 0.35 0.35 {}
 L 4 0 -870 1400 -870 {}
@@ -97,11 +98,11 @@ C {devices/lab_pin.sym} 980 -280 0 0 {name=MP4_g lab=vbp}
 C {devices/lab_pin.sym} 1020 -250 0 1 {name=MP4_s lab=vcm}
 C {devices/lab_pin.sym} 1020 -280 0 1 {name=MP4_b lab=vdd}
 T {5 uA into the output level resistor} 960 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 -60 0 0 {name=R3 W=0.69 L=310 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 -60 0 0 {name=R3 W=0.69 L=315 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 -90 0 1 {name=R3_p lab=vcm}
 C {devices/lab_pin.sym} 1000 -30 0 1 {name=R3_m lab=vss}
 C {devices/lab_pin.sym} 980 -60 0 0 {name=R3_b lab=vss}
-T {148 kOhm, output common mode 0.70 V at tt} 960 0 0 0 0.2 0.2 {}
+T {150 kOhm, output common mode 0.71 V at tt in the high range} 960 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -60 0 0 {name=MCL L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -90 0 1 {name=MCL_d lab=vcm}
 C {devices/lab_pin.sym} 1280 -60 0 0 {name=MCL_g lab=vcm}
@@ -113,3 +114,15 @@ C {devices/lab_pin.sym} 1300 130 0 1 {name=R4_p lab=clamp}
 C {devices/lab_pin.sym} 1300 190 0 1 {name=R4_m lab=vss}
 C {devices/lab_pin.sym} 1280 160 0 0 {name=R4_b lab=vss}
 T {77 kOhm softens the clamp} 1260 220 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 1600 -60 0 0 {name=R5 W=0.35 L=1850 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 -90 0 1 {name=R5_p lab=vcm}
+C {devices/lab_pin.sym} 1600 -30 0 1 {name=R5_m lab=lowered}
+C {devices/lab_pin.sym} 1580 -60 0 0 {name=R5_b lab=vss}
+T {1.7 MOhm, vcm 38 mV lower in the low range} 1560 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 160 0 0 {name=MSW L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 130 0 1 {name=MSW_d lab=lowered}
+C {devices/lab_pin.sym} 1580 160 0 0 {name=MSW_g lab=low_range}
+C {devices/lab_pin.sym} 1620 190 0 1 {name=MSW_s lab=vss}
+C {devices/lab_pin.sym} 1620 160 0 1 {name=MSW_b lab=vss}
+T {The low range swings less at the outputs and keeps its best HD2 about 40 mV lower than the high range.} 1560 240 0 0 0.2 0.2 {}

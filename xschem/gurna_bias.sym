@@ -31,3 +31,6 @@ T {vcm} 125 46 0 1 0.2 0.2 {}
 B 5 147.5 67.5 152.5 72.5 {name=itail dir=inout}
 L 7 130 70 150 70 {}
 T {itail} 125 66 0 1 0.2 0.2 {}
+B 5 -152.5 -72.5 -147.5 -67.5 {name=low_range dir=in}
+L 4 -150 -70 -130 -70 {}
+T {low_range} -125 -74 0 0 0.2 0.2 {}

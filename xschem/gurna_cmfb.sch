@@ -20,16 +20,24 @@ C {devices/ipin.sym} -840 -360 0 0 {name=p40 lab=junction}
 C {devices/opin.sym} -840 -320 0 0 {name=p6 lab=vload}
 C {devices/iopin.sym} -840 -280 0 0 {name=p41 lab=miller}
 C {devices/iopin.sym} -840 -240 0 0 {name=p7 lab=itail}
-C {sky130_fd_pr/res_high_po.sym} -560 -300 0 0 {name=R1 W=1.41 L=27.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -560 -300 0 0 {name=R1 W=1.41 L=13.34 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -560 -330 0 1 {name=p8 lab=outp}
-C {devices/lab_pin.sym} -560 -270 0 1 {name=p9 lab=vsense}
+C {devices/lab_pin.sym} -560 -270 0 1 {name=p9 lab=sense_p}
 C {devices/lab_pin.sym} -580 -300 0 0 {name=p10 lab=vss}
-T {6.7 kOhm with end resistance, sets high-range gain} -600 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -560 -100 0 0 {name=R2 W=1.41 L=27.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -440 -300 0 0 {name=R4 W=1.41 L=13.34 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -440 -330 0 1 {name=p47 lab=sense_p}
+C {devices/lab_pin.sym} -440 -270 0 1 {name=p48 lab=vsense}
+C {devices/lab_pin.sym} -460 -300 0 0 {name=p49 lab=vss}
+T {two 13.34 um segments a side, interleaved, 6.7 kOhm with their heads, sets high-range gain} -600 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -560 -100 0 0 {name=R2 W=1.41 L=13.34 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -560 -130 0 1 {name=p11 lab=outn}
-C {devices/lab_pin.sym} -560 -70 0 1 {name=p12 lab=vsense}
+C {devices/lab_pin.sym} -560 -70 0 1 {name=p12 lab=sense_n}
 C {devices/lab_pin.sym} -580 -100 0 0 {name=p13 lab=vss}
-T {matches R1} -600 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -440 -100 0 0 {name=R5 W=1.41 L=13.34 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -440 -130 0 1 {name=p50 lab=sense_n}
+C {devices/lab_pin.sym} -440 -70 0 1 {name=p51 lab=vsense}
+C {devices/lab_pin.sym} -460 -100 0 0 {name=p52 lab=vss}
+T {matches R1 and R4} -600 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -200 0 0 {name=C1 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 -230 0 1 {name=p14 lab=vsense}
 C {devices/lab_pin.sym} -300 -170 0 1 {name=p15 lab=miller}

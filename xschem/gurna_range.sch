@@ -18,23 +18,41 @@ C {devices/ipin.sym} -380 -170 0 0 {name=p5 lab=low_range}
 T {Shunt halves} 0 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -220 0 0 {name=R1
 W=1.41
-L=14.3
+L=6.55
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -250 0 1 {name=l1 lab=outp}
-C {devices/lab_pin.sym} 0 -190 0 1 {name=l2 lab=a}
+C {devices/lab_pin.sym} 0 -190 0 1 {name=l2 lab=half_p}
 C {devices/lab_pin.sym} -20 -220 0 0 {name=l3 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 160 -220 0 0 {name=R3
+W=1.41
+L=6.55
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 160 -250 0 1 {name=l31 lab=half_p}
+C {devices/lab_pin.sym} 160 -190 0 1 {name=l32 lab=a}
+C {devices/lab_pin.sym} 140 -220 0 0 {name=l33 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 400 -220 0 0 {name=R2
 W=1.41
-L=14.3
+L=6.55
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 400 -250 0 1 {name=l4 lab=b}
-C {devices/lab_pin.sym} 400 -190 0 1 {name=l5 lab=outn}
+C {devices/lab_pin.sym} 400 -190 0 1 {name=l5 lab=half_n}
 C {devices/lab_pin.sym} 380 -220 0 0 {name=l6 lab=vss}
-T {3.57 kOhm, 3.6 kOhm per side with half the gate} 0 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 560 -220 0 0 {name=R4
+W=1.41
+L=6.55
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 560 -250 0 1 {name=l34 lab=half_n}
+C {devices/lab_pin.sym} 560 -190 0 1 {name=l35 lab=outn}
+C {devices/lab_pin.sym} 540 -220 0 0 {name=l36 lab=vss}
+T {two 6.55 um segments a half, interleaved, 3.57 kOhm with their heads} 0 -150 0 0 0.2 0.2 {}
 
 T {Transmission gate} 0 -40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 20 30 0 0 {name=M1

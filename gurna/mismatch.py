@@ -1,0 +1,186 @@
+# ==============================================================================
+# mismatch.py   HD2 of one mismatch sample, device group by group
+# ==============================================================================
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from gurna import hd2
+
+# Groups by cell instance and device name; every other device of the channel
+# falls in its cell's group, and every device outside the channel in "bench".
+GROUPS = {
+    ("xcore", "xm1"): "pair",           ("xcore", "xm2"): "pair",
+    ("xcore", "xm5"): "loads",          ("xcore", "xm6"): "loads",
+    ("xcore", "xmf"): "follower, sink", ("xcore", "xmk"): "follower, sink",
+    ("xcmfb", "xr1"): "averaging",      ("xcmfb", "xr2"): "averaging",
+}
+CELL_GROUPS = {"xcore": "gate networks", "xcmfb": "cmfb amplifier", "xrange": "range", "xbias": "bias"}
+
+INSTANCE = re.compile(r"^(x\S+)\s+(.*)$", re.I)
+SUBCKT   = re.compile(r"^\.subckt\s+(\S+)", re.I)
+MOS      = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
+RESISTOR = "sky130_fd_pr__res_high_po"
+RANGES   = {"high": (0, 0.03), "low": (1, 0.05)}
+
+
+class MismatchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+def joined(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def circuit(deck):
+    # the netlist before the control block, as subcircuits and top-level lines
+    head = deck.split("\n.control", 1)[0]
+    subcircuits, top, current = {}, [], None
+    for line in joined(head):
+        stripped = line.strip()
+        if SUBCKT.match(stripped):
+            current = SUBCKT.match(stripped)[1].lower()
+            subcircuits[current] = []
+        elif stripped.lower().startswith(".ends"):
+            current = None
+        elif INSTANCE.match(stripped):
+            # quoted expressions may hold spaces
+            (subcircuits[current] if current else top).append(re.sub(r"'[^']*'", "''", stripped))
+    return subcircuits, top
+
+
+def model_of(words):
+    # the subcircuit name is the last word before the first name=value
+    names = [word for word in words if "=" not in word]
+    return names[-1].lower()
+
+
+def devices(deck):
+    subcircuits, top = circuit(deck)
+    found = []
+
+    def walk(lines, path):
+        for line in lines:
+            words = line.split()
+            name, model = words[0].lower(), model_of(words[1:])
+            here = path + [name]
+            if MOS.match(model):
+                found.append((here, f"@m.{'.'.join(here)}.m{model}[delvto]"))
+            elif model == RESISTOR:
+                for part in ("rbody", "rhead"):
+                    found.append((here, f"@r.{'.'.join(here)}.{part}[resistance]"))
+            elif model in subcircuits:
+                walk(subcircuits[model], here)
+
+    walk(top, [])
+    if not found:
+        raise MismatchError("the deck holds no kit transistor or resistor")
+    return found
+
+
+def group(path):
+    if len(path) < 3 or path[:2] != ["xdut", "xchannel"]:
+        return "bench"
+    return GROUPS.get((path[2], path[3] if len(path) > 3 else ""), CELL_GROUPS.get(path[2], "bench"))
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def switched(deck, mismatch):
+    deck = re.sub(r"^\.param MC_MM_SWITCH=\d", f".param MC_MM_SWITCH={int(mismatch)}", deck, flags=re.M)
+    return deck.split("\n.control", 1)[0]
+
+
+def simulate(folder, name, netlist, control):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(netlist + "\n.control\n" + control + "\n.endc\n.end\n")
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=1800)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
+    if result.returncode != 0 or errors:
+        raise MismatchError(f"ngspice {folder / name}.sp: {errors[:2] or result.returncode}")
+    return log
+
+
+def draws(folder, deck, found):
+    control = ["op"] + [f'echo "draw {index} = $&{vector}"' for index, (_, vector) in enumerate(found)]
+    log = simulate(folder, "draws", switched(deck, True), "\n".join(control))
+    values = {}
+    for match in re.finditer(r"^draw (\d+) = (\S+)$", log, re.M):
+        values[int(match[1])] = float(match[2])
+    if len(values) != len(found):
+        raise MismatchError(f"{len(found) - len(values)} of {len(found)} device values were not printed")
+    return [values[index] for index in range(len(found))]
+
+
+def tone(folder, name, deck, selection, assignments, f0=5e6):
+    lowsel, amplitude = RANGES[selection]
+    control = ["option interp", "set wr_singlescale", "set wr_vecnames",
+               f"alterparam lowsel={lowsel}", "reset",
+               "ac lin 1 5meg 5meg", f"let drive = {amplitude}/mag(v(in))",
+               "alterparam amplitude = $&drive", "reset"]
+    control += [f"alter {vector} = {value:.9g}" for vector, value in assignments]
+    control += ["tran 0.2n 4u 1.9u", f"wrdata {name}.txt v(outp)-v(outn)"]
+    simulate(folder, name, switched(deck, False), "\n".join(control))
+    return hd2.measure(folder / f"{name}.txt", f0, 10, count=40)
+
+
+def inlined(run):
+    # the run's own files are read in, so the decks can run elsewhere
+    def local(match):
+        path = Path(run) / match[1]
+        return path.read_text() if not Path(match[1]).is_absolute() else match[0]
+    return re.sub(r"^\.include (\S+)$", local, (Path(run) / "run.sp").read_text(), flags=re.M)
+
+
+def split(run, out, selection):
+    deck = inlined(run)
+    found = devices(deck)
+    values = draws(out, deck, found)
+    groups = sorted({group(path) for path, _ in found})
+    results = {"none": tone(out, "none", deck, selection, [])}
+    results["every device"] = tone(out, "every", deck, selection,
+                                   [(vector, value) for (_, vector), value in zip(found, values)])
+    for index, name in enumerate(groups):
+        chosen = [(vector, value) for (path, vector), value in zip(found, values) if group(path) == name]
+        results[name] = tone(out, f"group{index}", deck, selection, chosen)
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gurna.mismatch",
+                                     description="HD2 of one mismatch sample with each device group alone")
+    parser.add_argument("run", help="a run folder of the hd2 bench on a mismatch sample, holding run.sp")
+    parser.add_argument("--range", choices=sorted(RANGES), required=True)
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    try:
+        results = split(args.run, Path(args.out), args.range)
+    except (MismatchError, hd2.Hd2Error, OSError, subprocess.TimeoutExpired) as error:
+        print(f"mismatch: {error}", file=sys.stderr)
+        return 1
+    for name, figure in results.items():
+        print(f"| {name} | {figure:.2f} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
