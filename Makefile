@@ -21,7 +21,7 @@ XSCHEM_RUN = HOME=$${HOME:-/tmp} $(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc 
 # Netlists
 # ------------------------------------------------------------------------------
 
-.PHONY: all netlists layout symbols levels crossings echo test clean
+.PHONY: all netlists layout symbols levels crossings review echo test clean
 
 all: netlists layout
 
@@ -66,8 +66,14 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 levels: netlists
 	$(PYTHON) -m gurna.levels
 
+# Noise split, single devices, constant reference and vcm sweep
+review: netlists
+	$(PYTHON) -m gurna.review
+
+# Crossings of the ranges, outside CI: levels, then the shortest benches
 crossings: netlists
 	$(PYTHON) -m gurna.levels --crossings --out $(BUILD)/crossings
+	$(PYTHON) -m gurna.crossings --commit $$(git rev-parse --short HEAD)
 
 ECHO_RUN    := $(BUILD)/signoff/gurna.sim.echo/spec/echo/tt
 ECHO_WINDOWS = --burst high=2e-6,4e-6 --quiet high=1.2e-6,2e-6 \

@@ -14,13 +14,7 @@ ROOT   = Path(__file__).resolve().parents[1]
 MODELS = "libs.tech/combined"
 CELLS  = ("gurna_core", "gurna_cmfb", "gurna_range", "gurna_bias")
 
-# Crossings of the specification's ranges, run by hand before the corners
-# close; they are not rows.
-CROSSINGS = [
-    {"name": "fast_hot_low_supply", "process": "ff", "vdd": 1.62, "temp": 85, "res": "low", "cap": "low"},
-    {"name": "slow_low_resistance", "process": "ss", "vdd": 1.62, "temp": 0, "res": "low", "cap": "low"},
-    {"name": "fast_high_resistance", "process": "ff", "vdd": 1.98, "temp": 85, "res": "high", "cap": "high"},
-]
+CROSSINGS = ROOT / "crossings" / "crossings.toml"
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -29,10 +23,10 @@ class LevelsError(Exception):
     pass
 
 
-def corners(limits):
+def corners(limits, kit="sky130"):
     with open(limits, "rb") as handle:
         table = tomllib.load(handle)
-    if table.get("kit") != "sky130":
+    if kit and table.get("kit") != kit:
         raise LevelsError(f"{limits}: kit {table.get('kit')!r} is not sky130")
     found = table.get("corner", [])
     if not found:
@@ -77,13 +71,13 @@ def parse(text):
     return figures
 
 
-def run(corner, pdk, folder):
+def simulate(corner, pdk, folder, bench=ROOT / "benches" / "levels.sp"):
     folder.mkdir(parents=True, exist_ok=True)
     cells = [ROOT / "build" / "xschem" / f"{cell}.spice" for cell in CELLS]
     for cell in cells:
         if not cell.is_file():
             raise LevelsError(f"{cell} is missing; run make netlists")
-    body = (ROOT / "benches" / "levels.sp").read_text()
+    body = Path(bench).read_text()
     body = re.sub(r"^\.include (\S+)", lambda m: f".include {ROOT / m[1]}", body, flags=re.M)
     title, rest = body.split("\n", 1)
     deck = (title + "\n" + header(corner, pdk)
@@ -96,7 +90,11 @@ def run(corner, pdk, folder):
     errors = [line for line in (result.stdout + result.stderr).splitlines() if "rror" in line]
     if result.returncode != 0 or errors:
         raise LevelsError(f"ngspice at {corner['name']}: {errors[:3] or result.returncode}")
-    return parse(result.stdout)
+    return result.stdout
+
+
+def run(corner, pdk, folder):
+    return parse(simulate(corner, pdk, folder))
 
 
 def table(results):
@@ -118,7 +116,7 @@ def main(argv=None):
 
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
     try:
-        selected = corners(args.limits) + (CROSSINGS if args.crossings else [])
+        selected = corners(args.limits) + (corners(CROSSINGS, kit=None) if args.crossings else [])
         results = {corner["name"]: run(corner, pdk, Path(args.out) / corner["name"]) for corner in selected}
     except (LevelsError, OSError, subprocess.TimeoutExpired) as error:
         print(f"levels: {error}", file=sys.stderr)

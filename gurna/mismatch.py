@@ -15,7 +15,7 @@ from gurna import hd2
 GROUPS = {
     ("xcore", "xm1"): "pair",           ("xcore", "xm2"): "pair",
     ("xcore", "xm5"): "loads",          ("xcore", "xm6"): "loads",
-    ("xcore", "xmf"): "follower, sink", ("xcore", "xmk"): "follower, sink",
+    ("xcore", "xmf"): "follower",       ("xcore", "xmk"): "sink",
     ("xcmfb", "xr1"): "averaging",      ("xcmfb", "xr2"): "averaging",
 }
 CELL_GROUPS = {"xcore": "gate networks", "xcmfb": "cmfb amplifier", "xrange": "range", "xbias": "bias"}

@@ -42,12 +42,15 @@ proc pin {name layer x y {index 0}} {
 # Floorplan
 # ------------------------------------------------------------------------------
 
-set segment_length 14.3
+# The generator draws the body 0.16 um shorter than l, with a 2.16 um contact
+# head at each end. The heads and every row above them follow from l.
+set segment_length 6.55
 set pitch          1.89
-set head_y         8.15
+set resistor_top   [format %.3f [expr {$segment_length / 2 + 2.08}]]
+set head_y         [format %.3f [expr {$segment_length / 2 + 1.0}]]
 set ring_x         5.995
-set ring_bottom    -9.795
-set row_y          13.575
+set ring_bottom    [format %.3f [expr {-$resistor_top - 0.565}]]
+set row_y          [format %.3f [expr {$resistor_top + 4.345}]]
 set ring_top       [expr {$row_y + 4.21}]
 
 set tg_n_x         2.30
@@ -65,13 +68,14 @@ set a_drop_x       5.10
 set low_route      [expr {$row_y - 3.50}]
 set high_route     [expr {$row_y + 3.30}]
 set edge           [expr {-$ring_x - 0.085}]
-set bottom_edge    [expr {$ring_bottom - 0.085}]
 
-foreach index {0 1 2 3} {
-    set segment_x($index) [expr {($index - 1.5) * $pitch}]
+foreach index {0 1 2 3 4 5} {
+    set segment_x($index) [expr {($index - 2.5) * $pitch}]
 }
-set r2_x $segment_x(1)
-set r1_x $segment_x(2)
+set r1_x $segment_x(1)
+set r4_x $segment_x(2)
+set r2_x $segment_x(3)
+set r3_x $segment_x(4)
 
 # ------------------------------------------------------------------------------
 # Substrate ring
@@ -98,27 +102,33 @@ device pfet_01v8     $buffer_p_x $second_y {w 2 l 0.15 nf 1 guard 1 topc 0}
 device nfet_01v8     $buffer_n_x [expr {$first_y + 0.025}]  {w 1 l 0.15 nf 1 guard 0 topc 0}
 device nfet_01v8     $buffer_n_x [expr {$second_y + 0.025}] {w 1 l 0.15 nf 1 guard 0 topc 0}
 
-# Each half is one 14.3 um segment, side by side between two dummies. Two
-# series segments a half would give a common centroid, but their two extra
-# contact heads read about 7 % above the schematic's single resistor.
-device res_high_po_1p41 0 0 [list l $segment_length nx 4 guard 0]
+# dummy, R1, R4, R2, R3, dummy: the halves interleaved ABBA
+device res_high_po_1p41 0 0 [list l $segment_length nx 6 guard 0]
 
 # ------------------------------------------------------------------------------
 # Shunt halves
 # ------------------------------------------------------------------------------
 
 # dummies shorted to the ring
-foreach index {0 3} {
+foreach index {0 5} {
     set x [expr {$index == 0 ? $edge : -$edge}]
     rect li $x [expr {$head_y - 0.2}] $segment_x($index) [expr {$head_y + 0.2}]
     rect li $x [expr {-$head_y - 0.2}] $segment_x($index) [expr {-$head_y + 0.2}]
 }
 
-# outputs to the lower side
-foreach x [list $r1_x $r2_x] {
-    via $x -$head_y
-    rect m2 [expr {$x - 0.13}] $bottom_edge [expr {$x + 0.13}] -$head_y
-}
+# series links at the lower heads, half_n on metal 1 and half_p over it
+rect m1 $r4_x [expr {-$head_y - 0.2}] $r2_x [expr {-$head_y + 0.2}]
+via $r1_x -$head_y
+via $r3_x -$head_y
+rect m2 $r1_x [expr {-$head_y - 0.15}] $r3_x [expr {-$head_y + 0.15}]
+
+# outputs from the upper heads to the left side
+set outp_y [expr {$head_y + 0.5}]
+set outn_y [expr {$head_y - 0.6}]
+via $r1_x $outp_y
+via $r4_x $outn_y
+rect m2 $edge [expr {$outp_y - 0.15}] $r1_x [expr {$outp_y + 0.15}]
+rect m2 $edge [expr {$outn_y - 0.15}] $r4_x [expr {$outn_y + 0.15}]
 
 # ------------------------------------------------------------------------------
 # Transmission gate
@@ -139,12 +149,12 @@ via [expr {$tg_p_x - 0.32}] $b_y
 rect m2 [expr {$tg_p_x + 0.19}] [expr {$a_y - 0.15}] [expr {$a_drop_x + 0.13}] [expr {$a_y + 0.15}]
 rect m2 [expr {$tg_p_x - 0.45}] [expr {$b_y - 0.15}] [expr {$tg_n_x + 1.57}] [expr {$b_y + 0.15}]
 
-# down to the upper heads of the halves, a round the end of the b strap
-set a_head [expr {$head_y - 0.15}]
-set b_head [expr {$head_y + 0.15}]
+# down to the upper heads of R3 and R2, a round the end of the b strap
+set a_head [expr {$head_y + 0.4}]
+set b_head $head_y
 rect m2 [expr {$a_drop_x - 0.13}] [expr {$a_head - 0.15}] [expr {$a_drop_x + 0.13}] $a_y
-rect m2 $r1_x [expr {$a_head - 0.15}] [expr {$a_drop_x + 0.13}] [expr {$a_head + 0.15}]
-via $r1_x $a_head
+rect m2 $r3_x [expr {$a_head - 0.15}] [expr {$a_drop_x + 0.13}] [expr {$a_head + 0.15}]
+via $r3_x $a_head
 rect m2 [expr {$r2_x - 0.13}] $b_head [expr {$r2_x + 0.13}] $b_y
 via $r2_x $b_head
 
@@ -190,8 +200,8 @@ rect m2 [expr {$tie_x - 0.13}] [expr {$high_route - 0.15}] [expr {$tg_n_x + 2.50
 
 pin vdd       m1 [expr {$buffer_p_x + 0.22}] [expr {$first_y + 0.18}] 1
 pin vss       m1 $segment_x(0) [expr {$head_y + 0.6}] 2
-pin outp      m2 $r1_x [expr {$bottom_edge + 0.2}] 3
-pin outn      m2 $r2_x [expr {$bottom_edge + 0.2}] 4
+pin outp      m2 [expr {$edge + 0.2}] $outp_y 3
+pin outn      m2 [expr {$edge + 0.2}] $outn_y 4
 pin low_range m1 $buffer_n_x [expr {$first_y - 1.14}] 5
 pin select_n  m1 $tie_x $row_y
 pin select    m2 [expr {$tie_x + 1.0}] $high_route
