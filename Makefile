@@ -7,6 +7,7 @@ PDK      ?= sky130A
 export PDK_ROOT PDK
 
 PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 XSCHEM   ?= xschem
 BUILD    := build
 CELLS    := gurna_core gurna_cmfb gurna_range gurna_bias
@@ -14,14 +15,26 @@ DRAWN    := gurna_core gurna_cmfb gurna_range
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PACKAGES := $(BUILD)/packages.stamp
+
 XSCHEM_RUN = HOME=$${HOME:-/tmp} $(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc \
              --tcl 'set undo_type memory'
+
+# ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@mkdir -p $(@D)
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Netlists
 # ------------------------------------------------------------------------------
 
-.PHONY: all netlists layout symbols levels crossings review echo test clean
+.PHONY: all netlists layout plots symbols levels crossings review echo test clean
 
 all: netlists layout
 
@@ -58,20 +71,26 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	cd $(@D) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
 	test -s $@ || { echo "layout of $* was not written, see $(@D)/$*.log" >&2; exit 1; }
 
+# Pictures of the drawn cells for the datasheet; the committed PNGs are its output
+plots: layout
+	for cell in $(DRAWN); do \
+	  $(KLAYOUT_PYTHON) layout/plot.py $(BUILD)/layout/$$cell.gds doc/layout_$$cell.png || exit 1; \
+	done
+
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
 
 # Levels bench: thresholds, node levels and margins at every corner
-levels: netlists
+levels: netlists $(PACKAGES)
 	$(PYTHON) -m gurna.levels
 
 # Noise split, single devices, constant reference and vcm sweep
-review: netlists
+review: netlists $(PACKAGES)
 	$(PYTHON) -m gurna.review
 
 # Crossings of the ranges, outside CI: levels, then the shortest benches
-crossings: netlists
+crossings: netlists $(PACKAGES)
 	$(PYTHON) -m gurna.levels --crossings --out $(BUILD)/crossings
 	$(PYTHON) -m gurna.crossings --commit $$(git rev-parse --short HEAD)
 
@@ -80,7 +99,7 @@ ECHO_WINDOWS = --burst high=2e-6,4e-6 --quiet high=1.2e-6,2e-6 \
                --burst low=7e-6,9e-6 --quiet low=6.2e-6,7e-6
 
 # Main job: the whole channel at typical, sampled gains and a plot
-echo: netlists
+echo: netlists layout $(PACKAGES)
 	signoff sim signoff/gurna.toml echo --corner tt
 	$(PYTHON) -m gurna.plot $(ECHO_RUN)/echo.txt --out $(BUILD)/echo_tt.png $(ECHO_WINDOWS)
 	@echo "plot written to $(BUILD)/echo_tt.png"
@@ -89,9 +108,10 @@ echo: netlists
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: netlists
+# Every configuration is run even after one fails, and any failure fails the test.
+test: netlists layout $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/gurna.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

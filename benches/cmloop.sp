@@ -34,114 +34,45 @@ rrange    range_drive low_range 1k
 .control
 * Each state takes a voltage and a current injection. The loop gain is
 * T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v(driving)/v(driven) from the
-* first and Ti = i/(1 - i) from the second.
-
-* high range, samplers tracking
-alterparam lowsel=0
-alterparam tracking=1
-reset
-alter vprobe acmag=1
-alter iprobe acmag=0
-ac dec 40 1k 2g
-let vdrive = v(vload_core)
-let vreturn = v(vload_ota)
-set injected = $curplot
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 40 1k 2g
-let current = i(vprobe)
-let tv = -{$injected}.vreturn/{$injected}.vdrive
-let ti = current/(1 - current)
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac crossing when loop_db=0
-meas ac phase find loop_phase at=crossing
-let margin = 180 + phase
-set pm_high_track = $&margin
-
-* high range, samplers holding
-alterparam lowsel=0
-alterparam tracking=0
-reset
-alter vprobe acmag=1
-alter iprobe acmag=0
-ac dec 40 1k 2g
-let vdrive = v(vload_core)
-let vreturn = v(vload_ota)
-set injected = $curplot
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 40 1k 2g
-let current = i(vprobe)
-let tv = -{$injected}.vreturn/{$injected}.vdrive
-let ti = current/(1 - current)
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac crossing when loop_db=0
-meas ac phase find loop_phase at=crossing
-let margin = 180 + phase
-set pm_high_hold = $&margin
-
-* low range, samplers tracking
-alterparam lowsel=1
-alterparam tracking=1
-reset
-alter vprobe acmag=1
-alter iprobe acmag=0
-ac dec 40 1k 2g
-let vdrive = v(vload_core)
-let vreturn = v(vload_ota)
-set injected = $curplot
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 40 1k 2g
-let current = i(vprobe)
-let tv = -{$injected}.vreturn/{$injected}.vdrive
-let ti = current/(1 - current)
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac crossing when loop_db=0
-meas ac phase find loop_phase at=crossing
-let margin = 180 + phase
-set pm_low_track = $&margin
-
-* low range, samplers holding
-alterparam lowsel=1
-alterparam tracking=0
-reset
-alter vprobe acmag=1
-alter iprobe acmag=0
-ac dec 40 1k 2g
-let vdrive = v(vload_core)
-let vreturn = v(vload_ota)
-set injected = $curplot
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 40 1k 2g
-let current = i(vprobe)
-let tv = -{$injected}.vreturn/{$injected}.vdrive
-let ti = current/(1 - current)
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac crossing when loop_db=0
-meas ac phase find loop_phase at=crossing
-let margin = 180 + phase
-set pm_low_hold = $&margin
-
-* worse of the two sampler states in each range
-let pm_high = $pm_high_track
-if $pm_high_hold < pm_high
-  let pm_high = $pm_high_hold
+* first and Ti = i/(1 - i) from the second. Each range prints the worse of
+* the samplers tracking and holding.
+foreach selection 0 1
+  foreach tracking 1 0
+    alterparam lowsel = $selection
+    alterparam tracking = $tracking
+    reset
+    alter vprobe acmag=1
+    alter iprobe acmag=0
+    ac dec 40 1k 2g
+    let vdrive = v(vload_core)
+    let vreturn = v(vload_ota)
+    set injected = $curplot
+    alter vprobe acmag=0
+    alter iprobe acmag=1
+    ac dec 40 1k 2g
+    let current = i(vprobe)
+    let tv = -{$injected}.vreturn/{$injected}.vdrive
+    let ti = current/(1 - current)
+    let loop = (tv*ti - 1)/(tv + ti + 2)
+    let loop_db = db(loop)
+    let loop_phase = 180/pi*cph(loop)
+    meas ac crossing when loop_db=0
+    meas ac phase find loop_phase at=crossing
+    let margin = 180 + phase
+    if $tracking eq 1
+      set worse = $&margin
+    else
+      let worse = $worse
+      if margin < worse
+        let worse = margin
+      end
+      if $selection eq 0
+        echo "pm_high_deg = $&worse"
+      else
+        echo "pm_low_deg = $&worse"
+      end
+    end
+  end
 end
-let pm_low = $pm_low_track
-if $pm_low_hold < pm_low
-  let pm_low = $pm_low_hold
-end
-echo "pm_high_deg = $&pm_high"
-echo "pm_low_deg = $&pm_low"
 .endc
 .end

@@ -53,7 +53,12 @@ def rst(found, names, commit):
              ".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Row", "     - Limit",
              "     - Worst", "     - Status"]
     for corner, rows in found.items():
+        shown = set()
         for about, limit, worst, unit, *_, status in rows:
+            # rows that share a figure and its words print once
+            if (about, worst) in shown:
+                continue
+            shown.add((about, worst))
             lines += [f"   * - {corner}", f"     - {names.get(about, about)}", f"     - {limit} {unit}",
                       f"     - {worst}", f"     - {status}"]
     return "\n".join(lines) + "\n"

@@ -21,21 +21,24 @@ xbias   vdd vss ibias inb vgate vsinkb vcm itail low_range            gurna_bias
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-* Routes between cells on metal2 and metal3 at about 0.1 fF/um to substrate,
-* with the core in the middle and the bias cell on one side. Each output also
-* runs to the shunt and to the averaging resistors.
+* Only the routes between cells are estimated here. The wiring inside the core,
+* the CMFB and the range shunt comes from their extracted layouts, and the
+* bias cell is a schematic placed beside the core. The floorplan has the CMFB
+* above the core, the range shunt beside its outputs and the bias cell on its
+* left, with routes on metal2 at about 0.1 fF/um to substrate. Each output
+* also runs about 100 um towards the sampler of the next stage.
 
-cw_outp        outp        vss  45f
-cw_outn        outn        vss  45f
-cw_vload_ota   vload_ota   vss  10f
-cw_vload_core  vload_core  vss  15f
-cw_junction    junction    vss  15f
-cw_in          in          vss  30f
-cw_inb         inb         vss  25f
-cw_vgate       vgate       vss  25f
-cw_vsinkb      vsinkb      vss  25f
-cw_vcm         vcm         vss  25f
-cw_itail       itail       vss  20f
+cw_outp        outp        vss  20f
+cw_outn        outn        vss  20f
+cw_vload_ota   vload_ota   vss  3f
+cw_vload_core  vload_core  vss  3f
+cw_junction    junction    vss  5f
+cw_in          in          vss  5f
+cw_inb         inb         vss  10f
+cw_vgate       vgate       vss  10f
+cw_vsinkb      vsinkb      vss  10f
+cw_vcm         vcm         vss  12f
+cw_itail       itail       vss  12f
 cw_ibias       ibias       vss  25f
 cw_low_range   low_range   vss  20f
 .ends gurna_lna_open

@@ -1,0 +1,125 @@
+# ==============================================================================
+# test_review.py   noise split, crossing tables and mismatch groups
+# ==============================================================================
+
+import pytest
+
+from gurna.crossings import CrossingsError, table
+from gurna.mismatch import MismatchError, devices, group
+from gurna.review import ReviewError, split, split_table
+
+# ------------------------------------------------------------------------------
+# Noise split
+# ------------------------------------------------------------------------------
+
+NOISE = """onoise_total = 1.000000e-08
+onoise_total.m.xdut.xchannel.xcore.xm1.msky130_fd_pr__nfet_01v8 = 4.0e-09
+onoise_total.m.xdut.xchannel.xcore.xm1.msky130_fd_pr__nfet_01v8.1overf = 1.0e-09
+onoise_total.m.xdut.xchannel.xcore.xm1.msky130_fd_pr__nfet_01v8.id = 3.0e-09
+onoise_total.m.xdut.xchannel.xcore.xm5.msky130_fd_pr__pfet_01v8.id = 2.0e-09
+onoise_total_r.xdut.xchannel.xcmfb.xr1.rbody = 5.0e-10
+onoise_total_r.xdut.xchannel.xcmfb.xr1.rbody_thermal = 5.0e-10
+onoise_total_r.xdut.xchannel.xcmfb.xr1.rbody_1overf = 0.0e+00
+onoise_total.m.xsamplers.xsample_p.xswitch.msky130_fd_pr__nfet_01v8.id = 1.0e-10
+"""
+
+
+def test_split_shares():
+    shares = split(NOISE)
+    assert shares[("pair", "thermal")] == pytest.approx(0.3)
+    assert shares[("pair", "flicker")] == pytest.approx(0.1)
+    assert shares[("loads", "thermal")] == pytest.approx(0.2)
+    assert shares[("averaging", "thermal")] == pytest.approx(0.05)
+    assert shares[("bench", "thermal")] == pytest.approx(0.01)
+
+
+def test_split_table_orders_by_share():
+    text = split_table({"tt": {("loads", "thermal"): 0.2, ("pair", "thermal"): 0.5},
+                        "slow_hot": {("pair", "thermal"): 0.4, ("loads", "thermal"): 0.3}})
+    lines = text.splitlines()
+    assert lines[2].startswith("| pair | 50.0 %") and lines[3].startswith("| loads | 20.0 %")
+
+
+def test_split_without_total():
+    with pytest.raises(ReviewError, match="no total"):
+        split(NOISE.replace("onoise_total = 1.000000e-08\n", ""))
+
+
+def test_split_garbled_value():
+    with pytest.raises(ReviewError, match="reads"):
+        split(NOISE.replace("= 2.0e-09", "= 2.0e-09x"))
+
+
+def test_split_unknown_device():
+    with pytest.raises(ReviewError, match="names no device"):
+        split("onoise_total = 1e-9\nonoise_total.m.xdut.mystery = 1e-10\n")
+
+
+# ------------------------------------------------------------------------------
+# Crossing tables
+# ------------------------------------------------------------------------------
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| gain, high range | at least 16, at most 20 | 16.997 | dB | corner | 16.997 | 16.997 | met on the schematic |
+"""
+
+
+def test_table_rows(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE)
+    assert table(path) == [["gain, high range", "at least 16, at most 20", "16.997", "dB", "corner",
+                            "16.997", "16.997", "met on the schematic"]]
+
+
+def test_table_garbled(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE.replace("| met on the schematic |", "|"))
+    with pytest.raises(CrossingsError, match="eight columns"):
+        table(path)
+
+
+def test_table_missing(tmp_path):
+    with pytest.raises(CrossingsError):
+        table(tmp_path / "none.md")
+
+
+# ------------------------------------------------------------------------------
+# Mismatch groups
+# ------------------------------------------------------------------------------
+
+DECK = """* deck
+.subckt inner a b
+XM1 a b 0 0 sky130_fd_pr__nfet_01v8 l=1 w=2 ad='int((nf+1)/2) * W/nf * 0.29'
+XR1 a b 0 sky130_fd_pr__res_high_po w=0.35 l=10
+.ends
+.subckt outer a b
+xcore a b inner
+.ends
+xdut a b outer
+xother a b inner
+.control
+op
+.endc
+"""
+
+
+def test_devices_walk_the_hierarchy():
+    found = devices(DECK)
+    vectors = [vector for _, vector in found]
+    assert "@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[delvto]" in vectors
+    assert "@r.xother.xr1.rbody[resistance]" in vectors and "@r.xother.xr1.rhead[resistance]" in vectors
+    assert len(found) == 6
+
+
+def test_devices_none():
+    with pytest.raises(MismatchError, match="no kit transistor"):
+        devices("* deck\nr1 a 0 1k\n.control\nop\n.endc\n")
+
+
+def test_groups():
+    assert group(["xdut", "xchannel", "xcore", "xm2"]) == "pair"
+    assert group(["xdut", "xchannel", "xcore", "xmk"]) == "sink"
+    assert group(["xdut", "xchannel", "xcore", "xr3"]) == "gate networks"
+    assert group(["xdut", "xchannel", "xcmfb", "xr2"]) == "averaging"
+    assert group(["xsamplers", "xclock", "xn1"]) == "bench"
