@@ -101,7 +101,7 @@ ECHO_WINDOWS = --burst high=2e-6,4e-6 --quiet high=1.2e-6,2e-6 \
 # Main job: the whole channel at typical, sampled gains and a plot
 echo: netlists layout $(PACKAGES)
 	signoff sim signoff/gurna.toml echo --corner tt
-	$(PYTHON) -m gurna.plot $(ECHO_RUN)/echo.txt --out $(BUILD)/echo_tt.png $(ECHO_WINDOWS)
+	$(PYTHON) -m gurna.plot $(ECHO_RUN)/echo.txt --out $(BUILD)/echo_tt.png --switch 5e-6 $(ECHO_WINDOWS)
 	@echo "plot written to $(BUILD)/echo_tt.png"
 
 # ------------------------------------------------------------------------------

@@ -5,9 +5,10 @@
 GURNA design notes
 ==================
 
-Each design failure met while building the first cut of the channel is kept
-here with its cause and its fix. Figures name the run that gave them; all are
-from schematics.
+Each design failure met while building the channel is kept here with its
+cause and its fix. Figures name the run that gave them. Notes 1 to 8 are from
+schematics; later notes say whether a figure is from the schematic or from
+the extracted layout.
 
 1. Second harmonic from the junction's swing
 --------------------------------------------
@@ -112,8 +113,107 @@ The fix kept is a soft clamp on vcm (an nfet_01v8 diode, 1/8 um, with
 longer climb with vdd, and the note 7 capacitor. The sign-off run named in the
 README meets every HD2 row, -41.3 dBc worst on mismatch.
 
-9. Tools
+9. Second harmonic from the tail current
+----------------------------------------
+
+The worst HD2 on mismatch sat 1.5 to 1.7 dB inside its limit (-41.5 dBc, high
+range, fast_hot and -41.7 dBc, low range, slow_cold), with -48 and -45 dBc of
+it already present without mismatch. Splitting the slow_cold low-range run by
+node showed the follower's drain current, which is the pair's tail, moving
+4.8 uA at 5 MHz on 196 uA. A tail moved by a fraction m scales the pair's gm
+by m/2 and gives HD2 of about m/4, here -44 dBc. The sink works at 0.20 V of
+VDS, where its output conductance is still 60 uS and climbs to 150 uS at
+0.15 V, and vsink carries 0.45 mV of the source swing. A longer sink (4 um,
+twice as wide) made it worse, because its larger Cgd and drain capacitance
+outweigh its lower conductance. With an ideal sink the HD2 fell at three of
+the four corners, so the sink's term partly cancels the others and cannot be
+taken out alone.
+
+A sweep of vcm gave the useful lever. At every corner the high range is best
+30 to 50 mV above the low range, where M1 needs the headroom, while the low
+range is best lower. vcm is now 8 mV higher in the high range and 38 mV lower
+in the low range, through 1.7 MOhm of res_high_po switched to vss by an nfet
+on low_range in the bias cell. The worst HD2 on mismatch became -43.0 dBc
+(high, fast_hot) and -43.6 dBc (low, slow_cold) on the schematic (hd2 bench,
+30 samples, commit 605fca3). Because the reference of the CMFB follows vcm
+through 2 MOhm and 3.2 pF, the output common mode settles with a time
+constant of about 6.4 us after low_range changes.
+
+Two other attempts were not kept. A resistor from vdd to vcm, to raise vcm at
+fast_hot where the sampler leaves room, also flattened vcm's temperature
+slope and left slow_hot 45 mV low. A pair of 120 um gained 2.8 dB at fast_hot
+in the high range but lost 1.3 to 3 dB in the low range.
+
+10. Contact heads of split resistors
+------------------------------------
+
+Drawing each shunt half as two series segments, for a common-centroid row,
+added one contact head (about 220 Ohm) a segment. The shunt read 7 % above
+the schematic's single resistor and shunt_on missed at slow_hot (9.12 kOhm
+against 9.0). The schematics now carry the segments themselves: two 6.55 um
+segments a shunt half and two 13.34 um segments an averaging resistor, sized
+so that each total keeps its value with its heads.
+
+11. Size of the vsink capacitor
+-------------------------------
+
+MC1 (27 pF of nfet_01v8_lvt gate) takes 3200 um2 of the core. Halving it
+would save 1600 um2, but it cost 3 to 4 dB of low-range HD2 at tt and
+slow_cold without mismatch (schematic with the drawn CMFB and range shunt
+extracted), for the reason in note 7. It is kept.
+
+12. Noise stretch row
+---------------------
+
+The noise split (``make review``) puts 58 % of the output noise power in the
+pair, 25 % in the follower and sink and 13 % in the loads at tt. Three
+attempts were run on the noise bench at tt, schematic, against 10.96 nV/rtHz:
+
+- one lever at a time: loads of 40/1 um gave 10.85, a sink of 3 um length
+  10.89 and a pair of 120 um 10.46 nV/rtHz;
+- 18 % more stack current, within the power row: 10.59 nV/rtHz;
+- all four together: 9.96 nV/rtHz, at 0.63 mW and with the HD2 losses of
+  note 9.
+
+The 9 nV/rtHz stretch would need the pair's gm nearly doubled, which the
+power row does not allow, so noise_stretch stays printed as missed. None of
+the attempts was kept.
+
+13. Layout
+----------
+
+- The kit's device generators draw at the origin whatever the box, so each
+  device is drawn, moved and placed before the next.
+- A via centred on a 5 nm grid point shrank by one step when its edges were
+  rounded and lost its cut in the GDS, which opened outp and outn. Via
+  centres are now on the 10 nm grid.
+- The substrate ring procedure fills its inside with p-well, which turned the
+  range buffer's pfets into nfets until the ring was drawn first.
+- The MIM generator leaves metal4 strips on the bottom plates. A first
+  metal4 join of the Cc top plates shorted g1 to source; the plates are now
+  joined through the gap between the rows.
+- Pair dummies that shared the junction diffusion, with the gate on vss, were
+  not dropped by LVS. They now sit on their own diffusion with every terminal
+  on vss.
+- Magic read stale .mag files of an earlier run, so every script deletes its
+  own files first.
+- Magic's extraction gives no diode for the follower's p-well in deep n-well,
+  only a linear 50 fF from source to vdd, so note 2 cannot recur. Its
+  nonlinearity and leakage are not modelled.
+
+14. Area
 --------
+
+The three drawn cells take 17,600 um2 (core 13,943, CMFB 3,403, range shunt
+251 um2, from their sign-off runs), against 10,000 um2 aimed at. The core is
+set by MC1 (3,200 um2, note 11), the four bias resistors of 1.2 MOhm and
+300 kOhm (about 3,200 um2, held by the noise of the gate networks) and MC2
+(900 um2). The Cc MIMs (3,600 um2) cover MC1 only, because Cc and MC1 are of
+equal size; the resistors and MC2 lie beside them. The CMFB is set by its two
+MIMs (2,756 um2), which cover its devices and its 2 MOhm resistor.
+
+15. Tools
+---------
 
 - ngspice keeps device parameters saved with the control-block ``save``
   command constant through a transient. The levels bench saves them with
@@ -126,3 +226,8 @@ README meets every HD2 row, -41.3 dBc worst on mismatch.
   samplers into one testbench part changed every sample. The worst HD2 on
   mismatch moved from -41.19 to -41.26 dBc (high range, fast_hot) with no
   change to the circuit.
+- xschem takes a subcircuit's ports from its symbol, so a new pin needs
+  ``make symbols`` before ``make netlists``; otherwise xschem exits with 10
+  and drops the pin from the .subckt line.
+- ngspice vectors made in one plot are gone after the next analysis, so the
+  review benches keep values across analyses in ``set`` variables.

@@ -24,6 +24,11 @@ INSTANCE = re.compile(r"^(x\S+)\s+(.*)$", re.I)
 SUBCKT   = re.compile(r"^\.subckt\s+(\S+)", re.I)
 MOS      = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 RESISTOR = "sky130_fd_pr__res_high_po"
+WRAPPED  = re.compile(r"^sky130_fd_pr__res_high_po_\dp\d\d$")
+
+# An extracted cell names its devices by number, so they are grouped by the
+# nets on their terminals: the gate of a transistor, either end of a resistor.
+GATES    = {"g1": "pair", "g2": "pair", "vload": "loads", "in": "follower"}
 RANGES   = {"high": (0, 0.03), "low": (1, 0.05)}
 
 
@@ -77,11 +82,13 @@ def devices(deck):
             words = line.split()
             name, model = words[0].lower(), model_of(words[1:])
             here = path + [name]
+            nodes = [word.lower() for word in words[1:] if "=" not in word][:-1]
             if MOS.match(model):
-                found.append((here, f"@m.{'.'.join(here)}.m{model}[delvto]"))
-            elif model == RESISTOR:
+                found.append((here, f"@m.{'.'.join(here)}.m{model}[delvto]", nodes))
+            elif model == RESISTOR or WRAPPED.match(model):
+                inner = here + ["x0"] if WRAPPED.match(model) else here
                 for part in ("rbody", "rhead"):
-                    found.append((here, f"@r.{'.'.join(here)}.{part}[resistance]"))
+                    found.append((here, f"@r.{'.'.join(inner)}.{part}[resistance]", nodes))
             elif model in subcircuits:
                 walk(subcircuits[model], here)
 
@@ -91,10 +98,21 @@ def devices(deck):
     return found
 
 
-def group(path):
+def group(path, nodes=()):
     if len(path) < 3 or path[:2] != ["xdut", "xchannel"]:
         return "bench"
-    return GROUPS.get((path[2], path[3] if len(path) > 3 else ""), CELL_GROUPS.get(path[2], "bench"))
+    named = GROUPS.get((path[2], path[3] if len(path) > 3 else ""))
+    if named:
+        return named
+    if path[2] == "xcore" and len(nodes) == 4:
+        drain, gate = nodes[0], nodes[1]
+        if gate == "vsink" and "source" in (drain, nodes[2]):
+            return "sink"
+        if gate in GATES and drain != "vss":
+            return GATES[gate]
+    if path[2] == "xcmfb" and len(nodes) == 3 and {"outp", "outn", "vsense"} & set(nodes[:2]):
+        return "averaging"
+    return CELL_GROUPS.get(path[2], "bench")
 
 
 # ------------------------------------------------------------------------------
@@ -121,7 +139,7 @@ def simulate(folder, name, netlist, control):
 
 
 def draws(folder, deck, found):
-    control = ["op"] + [f'echo "draw {index} = $&{vector}"' for index, (_, vector) in enumerate(found)]
+    control = ["op"] + [f'echo "draw {index} = $&{vector}"' for index, (_, vector, _) in enumerate(found)]
     log = simulate(folder, "draws", switched(deck, True), "\n".join(control))
     values = {}
     for match in re.finditer(r"^draw (\d+) = (\S+)$", log, re.M):
@@ -155,12 +173,13 @@ def split(run, out, selection):
     deck = inlined(run)
     found = devices(deck)
     values = draws(out, deck, found)
-    groups = sorted({group(path) for path, _ in found})
+    groups = sorted({group(path, nodes) for path, _, nodes in found})
     results = {"none": tone(out, "none", deck, selection, [])}
     results["every device"] = tone(out, "every", deck, selection,
-                                   [(vector, value) for (_, vector), value in zip(found, values)])
+                                   [(vector, value) for (_, vector, _), value in zip(found, values)])
     for index, name in enumerate(groups):
-        chosen = [(vector, value) for (path, vector), value in zip(found, values) if group(path) == name]
+        chosen = [(vector, value) for (path, vector, nodes), value in zip(found, values)
+                  if group(path, nodes) == name]
         results[name] = tone(out, f"group{index}", deck, selection, chosen)
     return results
 

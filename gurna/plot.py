@@ -16,25 +16,25 @@ import numpy as np
 from gurna import echo, waveform
 
 
-def draw(data, sampled, windows, gains, out):
+def draw(data, sampled, windows, gains, out, switch=None):
     t = data["time"]
     instants, pin, held = sampled
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(8, 4), dpi=100)
 
-    for name, ((t0, t1), (q0, q1)) in windows.items():
-        span = (t >= q0) & (t <= t1)
-        marks = (instants >= q0) & (instants <= t1)
-        quiet = (instants >= q0) & (instants <= q1)
+    # whole record, referred to the first quiet window
+    first = min(quiet[0] for _, quiet in windows.values())
+    quiet = (instants >= first) & (instants <= min(quiet[1] for _, quiet in windows.values()))
+    top.plot(t * 1e6, (data["vin"] - np.median(pin[quiet])) * 1e3, color="C0", linewidth=0.6)
+    bottom.step(instants * 1e6, (held - np.median(held[quiet])) * 1e3, where="post", color="C1", linewidth=0.6)
 
-        pin_mv = (data["vin"][span] - np.median(pin[quiet])) * 1e3
-        held_mv = (held[marks] - np.median(held[quiet])) * 1e3
-        top.plot(t[span] * 1e6, pin_mv, color="C0", linewidth=0.8)
-        bottom.step(instants[marks] * 1e6, held_mv, where="post", color="C1", linewidth=0.8)
-        bottom.plot(instants[marks] * 1e6, held_mv, ".", color="C1", markersize=2)
-
+    for name, ((t0, t1), _) in windows.items():
         for axis in (top, bottom):
             axis.axvspan(t0 * 1e6, t1 * 1e6, color="0.92", zorder=0)
         top.text(t0 * 1e6, 1.02, name, transform=top.get_xaxis_transform(), fontsize=8)
+    if switch is not None:
+        for axis in (top, bottom):
+            axis.axvline(switch * 1e6, color="0.4", linewidth=0.8, linestyle="--")
+        top.text(switch * 1e6, 1.02, " low_range rises", transform=top.get_xaxis_transform(), fontsize=8)
 
     # labels
     top.set_ylabel("input pin (mV)")
@@ -53,10 +53,11 @@ def main(argv=None):
                                      description="Plot of the input pin and held samples of an echo run")
     echo.add_arguments(parser)
     parser.add_argument("--out", required=True, help="PNG file to write")
+    parser.add_argument("--switch", type=float, help="time of the range switch, s")
     args = parser.parse_args(argv)
 
     try:
-        draw(*echo.run(args), args.out)
+        draw(*echo.run(args), args.out, args.switch)
     except (waveform.WaveformError, echo.EchoError) as error:
         print(f"plot: {error}", file=sys.stderr)
         return 1

@@ -17,13 +17,23 @@ class ResultsError(Exception):
     pass
 
 
-def rows(configuration):
+def load(configuration):
+    # the file with its includes, each read from the project's root
     with open(configuration, "rb") as handle:
         table = tomllib.load(handle)
-    found = list(table.get("spec", []))
-    if "include" in table:
-        found = rows(Path(configuration).parent.parent / table["include"]) + found
-    return found
+    includes = table.get("include", [])
+    parts = [part for name in ([includes] if isinstance(includes, str) else includes)
+             for part in load(Path(configuration).parent.parent / name)]
+    return parts + [table]
+
+
+def rows(configuration):
+    return [spec for table in load(configuration) for spec in table.get("spec", [])]
+
+
+def drawn(configuration):
+    return sorted({cell["name"] for table in load(configuration) for cell in table.get("cell", [])
+                   if cell.get("layout")})
 
 
 def values(path):
@@ -78,7 +88,7 @@ def status(spec, found, pending):
     return "met" if met else "missed"
 
 
-def markdown(specs, found, pending):
+def markdown(specs, found, pending, extracted=()):
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | From | Status |",
              "|---" * (len(CORNERS) + 4) + "|"]
     for spec in specs:
@@ -90,6 +100,9 @@ def markdown(specs, found, pending):
             else:
                 cells.append("")
         sources = sorted({netlist for corner in row.values() for _, netlist in corner}) or ["none"]
+        # signoff names a run "schematic" while any cell is; the drawn cells were extracted
+        if extracted and sources == ["schematic"]:
+            sources = ["extracted, bias schematic"]
         lines.append(f"| {spec['name']} | {limit(spec)} | " + " | ".join(cells)
                      + f" | {', '.join(sources)} | {status(spec, row, pending)} |")
     return "\n".join(lines) + "\n"
@@ -104,12 +117,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         specs = rows(args.configuration)
+        extracted = drawn(args.configuration)
         found = values(args.values)
         pending = {line.split()[0] for line in Path(args.pending).read_text().splitlines() if line.strip()}
     except (ResultsError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"results: {error}", file=sys.stderr)
         return 1
-    print(markdown(specs, found, pending), end="")
+    print(markdown(specs, found, pending, extracted), end="")
     return 0
 
 

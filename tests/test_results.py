@@ -4,7 +4,7 @@
 
 import pytest
 
-from gurna.results import ResultsError, markdown, status, values, worst
+from gurna.results import ResultsError, drawn, markdown, rows, status, values, worst
 
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -56,3 +56,29 @@ def test_garbled_values(tmp_path):
         values(path)
     with pytest.raises(ResultsError):
         values(tmp_path / "absent.csv")
+
+
+def test_extracted_label(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "gain_high,tt,18.2,dB,schematic\n")
+    table = markdown([{"name": "gain_high", "min": 16, "max": 20, "unit": "dB"}], values(path), set(),
+                     extracted=["gurna_core"])
+    assert "| extracted, bias schematic | met |" in table
+
+
+def test_rows_and_drawn_cells_through_includes(tmp_path):
+    (tmp_path / "signoff" / "parts").mkdir(parents=True)
+    (tmp_path / "signoff" / "limits.toml").write_text('[[spec]]\nname = "gain_high"\nmin = 16\n')
+    (tmp_path / "signoff" / "parts" / "cells.toml").write_text(
+        '[[cell]]\nname = "gurna_core"\nlayout = "a.gds"\n[[cell]]\nname = "gurna_bias"\n')
+    configuration = tmp_path / "signoff" / "top.toml"
+    configuration.write_text('include = ["signoff/limits.toml", "signoff/parts/cells.toml"]\n'
+                             '[[spec]]\nname = "own"\nmax = 1\n')
+    import os
+    here = os.getcwd()
+    os.chdir(tmp_path)
+    try:
+        assert [spec["name"] for spec in rows("signoff/top.toml")] == ["gain_high", "own"]
+        assert drawn("signoff/top.toml") == ["gurna_core"]
+    finally:
+        os.chdir(here)

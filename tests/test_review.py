@@ -106,10 +106,16 @@ op
 
 def test_devices_walk_the_hierarchy():
     found = devices(DECK)
-    vectors = [vector for _, vector in found]
+    vectors = [vector for _, vector, _ in found]
     assert "@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[delvto]" in vectors
     assert "@r.xother.xr1.rbody[resistance]" in vectors and "@r.xother.xr1.rhead[resistance]" in vectors
     assert len(found) == 6
+
+
+def test_devices_extracted_resistor():
+    found = devices("* deck\nxdut a b 0 sky130_fd_pr__res_high_po_0p35 l=10\n.control\nop\n.endc\n")
+    assert [vector for _, vector, _ in found] == ["@r.xdut.x0.rbody[resistance]", "@r.xdut.x0.rhead[resistance]"]
+    assert found[0][2] == ["a", "b", "0"]
 
 
 def test_devices_none():
@@ -123,3 +129,15 @@ def test_groups():
     assert group(["xdut", "xchannel", "xcore", "xr3"]) == "gate networks"
     assert group(["xdut", "xchannel", "xcmfb", "xr2"]) == "averaging"
     assert group(["xsamplers", "xclock", "xn1"]) == "bench"
+
+
+def test_groups_of_extracted_devices():
+    core = ["xdut", "xchannel", "xcore", "x17"]
+    assert group(core, ["outn", "g1", "junction", "vss"]) == "pair"
+    assert group(core, ["vss", "g2", "vss", "vss"]) == "gate networks"
+    assert group(core, ["source", "vsink", "vss", "vss"]) == "sink"
+    assert group(core, ["vss", "vsink", "vss", "vss"]) == "gate networks"
+    assert group(core, ["outp", "vload", "vdd", "vdd"]) == "loads"
+    assert group(core, ["junction", "in", "source", "source"]) == "follower"
+    assert group(["xdut", "xchannel", "xcmfb", "x9"], ["outn", "net_1", "vss"]) == "averaging"
+    assert group(["xdut", "xchannel", "xcmfb", "x4"], ["reference", "vcm", "vss"]) == "cmfb amplifier"
