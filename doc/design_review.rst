@@ -11,8 +11,9 @@ GURNA design review
 The plan was reviewed before design by readers with no part in it, each
 working concrete cases through it. Every finding is listed below with its
 failing case, its severity, the fix and the test or run that covers it.
-Figures are from the schematic, in the sign-off run named in the README,
-unless another run is named.
+Figures are from the sign-off run named in the README, with the core, the
+CMFB and the range shunt extracted and the bias cell as a schematic, unless
+another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -27,52 +28,52 @@ unless another run is named.
      - The outputs see only the loads' ro for common mode, so the loop's output pole (0.7 to 1.3 MHz) lies below a 2 to 5 MHz crossover.
      - high
      - Cm from vsense to the load gates splits the poles, with Ravg/2 as nulling resistor.
-     - cmloop, Tian probe between the CMFB output and the load gates, tracking and holding, both ranges, every corner: 70.3 degrees least (fast_hot).
+     - cmloop, Tian probe between the CMFB output and the load gates, tracking and holding, both ranges, every corner: 70.3 degrees least (fast_hot, low range).
    * - R2
      - g2 tied straight to vgate takes the replica's noise as a differential input (14 to 17 nV/rtHz in all).
      - high
      - g2 has its own 1.2 MOhm and 7.3 pF; vsink is filtered by 300 kOhm and about 27 pF.
-     - noise at every corner: 10.7 to 12.4 nV/rtHz. The per-device split with every bias device under 2 nV/rtHz is not printed yet.
+     - noise at every corner (as R7). make review, noise split at tt (schematic, commit 2e36a61): the gate networks give 2.2 % and the bias cell 0.2 % of the output noise power, together 1.7 nV/rtHz of the 11.0, under the 2 nV/rtHz allowed.
    * - R3
      - A triode nfet from vgate to g1 has no overdrive at 1.62 V, so its resistance and the start-up time reach milliseconds.
      - high
      - The gate networks of in, g1 and g2 are 1.2 MOhm of res_high_po; the triode pfet option is dropped (case S1).
-     - levels bench: 1.09 to 1.35 MOhm over the corners; startup: 83 us at slow_hot, the slowest, against 100 us.
+     - levels bench: 1.09 to 1.35 MOhm over the corners; startup: 70.0 us at slow_hot, the slowest, against 100 us.
    * - R4
      - Gain centred on gm x R put the sampled echo near 16 dB at tt and under it at slow_hot.
      - high
      - The gain is budgeted from the pin to the held sample and checked on the held samples.
-     - ac and echo at every corner: ac 17.4 to 18.4 dB high, echo 17.1 to 17.8 dB high and 9.5 to 10.4 dB low. The crossings are not run yet.
+     - ac and echo at every corner: ac 17.5 to 18.3 dB high, echo 17.2 to 17.7 dB high and 9.5 to 10.3 dB low. make crossings (schematic): echo 16.6 dB high (fast_hot_low_supply) and 8.7 dB low (slow_cold_low_resistance) least.
    * - R5
      - The swing allowance was (G + 1) v / 2 and the sink and follower took the high range's input, leaving M1 without margin at the peak.
      - medium
      - Corrected equations, replica levels and a clamp that slows vcm's rise with temperature.
-     - levels bench, least VDS - VDSsat at the peaks: 25 mV (MF, low range, slow_cold), 34 mV (M1, high range, fast_hot).
+     - levels bench in make crossings (schematic, commit 605fca3), least VDS - VDSsat at the peaks: 24 mV (MF, low range, slow_cold), 28 mV (M1, low range, fast_hot), 8 mV (MF, low range, slow_cold_low_resistance).
    * - R6
      - A pfet_01v8 input pair cannot take the OTA's 0.6 to 0.78 V input at the slow corners.
      - medium
      - pfet_01v8_lvt input pair with its well on the common source.
-     - levels bench: tail margin 0.17 V (slow_hot), inputs 0.28 V least (fast_hot). The sweep of vcm with the loop gain is not run yet.
+     - levels bench (as R5): tail margin 0.16 V (slow_hot), inputs 0.28 V least (fast_hot). make review, vcm moved from -12 % to +10 % of its level (0.62 to 0.77 V at tt, 0.69 to 0.85 V at slow_hot, schematic): loop gain 75.2 to 77.2 dB and phase margin 72.3 to 73.0 degrees throughout.
    * - R7
      - A 20 um2 pair device gives 10.7 nV/rtHz of flicker alone.
      - high
      - Pair devices of 122 um2 and a follower of 200 um2.
-     - noise at every corner (as R2). The one-device noise runs were not made.
+     - make review, one device at its bias, 1 to 10 MHz, gate-referred (schematic, commit 2e36a61): pair device 5.2 nV/rtHz at tt (2.4 of it flicker) and 6.0 at slow_hot; follower 3.5 (1.8 flicker) and 4.0. noise row at every corner in the sign-off run named in the README.
    * - R8
      - gm tracks 1/R only in weak inversion, so gm x R still moves over the corners.
      - medium
      - The gain budget carries the drift.
-     - ac at every corner: 17.4 to 18.4 dB. The run with a constant reference is not made yet.
+     - make review, 5 MHz gain (schematic, commit 2e36a61): 17.55 to 18.40 dB high and 9.39 to 10.46 dB low with the PTAT reference, against 15.71 to 19.39 dB and 7.42 to 11.52 dB with a fixed 10 uA, which would miss the low range's 8 dB at fast_hot.
    * - R9
      - The HD2 mismatch rows ran at tt only, while the window is narrow at slow_hot.
      - medium
      - Mismatch rows at every corner; the OTA input pair is sized for about 1.8 mV sigma.
-     - hd2, 30 samples at every corner: -41.3 dBc worst (high range, fast_hot).
+     - hd2, 30 samples at every corner: -41.1 dBc worst (high range, fast_hot).
    * - R10
      - The HD2 bound was checked in the high range only, while the low range binds.
      - low
      - Both ranges are rows at every corner and on mismatch.
-     - hd2 low range, 30 samples at every corner: -41.8 dBc worst (slow_cold).
+     - hd2 low range, 30 samples at every corner: -44.4 dBc worst (slow_cold).
 
 2. Findings from the first cut
 ------------------------------
@@ -93,7 +94,7 @@ is listed with the same columns.
      - The junction moves with half the input while the loop holds the outputs, so the pair's VDS moves in common mode and HD2 reached -34 to -40 dBc at tt with no mismatch.
      - high
      - The CMFB reference takes the junction through 3.2 pF, so the output common mode follows it.
-     - hd2 at tt: -54.4 dBc high, -48.7 dBc low.
+     - hd2 at tt: -58.5 dBc high, -51.5 dBc low.
    * - R12
      - With Cm on the CMFB side of the break, the probe leaves a positive inner loop closed and reads 400 degrees.
      - medium
@@ -103,7 +104,7 @@ is listed with the same columns.
      - The sink's Cgd put 1 mV of the source swing on vsink, which moved the tail current at 5 MHz and broke the pair's symmetry: -41.4 dBc in the low range at slow_cold.
      - high
      - About 20 pF of nfet_01v8_lvt gate capacitance holds vsink.
-     - hd2 low range at slow_cold: -45.6 dBc.
+     - hd2 low range at slow_cold: -48.7 dBc.
    * - R14
      - PTAT levels leave the cold corner short of headroom while the samplers limit the hot one: 17 mV on M1 at slow_cold, HD2 -38.3 dBc on mismatch.
      - high
@@ -129,9 +130,67 @@ simulated. Each is listed with what was run.
      - A triode pfet from vgate to g1 rectifies the 50 mV swing and shifts the pair's offset over Rb x Cc, which a short HD2 record misses.
      - high
      - Every gate network is res_high_po; no triode device is used.
-     - hd2long, own rows, 60 us of full input in the low range at tt: g1 against g2 moves 0.007 mV, HD2 -48.8 dBc at the end.
+     - hd2long, own rows, 60 us of full input in the low range at tt: g1 against g2 moves 0.025 mV, HD2 -51.4 dBc at the end.
    * - S2
      - The rows are judged on schematics with estimated wire loads, while the specification asks for extracted layouts.
      - high
      - The rows must move to gurna_lna with the extracted netlists of the core, the CMFB and the range shunt, and each drawn cell gets an analog configuration with DRC and LVS.
-     - Not built yet: the layouts and their configurations stand in signoff/pending.
+     - Built: every row is judged with the core, the CMFB and the range shunt extracted (signoff/gurna.toml), and signoff/gurna_core.toml, gurna_cmfb.toml and gurna_range.toml pass DRC, LVS and a row each. See V1 to V8.
+
+4. Findings on the landed channel
+---------------------------------
+
+A review read the netlists, benches and waveforms of the landed first cut and
+ran its benches on the schematics. Each finding is listed with the same
+columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test and figure
+   * - V1
+     - With slow transistors at 0 C and 1.62 V and low resistors, HD2 in the low range on mismatch was -39.4 dBc, and the follower kept 9 mV of margin at the low-range peak.
+     - high
+     - vcm 38 mV lower in the low range (design notes, note 9). The cause, levels that hold while the current rises at low resistance, stays, and the crossing is kept as a row.
+     - make crossings (schematic, commit 605fca3): -40.8 dBc, and every row met at all five crossings. hd2_low_mismatch_crossing in signoff/gurna_crossing.toml, extracted: -42.3 dBc.
+   * - V2
+     - HD2 on mismatch had 1.3 dB of margin, and which devices set it was not known.
+     - high
+     - The mismatch split (doc/mismatch.rst) gives the loads and the pair at fast_hot and the bias cell at slow_cold. The vcm offset of V1 gave 3.0 dB on the schematic; the layout draws the pair and loads in common centroid.
+     - hd2, 30 samples, extracted: -41.1 dBc worst (high, fast_hot), 1.1 dB of margin. The 3 dB aimed at is not reached after extraction.
+   * - V3
+     - Noise is 58 % from the pair's channel, and noise_stretch misses 9 nV/rtHz.
+     - medium
+     - Three sizing attempts (design notes, note 12), none kept. noise_stretch stays printed as missed.
+     - make review: pair 57.8 %, follower and sink 25.2 %, loads 12.6 % of the output noise power at tt. noise: 10.98 nV/rtHz at tt, extracted. Best attempt 9.96 nV/rtHz.
+   * - V4
+     - The review runs of R2, R6, R7 and R8 were not made.
+     - medium
+     - make review runs them.
+     - Figures in the rows R2, R6, R7 and R8.
+   * - V5
+     - The crossings were run for the levels only.
+     - medium
+     - make crossings runs each block's shortest bench at five crossings.
+     - doc/crossings.rst: every row met; V1 kept as a row.
+   * - V6
+     - 13,500 um2 of MIM, of which g2 and vsink carry only bias and noise.
+     - medium
+     - g2 and vsink are held by MOS capacitors (MC2, MC1), which leaves 6,356 um2 of MIM, all over devices or resistors.
+     - noise 10.98 nV/rtHz and startup 70.0 us worst, extracted. The drawn cells take 17,597 um2 against 10,000 aimed at (design notes, note 14).
+   * - V7
+     - make echo and make test did not install the Python packages that they use.
+     - low
+     - Both install requirements.txt first.
+     - .ci/run with an empty HOME, which no longer installs them itself.
+   * - V8
+     - benches/cmloop.sp repeated one 20-line Tian block four times.
+     - low
+     - One block in a loop over range and sampler state.
+     - cmloop: the same 72.48 and 72.32 degrees at tt as before the change (schematic).
+

@@ -18,11 +18,14 @@ The replicas carry a PTAT current of 5 uA from the bias mirror into kit
 res_high_po resistors. The source level is the drop on a 46 kOhm resistor, and
 the input level sits one follower replica above it. The junction level is the
 drop on a 78 kOhm resistor, and vgate sits one pair replica above it. The
-output common mode comes from a 148 kOhm resistor shunted by a soft clamp (a
+output common mode comes from a 150 kOhm resistor shunted by a soft clamp (a
 long nfet_01v8 diode in series with 77 kOhm). The clamp takes more of the
-current when warm, so vcm rises slower than PTAT. Because the reference is a
-PTAT voltage over the same resistor type, every level is independent of the
-resistor corner.
+current when warm, so vcm rises slower than PTAT. In the low range an nfet on
+low_range adds 1.7 MOhm from vcm to vss, which puts vcm 38 mV lower, because
+the low range keeps its best HD2 below the high range's level (design notes,
+note 9). Because the reference is a PTAT voltage over the same resistor type,
+every level is independent of the resistor corner, while the current, and
+with it every saturation voltage, follows the resistor corner.
 
 2. Equations
 ------------
@@ -44,8 +47,11 @@ take the low range (v = 50 mV), the pair the high range (v = 30 mV, G = 8.2 at
 3. Thresholds
 -------------
 
-The thresholds below were read with ``make levels`` (gurna.levels on the
-schematic netlists) from the model's VTH of 10/1 um devices at VDS = 0.1 V.
+The tables of sections 3 to 5 are from the first cut of the channel, before
+the vcm changes above, which moved vcm by +8 mV in the high range and -30 mV
+in the low range. The margins of the present design, from the levels bench
+in ``make crossings``, are given in the design review (R5). The thresholds
+below were read with ``make levels`` (gurna.levels on the schematic netlists) from the model's VTH of 10/1 um devices at VDS = 0.1 V.
 The follower's deep n-well puts its body on its source, so the model sees it
 at VSB = 0.
 

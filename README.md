@@ -42,55 +42,99 @@ through Cc, and g2 is held at the same DC level).
 ## 2. Results
 
 Every row of the specification is listed below with its limit and its figure
-at each corner. The figures come from the CI run of commit 9d8a8d9 (`.ci/run`
-on a clean clone, whose `make test` runs `signoff run signoff/gurna.toml`),
-all from the schematics with estimated wire loads, since no cell is drawn
-yet. Later commits of this revision change only documents. Rows with
-mismatch samples give the worst of the 30 samples at each corner, and the
-offset row gives the sigma. The table is written by
+at each corner. The figures come from the CI run of commit 2e36a61 (`.ci/run`
+on a clean clone with an empty HOME, whose `make test` runs `signoff run` on
+every configuration in `signoff/`). The core, the CMFB and the range shunt
+are simulated from their extracted layouts (capacitance only) and the bias
+mirror from its schematic, as the specification asks. signoff marks such
+rows "on the schematic" because one cell is a schematic; the table says
+"extracted, bias schematic". Later commits of this revision change only
+documents. Rows with mismatch samples give the worst of the 30 samples at
+each corner, and the offset row gives the sigma. The table is written by
 `python3 -m gurna.results` from that run's `build/signoff/gurna/spec/values.csv`.
 The last two rows are the project's own.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | From | Status |
 |---|---|---|---|---|---|---|---|
-| gain_high | ≥ 16 and ≤ 20 dB | 18.19 | 18.42 | 18.3 | 17.43 | schematic | met |
-| gain_low | ≥ 8 and ≤ 12 dB | 10.22 | 10.52 | 10.75 | 9.585 | schematic | met |
-| bandwidth_high | ≥ 10 MHz | 23.42 | 18.32 | 16.85 | 30.56 | schematic | met |
-| bandwidth_low | ≥ 10 MHz | 58.39 | 44.72 | 37.93 | 74.6 | schematic | met |
-| hd2_high | ≤ -40 dBc | -54.38 | -63.26 | -57.77 | -48.26 | schematic | met |
-| hd2_low | ≤ -40 dBc | -48.69 | -45.55 | -50 | -53.01 | schematic | met |
-| hd2_high_mismatch | ≤ -40 dBc | -44.08 | -44.69 | -44.46 | -41.26 | schematic | met |
-| hd2_low_mismatch | ≤ -40 dBc | -44.36 | -41.83 | -46.2 | -47.98 | schematic | met |
-| hd2_high_stretch | ≤ -50 dBc | -54.38 |  |  |  | schematic | stretch, met |
-| hd2_low_stretch | ≤ -50 dBc | -48.69 |  |  |  | schematic | stretch, missed |
-| offset_sigma | ≤ 4 mV | 0.9445 |  |  |  | schematic | met |
-| noise | ≤ 14 nV/rtHz | 10.94 | 10.67 | 12.43 | 11.83 | schematic | met |
-| noise_stretch | ≤ 9 nV/rtHz | 10.94 |  |  |  | schematic | stretch, missed |
-| cm_phase_margin_high | ≥ 55 deg | 72.47 | 73.87 | 72.87 | 70.43 | schematic | met |
-| cm_phase_margin_low | ≥ 55 deg | 72.38 | 73.8 | 72.79 | 70.31 | schematic | met |
-| startup | ≤ 100 us | 67.18 | 76.96 | 83.08 | 58.11 | schematic | met |
-| power | ≤ 0.65 mW | 0.5507 |  |  |  | schematic | met |
-| echo_high_typical | ≥ 16 and ≤ 20 dB | 17.76 |  |  |  | schematic | met |
-| echo_low_typical | ≥ 8 and ≤ 12 dB | 10.13 |  |  |  | schematic | met |
-| echo_high | ≥ 16 and ≤ 20 dB | 17.76 | 17.73 | 17.33 | 17.09 | schematic | met |
-| echo_low | ≥ 8 and ≤ 12 dB | 10.13 | 10.33 | 10.44 | 9.51 | schematic | met |
+| gain_high | ≥ 16 and ≤ 20 dB | 18.15 | 18.3 | 18.18 | 17.51 | extracted, bias schematic | met |
+| gain_low | ≥ 8 and ≤ 12 dB | 10.04 | 10.27 | 10.41 | 9.392 | extracted, bias schematic | met |
+| bandwidth_high | ≥ 10 MHz | 22.56 | 17.73 | 16.27 | 29.17 | extracted, bias schematic | met |
+| bandwidth_low | ≥ 10 MHz | 57.6 | 45.04 | 39.76 | 73.06 | extracted, bias schematic | met |
+| hd2_high | ≤ -40 dBc | -58.52 | -64.45 | -53.09 | -49.38 | extracted, bias schematic | met |
+| hd2_low | ≤ -40 dBc | -51.51 | -48.66 | -56.38 | -48.57 | extracted, bias schematic | met |
+| hd2_high_mismatch | ≤ -40 dBc | -44.97 | -46.59 | -44.79 | -41.14 | extracted, bias schematic | met |
+| hd2_low_mismatch | ≤ -40 dBc | -46.98 | -44.35 | -50.65 | -45.44 | extracted, bias schematic | met |
+| hd2_high_stretch | ≤ -50 dBc | -58.52 |  |  |  | extracted, bias schematic | stretch, met |
+| hd2_low_stretch | ≤ -50 dBc | -51.51 |  |  |  | extracted, bias schematic | stretch, met |
+| offset_sigma | ≤ 4 mV | 0.8264 |  |  |  | extracted, bias schematic | met |
+| noise | ≤ 14 nV/rtHz | 10.98 | 10.75 | 12.52 | 11.82 | extracted, bias schematic | met |
+| noise_stretch | ≤ 9 nV/rtHz | 10.98 |  |  |  | extracted, bias schematic | stretch, missed |
+| cm_phase_margin_high | ≥ 55 deg | 72.45 | 73.76 | 72.77 | 70.53 | extracted, bias schematic | met |
+| cm_phase_margin_low | ≥ 55 deg | 72.29 | 73.61 | 72.6 | 70.34 | extracted, bias schematic | met |
+| startup | ≤ 100 us | 64.1 | 55.39 | 69.96 | 60.54 | extracted, bias schematic | met |
+| power | ≤ 0.65 mW | 0.5513 |  |  |  | extracted, bias schematic | met |
+| echo_high_typical | ≥ 16 and ≤ 20 dB | 17.73 |  |  |  | extracted, bias schematic | met |
+| echo_low_typical | ≥ 8 and ≤ 12 dB | 10.06 |  |  |  | extracted, bias schematic | met |
+| echo_high | ≥ 16 and ≤ 20 dB | 17.73 | 17.62 | 17.19 | 17.18 | extracted, bias schematic | met |
+| echo_low | ≥ 8 and ≤ 12 dB | 10.06 | 10.2 | 10.31 | 9.47 | extracted, bias schematic | met |
 | model_gain_high | ≤ 0.5 dB |  |  |  |  | none | pending |
 | model_gain_low | ≤ 0.5 dB |  |  |  |  | none | pending |
-| hd2_low_settled | ≤ -40 dBc | -48.76 |  |  |  | schematic | met |
-| gate_drift | ≤ 1 mV | 0.007378 |  |  |  | schematic | met |
+| hd2_low_settled | ≤ -40 dBc | -51.42 |  |  |  | extracted, bias schematic | met |
+| gate_drift | ≤ 1 mV | 0.02532 |  |  |  | extracted, bias schematic | met |
 
 The model rows are pending because the Verilog-A model is not built. Every
-other item not built yet (layouts, their analog configurations, the extracted
-rows, planted faults, the datasheet) is listed in `signoff/pending`, which CI
-prints.
+other item not built yet (the model, the two circuit faults, the datasheet)
+is listed in `signoff/pending`, which CI prints. The same run passes the three
+drawn cells' own configurations (DRC, LVS and a row each), catches the planted
+layout fault of the range shunt, and meets the project's row at the crossing
+that once failed (hd2_low_mismatch_crossing, -42.3 dBc, slow transistors at
+0 C and 1.62 V with low resistors). The crossings of the ranges, the noise
+split and the mismatch split are in doc/crossings.rst, doc/design_review.rst
+and doc/mismatch.rst.
 
-The held samples of the typical echo run (`make echo`, schematic) are shown
-below: a Hann-windowed 5 MHz burst of 60 mVpp at the pin in the high range,
-then 100 mVpp in the low range after low_range rises at 5 us.
+The held samples of the typical echo run (`make echo`, core, CMFB and range
+shunt extracted, commit 7a8ab0d) are shown below over the whole record: a
+Hann-windowed 5 MHz burst of 60 mVpp at the pin in the high range, then
+100 mVpp in the low range after low_range rises at 5 us.
 
 ![held samples over the input pin](doc/echo_tt.png)
 
-## 3. Use
+## 3. Layout
+
+The core, the CMFB and the range shunt are drawn by one Magic Tcl script each
+(`layout/CELL.tcl`, built by `make layout` into `build/layout`). Their sizes
+from the sign-off run are given in the following table.
+
+| Cell | Width x height | Area | Matching |
+|---|---|---|---|
+| gurna_core | 131.3 x 106.2 um | 13,943 um2 | pair and loads ABBA over BAAB with dummies, follower in deep n-well, Cc over MC1 |
+| gurna_cmfb | 83.9 x 40.6 um | 3,403 um2 | input pair ABBA with dummies, averaging resistors ABBA, MIMs over the devices and the 2 MOhm resistor |
+| gurna_range | 12.4 x 20.3 um | 251 um2 | shunt halves ABBA with dummies |
+
+Each drawn cell also has a configuration of its own (`signoff/CELL.toml`)
+with a row from its block bench, judged on its extraction at the four
+corners. The figures of the CI run named above are given below.
+
+| Cell | Row | Limit | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|---|
+| gurna_core | core_gm | 0.575 to 0.84 mS | 0.742 | 0.681 | 0.669 | 0.793 |
+| gurna_cmfb | ota_gm | 75 to 150 uS | 104.7 | 97.8 | 98.2 | 112.8 |
+| gurna_range | shunt_on | 6.0 to 9.0 kOhm | 7.20 | 8.20 | 8.48 | 6.38 |
+| gurna_range | shunt_off | at least 1.2 MOhm | 2.1e5 | 2.2e5 | 1.2e4 | 1.2e4 |
+
+The three take 17,597 um2 (0.0176 mm2), against 0.010 mm2 aimed at. The core
+is set by the 27 pF vsink capacitor, the gate-network resistors and MC2
+(design notes, note 14). The pictures (`make plots`, which writes them from
+the GDS; the MIM layers are hidden) show the core, the CMFB and the range
+shunt.
+
+![gurna_core](doc/layout_gurna_core.png)
+
+![gurna_cmfb](doc/layout_gurna_cmfb.png)
+
+![gurna_range](doc/layout_gurna_range.png)
+
+## 4. Use
 
 The main job runs the whole channel at the typical corner, prints the sampled
 gains and the power, and writes `build/echo_tt.png`:
@@ -101,36 +145,51 @@ The tests run the Python measures' unit tests and then the whole sign-off:
 
     make test
 
-CI runs `.ci/run`, which installs what it uses, builds the netlists from the
-schematics, runs `make test` and prints `signoff/pending`.
+Both install the Python packages that they use (`requirements.txt`) and build
+the netlists and layouts first. CI runs `.ci/run`, which installs make,
+checks for the tools, runs `make test` and prints `signoff/pending`.
 
-`make levels` prints thresholds, node levels and the stack's margins at every
-corner (doc/levels.rst), and `make crossings` adds the crossings of the
-specification's ranges. `make symbols` rewrites the xschem symbols from the
-schematics; the committed `.sym` files are its output and say so.
+The following targets run outside CI.
 
-## 4. Tools
+| Target | Runs |
+|---|---|
+| `make levels` | thresholds, node levels and the stack's margins at every corner (doc/levels.rst) |
+| `make crossings` | levels and each block's shortest bench at the five crossings, writing doc/crossings_table.rst |
+| `make review` | noise split by device group, single-device noise, the gain with a fixed reference, and the common-mode loop over the vcm window |
+| `make plots` | the layout pictures in doc/ |
+| `make symbols` | the xschem symbols from the schematics; the committed `.sym` files are its output and say so |
+
+`python3 -m gurna.mismatch RUN --range high --out DIR` splits the HD2 of one
+mismatch sample by device group, from a run folder of the hd2 bench.
+
+## 5. Tools
 
 `signoff` is a tool that the project needs: it runs the benches at every
-corner and on mismatch samples and holds each figure to the specification.
-Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF
-OPEN means that everything that failed is listed in `signoff/pending`.
+corner and on mismatch samples, checks DRC and LVS of the drawn cells,
+extracts them, and holds each figure to the specification. Its last line is
+the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`.
 
-The flow also needs ngspice, xschem, make and the SKY130 kit under
-`$PDK_ROOT` (sky130A). The Python measures need numpy, pytest and matplotlib
-(`requirements.txt`). The specification names scipy as well; no measure uses
-it yet, so it is not installed.
+The flow also needs ngspice, xschem, Magic, make and the SKY130 kit under
+`$PDK_ROOT` (sky130A); signoff itself uses Magic, Netgen and KLayout. The
+Python measures need numpy, pytest and matplotlib (`requirements.txt`), and
+`make plots` a Python with the klayout module (`$PYTHON_EXE`). The
+specification names scipy as well; no measure uses it yet, so it is not
+installed.
 
-## 5. Files
+## 6. Files
 
 The source files are listed in the following table.
 
 | Path | Contents |
 |---|---|
 | `xschem/*.sch`, `*.sym` | leaf cells: gurna_core, gurna_cmfb, gurna_range, gurna_bias |
-| `spice/gurna_lna.spice` | top level with the estimated wire loads |
-| `benches/*.sp` | ngspice testbenches, and `parts.spice` with the transducer, samplers, clock driver and reference |
-| `gurna/` | HD2, echo-gain and levels measures, the echo plot and the results table |
-| `tests/` | unit tests of the measures, with cases in `tests/cases` |
-| `signoff/` | sign-off configuration, the locked limits and `pending` |
-| `doc/` | levels, design review and design notes |
+| `spice/gurna_lna.spice` | top level with the estimated routes between cells |
+| `layout/*.tcl`, `plot.py` | Magic scripts of the drawn cells, and their pictures |
+| `benches/*.sp` | ngspice testbenches, block benches (core, cmfb, range) and `parts.spice` with the transducer, samplers, clock driver and reference |
+| `benches/review/` | benches of `make review` |
+| `gurna/` | HD2, echo-gain, levels, crossing, review and mismatch measures, the echo plot and the results table |
+| `tests/` | unit tests of the measures, with cases in `tests/cases` and the planted fault in `tests/faults` |
+| `signoff/` | sign-off configurations (channel, three drawn cells, crossing), the locked limits, shared cell views in `parts/` and `pending` |
+| `crossings/` | the crossing corners, run by `make crossings` |
+| `doc/` | levels, crossings, mismatch split, design review and design notes |
