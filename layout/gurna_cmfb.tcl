@@ -100,6 +100,18 @@ proc stack {x y kinds} {
 }
 
 # generator device in a cell of its own, returns half width and height
+# Diffusion strip j and gate i of a finger row named ROW, centred on ROW_x
+# with ROW_count gates at ROW_pitch.
+proc finger_strip {row j} {
+    upvar #0 ${row}_x x ${row}_pitch pitch ${row}_count count
+    return [expr {$x + ($j - $count / 2.0) * $pitch}]
+}
+
+proc finger_gate {row i} {
+    upvar #0 ${row}_x x ${row}_pitch pitch ${row}_count count
+    return [expr {$x + ($i - ($count - 1) / 2.0) * $pitch}]
+}
+
 proc device {name generator parameters} {
     load $name -silent
     sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $parameters]
@@ -232,14 +244,10 @@ set common_track    [expr {$vload_track + 0.65}]
 set mirror_pitch [expr {$mirror_l + $finger_gap}]
 set mirror_count [llength $mirror_fingers]
 set half_w [expr {$mirror_finger / 2.0}]
-proc mirror_strip {j} {
-    global mirror_x mirror_pitch mirror_count
-    return [expr {$mirror_x + ($j - $mirror_count / 2.0) * $mirror_pitch}]
-}
 set gate_bottom [expr {$mirror_y + $half_w + 0.16}]
 set gate_top    [expr {$mirror_y + $half_w + 0.39}]
-set left_strip  [mirror_strip 0]
-set right_strip [mirror_strip $mirror_count]
+set left_strip  [finger_strip mirror 0]
+set right_strip [finger_strip mirror $mirror_count]
 rect m1 [expr {$left_strip - 0.115}] $gate_bottom [expr {$right_strip + 0.115}] $gate_top
 rect m1 [expr {$left_strip - 0.115}] [expr {$mirror_y + $half_w - 0.1}] [expr {$left_strip + 0.115}] $gate_top
 rect m1 [expr {$right_strip - 0.115}] [expr {$mirror_y + $half_w - 0.1}] [expr {$right_strip + 0.115}] $gate_top
@@ -252,12 +260,12 @@ set ring_right    [expr {$mirror_x + $mirror_hx - $ring_inset}]
 
 for {set j 0} {$j <= $mirror_count} {incr j} {
     if {$j % 2 == 1} {
-        via via1 [mirror_strip $j] $mirror_vss
+        via via1 [finger_strip mirror $j] $mirror_vss
     } elseif {$j == 0 || $j == $mirror_count} {
-        via via1 [mirror_strip $j] $mirror_ndiode
+        via via1 [finger_strip mirror $j] $mirror_ndiode
     } else {
         set finger [lindex $mirror_fingers $j]
-        via via1 [mirror_strip $j] [expr {$finger eq [lindex $mirror_fingers 0] ? $mirror_ndiode : $mirror_vload}]
+        via via1 [finger_strip mirror $j] [expr {$finger eq [lindex $mirror_fingers 0] ? $mirror_ndiode : $mirror_vload}]
     }
 }
 via via1 $ring_left  $mirror_vss
@@ -276,14 +284,6 @@ hwire m2 $vload_track  $right_edge  $mirror_vload
 set pair_pitch [expr {$pair_l + $finger_gap}]
 set half_w [expr {$pair_finger / 2.0}]
 set pad_half [expr {$pair_l / 2.0 - 0.02}]
-proc pair_strip {j} {
-    global pair_x pair_pitch pair_count
-    return [expr {$pair_x + ($j - $pair_count / 2.0) * $pair_pitch}]
-}
-proc pair_gate {i} {
-    global pair_x pair_pitch pair_count
-    return [expr {$pair_x + ($i - ($pair_count - 1) / 2.0) * $pair_pitch}]
-}
 
 set pair_ndiode [expr {$pair_y + 0.32 * $pair_finger}]
 set pair_vload  $pair_y
@@ -294,25 +294,25 @@ set ring_right  [expr {$pair_x + $pair_hx - $ring_inset}]
 
 for {set j 0} {$j <= $pair_count} {incr j} {
     if {$j % 2 == 1 || $j == 0 || $j == $pair_count} {
-        via via1 [pair_strip $j] $pair_common
+        via via1 [finger_strip pair $j] $pair_common
     } else {
         set unit [lindex $pair_units [expr {$j / 2 - 1}]]
-        via via1 [pair_strip $j] [expr {$unit eq "A" ? $pair_ndiode : $pair_vload}]
+        via via1 [finger_strip pair $j] [expr {$unit eq "A" ? $pair_ndiode : $pair_vload}]
     }
 }
 via via1 $ring_left  $pair_common
 via via1 $ring_right $pair_common
 
 foreach {strip gate side} [list 0 0 -1 $pair_count [expr {$pair_count - 1}] 1] {
-    set x [pair_strip $strip]
-    rect m1 [expr {$x + 0.115 * $side}] [expr {$pair_y + $half_w - 0.1}] [pair_gate $gate] [expr {$pair_y + $half_w + 0.435}]
+    set x [finger_strip pair $strip]
+    rect m1 [expr {$x + 0.115 * $side}] [expr {$pair_y + $half_w - 0.1}] [finger_gate pair $gate] [expr {$pair_y + $half_w + 0.435}]
 }
 
 set first_b -1
 set last_b  -1
 for {set i 1} {$i < $pair_count - 1} {incr i} {
     set unit [lindex $pair_units [expr {($i - 1) / 2}]]
-    set x [pair_gate $i]
+    set x [finger_gate pair $i]
     if {$unit eq "A"} {
         rect m1 [expr {$x - $pad_half}] [expr {$pair_y + $half_w + 0.205}] [expr {$x + $pad_half}] [expr {$pair_y + $half_w + 0.6}]
         via via1 $x $sense_y
@@ -321,14 +321,14 @@ for {set i 1} {$i < $pair_count - 1} {incr i} {
         set last_b $i
     }
 }
-rect m1 [expr {[pair_gate $first_b] - $pad_half}] [expr {$pair_y - $half_w - 0.6}] \
-        [expr {[pair_gate $last_b] + $pad_half}] [expr {$pair_y - $half_w - 0.205}]
-via via1 [expr {([pair_gate $first_b] + [pair_gate $last_b]) / 2.0}] $bar_y
+rect m1 [expr {[finger_gate pair $first_b] - $pad_half}] [expr {$pair_y - $half_w - 0.6}] \
+        [expr {[finger_gate pair $last_b] + $pad_half}] [expr {$pair_y - $half_w - 0.205}]
+via via1 [expr {([finger_gate pair $first_b] + [finger_gate pair $last_b]) / 2.0}] $bar_y
 
 hwire m2 $ndiode_track $ring_right $pair_ndiode
 hwire m2 $vload_track  $ring_right $pair_vload
 hwire m2 $common_track $ring_right $pair_common
-hwire m2 $reference_track [pair_gate $last_b] $bar_y
+hwire m2 $reference_track [finger_gate pair $last_b] $bar_y
 
 vwire m1 $ndiode_track $mirror_ndiode $pair_ndiode
 vwire m1 $vload_track  $mirror_vload  $pair_vload
@@ -346,14 +346,6 @@ via via1 $vload_track  $pair_vload
 set tail_pitch [expr {$tail_l + $finger_gap}]
 set half_w [expr {$tail_finger / 2.0}]
 set pad_half [expr {$tail_l / 2.0 - 0.02}]
-proc tail_strip {j} {
-    global tail_x tail_pitch tail_count
-    return [expr {$tail_x + ($j - $tail_count / 2.0) * $tail_pitch}]
-}
-proc tail_gate {i} {
-    global tail_x tail_pitch tail_count
-    return [expr {$tail_x + ($i - ($tail_count - 1) / 2.0) * $tail_pitch}]
-}
 
 set tail_common [expr {$tail_y + 0.25 * $tail_finger}]
 set tail_itail  $tail_y
@@ -363,15 +355,15 @@ set ring_right  [expr {$tail_x + $tail_hx - $ring_inset}]
 set pad_low     [expr {$tail_y + $half_w + 0.205}]
 set pad_high    [expr {$tail_y + $half_w + 0.435}]
 
-rect m1 [expr {[tail_gate 1] - $pad_half}] $pad_low [expr {[tail_gate [expr {$tail_count - 2}]] + $pad_half}] $pad_high
+rect m1 [expr {[finger_gate tail 1] - $pad_half}] $pad_low [expr {[finger_gate tail [expr {$tail_count - 2}]] + $pad_half}] $pad_high
 foreach {strip gate side} [list 0 0 -1 $tail_count [expr {$tail_count - 1}] 1] {
-    set x [tail_strip $strip]
-    rect m1 [expr {$x + 0.115 * $side}] [expr {$tail_y + $half_w - 0.1}] [tail_gate $gate] $pad_high
+    set x [finger_strip tail $strip]
+    rect m1 [expr {$x + 0.115 * $side}] [expr {$tail_y + $half_w - 0.1}] [finger_gate tail $gate] $pad_high
 }
 
 set last_common 0
 for {set j 0} {$j <= $tail_count} {incr j} {
-    set x [tail_strip $j]
+    set x [finger_strip tail $j]
     if {$j % 2 == 1 || $j == 0 || $j == $tail_count} {
         via via1 $x $tail_vdd
     } elseif {[lindex $tail_units [expr {$j / 2 - 1}]] eq "D"} {
