@@ -82,14 +82,20 @@ def simulate(corner, pdk, folder, bench=ROOT / "benches" / "levels.sp"):
     title, rest = body.split("\n", 1)
     deck = (title + "\n" + header(corner, pdk)
             + "".join(f".include {cell}\n" for cell in cells) + rest)
-    (folder / "run.sp").write_text(deck)
+    return ngspice(folder, "run", deck)
+
+
+def ngspice(folder, name, deck, timeout=600):
+    # NAME.sp is run in its own folder on one thread and its log kept as NAME.log
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=600)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=timeout)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     errors = [line for line in (result.stdout + result.stderr).splitlines() if "rror" in line]
     if result.returncode != 0 or errors:
-        raise LevelsError(f"ngspice at {corner['name']}: {errors[:3] or result.returncode}")
+        raise LevelsError(f"ngspice {folder / name}.sp: {errors[:3] or result.returncode}")
     return result.stdout
 
 

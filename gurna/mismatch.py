@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from gurna import hd2
+from gurna import hd2, levels
 
 # Groups by cell instance and device name; every other device of the channel
 # falls in its cell's group, and every device outside the channel in "bench".
@@ -125,17 +125,7 @@ def switched(deck, mismatch):
 
 
 def simulate(folder, name, netlist, control):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(netlist + "\n.control\n" + control + "\n.endc\n.end\n")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=1800)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
-    if result.returncode != 0 or errors:
-        raise MismatchError(f"ngspice {folder / name}.sp: {errors[:2] or result.returncode}")
-    return log
+    return levels.ngspice(folder, name, netlist + "\n.control\n" + control + "\n.endc\n.end\n", timeout=1800)
 
 
 def draws(folder, deck, found):
@@ -193,7 +183,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         results = split(args.run, Path(args.out), args.range)
-    except (MismatchError, hd2.Hd2Error, OSError, subprocess.TimeoutExpired) as error:
+    except (MismatchError, levels.LevelsError, hd2.Hd2Error, OSError, subprocess.TimeoutExpired) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
     for name, figure in results.items():
