@@ -48,9 +48,10 @@ every configuration in `signoff/`). The core, the CMFB and the range shunt
 are simulated from their extracted layouts (capacitance only) and the bias
 mirror from its schematic, as the specification asks. signoff marks such
 rows "on the schematic" because one cell is a schematic; the table says
-"extracted, bias schematic". Later commits of this revision change documents
-and a refactor of layout/gurna_cmfb.tcl whose GDS is identical to the one
-signed off (compared with KLayout's layout diff). Rows with mismatch samples give the worst of the 30 samples at
+"extracted, bias schematic". Later commits of this revision change documents,
+a refactor of layout/gurna_cmfb.tcl whose GDS is identical to the one signed
+off (compared with KLayout's layout diff), and a shared ngspice runner for the
+design runs outside CI (pytest passes after it). Rows with mismatch samples give the worst of the 30 samples at
 each corner, and the offset row gives the sigma. The table is written by
 `python3 -m gurna.results` from that run's `build/signoff/gurna/spec/values.csv`.
 The last two rows are the project's own.
