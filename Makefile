@@ -90,9 +90,10 @@ review: netlists $(PACKAGES)
 	$(PYTHON) -m gurna.review
 
 # Crossings of the ranges, outside CI: levels, then the shortest benches
-crossings: netlists $(PACKAGES)
+CROSSING_CORES ?= 2
+crossings: netlists layout $(PACKAGES)
 	$(PYTHON) -m gurna.levels --crossings --out $(BUILD)/crossings
-	$(PYTHON) -m gurna.crossings --commit $$(git rev-parse --short HEAD)
+	$(PYTHON) -m gurna.crossings --cores $(CROSSING_CORES) --commit $$(git rev-parse --short HEAD)
 
 ECHO_RUN    := $(BUILD)/signoff/gurna.sim.echo/spec/echo/tt
 ECHO_WINDOWS = --burst high=2e-6,4e-6 --quiet high=1.2e-6,2e-6 \

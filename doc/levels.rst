@@ -47,11 +47,12 @@ take the low range (v = 50 mV), the pair the high range (v = 30 mV, G = 8.2 at
 3. Thresholds
 -------------
 
-The tables of sections 3 to 5 are from the first cut of the channel, before
-the vcm changes above, which moved vcm by +8 mV in the high range and -30 mV
-in the low range. The margins of the present design, from the levels bench
-in ``make crossings``, are given in the design review (R5). The thresholds
-below were read with ``make levels`` (gurna.levels on the schematic netlists) from the model's VTH of 10/1 um devices at VDS = 0.1 V.
+The tables of sections 3 to 5 come from ``make levels`` (gurna.levels) at
+commit de1af2b, with the present vcm levels of the high and low ranges. That
+bench runs the schematic netlists of all four cells with the top level's
+estimated wire loads, not the extracted layouts, so its figures can differ
+from the extracted channel by a few millivolts. The thresholds are the
+model's VTH of 10/1 um devices at VDS = 0.1 V.
 The follower's deep n-well puts its body on its source, so the model sees it
 at VSB = 0.
 
@@ -120,10 +121,10 @@ above the output level are not binding and are left out, except the sampler's.
      - 0.411 / 0.445 V
      - 0.439 / 0.476 V
    * - Vocm lower bound / set
-     - 0.660 / 0.696 V
-     - 0.593 / 0.632 V
-     - 0.736 / 0.767 V
-     - 0.784 / 0.797 V
+     - 0.660 / 0.704 V
+     - 0.593 / 0.640 V
+     - 0.736 / 0.775 V
+     - 0.784 / 0.806 V
    * - Vocm upper bound, sampler
      - 1.01 V
      - 0.80 V
@@ -132,7 +133,7 @@ above the output level are not binding and are left out, except the sampler's.
 
 The sampler's bound uses the long device's threshold at VSB = 0.8 V. The
 10/0.15 um switch measured 2 kOhm at 0.8 V and 12.5 kOhm at 0.9 V at
-slow_hot, so the output peaks of 0.89 V there (below) sit where its
+slow_hot, so the output peaks of 0.90 V there (below) sit where its
 resistance already climbs.
 
 5. Margins at the signal peaks
@@ -156,27 +157,37 @@ in the following table, in mV.
      - 57
      - 55
    * - MF, low
+     - 28
+     - 24
      - 29
-     - 25
-     - 29
-     - 33
+     - 32
    * - M1, high
+     - 54
+     - 55
      - 47
-     - 47
-     - 40
-     - 34
+     - 41
    * - M2, high
-     - 50
-     - 50
+     - 57
+     - 58
+     - 51
      - 43
-     - 37
+   * - M1, low
+     - 46
+     - 44
+     - 34
+     - 28
    * - output peak, high
-     - 0.82 V
+     - 0.83 V
+     - 0.77 V
+     - 0.90 V
+     - 0.92 V
+   * - output peak, low
      - 0.76 V
-     - 0.89 V
-     - 0.91 V
+     - 0.69 V
+     - 0.83 V
+     - 0.85 V
 
 The bench also prints every node voltage, the overdrive of each mirror and
 replica device, the resistance of the bias resistors (1.09 to 1.35 MOhm for
 the 1.2 MOhm gate networks over the corners) and the CMFB amplifier's tail,
-input and output margins (0.17 V least, for the tail at slow_hot).
+input and output margins (0.16 V least, for the tail at slow_hot).

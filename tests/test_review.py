@@ -4,7 +4,7 @@
 
 import pytest
 
-from gurna.crossings import CrossingsError, table
+from gurna.crossings import CrossingsError, crossings, rst
 from gurna.mismatch import MismatchError, devices, group
 from gurna.review import ReviewError, split, split_table
 
@@ -59,29 +59,33 @@ def test_split_unknown_device():
 # Crossing tables
 # ------------------------------------------------------------------------------
 
-TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| gain, high range | at least 16, at most 20 | 16.997 | dB | corner | 16.997 | 16.997 | met on the schematic |
-"""
+SPECS = [{"name": "gain_high_typical", "figure": "ac.gain_high_db", "min": 16, "max": 20, "unit": "dB",
+          "corners": ["tt"]},
+         {"name": "gain_high", "figure": "ac.gain_high_db", "min": 16, "max": 20, "unit": "dB"},
+         {"name": "hd2_low", "figure": "hd2.low_dbc", "max": -40, "unit": "dBc"}]
 
 
-def test_table_rows(tmp_path):
-    path = tmp_path / "table.md"
-    path.write_text(TABLE)
-    assert table(path) == [["gain, high range", "at least 16, at most 20", "16.997", "dB", "corner",
-                            "16.997", "16.997", "met on the schematic"]]
+@pytest.mark.parametrize("samples", [[(-52.0, "schematic"), (-39.5, "schematic")],
+                                     [(-39.5, "schematic"), (-52.0, "schematic")]])
+def test_crossing_rows(samples):
+    found = {"gain_high": {"cold": [(16.58, "schematic")]},
+             "gain_high_typical": {"cold": [(16.58, "schematic")]},
+             "hd2_low": {"cold": samples, "hot": [(-45.0, "schematic")]}}
+    text = rst(SPECS, found, ["cold", "hot"], "abc1234", extracted=["gurna_core"])
+    assert "at commit abc1234, with the drawn cells extracted" in text
+    assert "     - gain_high\n     - ≥ 16 and ≤ 20 dB\n     - 16.58\n     - met" in text
+    assert "gain_high_typical" not in text
+    assert "   * - cold\n     - hd2_low\n     - ≤ -40 dBc\n     - -39.5\n     - missed" in text
+    assert "   * - hot\n     - hd2_low\n     - ≤ -40 dBc\n     - -45\n     - met" in text
 
 
-def test_table_garbled(tmp_path):
-    path = tmp_path / "table.md"
-    path.write_text(TABLE.replace("| met on the schematic |", "|"))
-    with pytest.raises(CrossingsError, match="eight columns"):
-        table(path)
-
-
-def test_table_missing(tmp_path):
-    with pytest.raises(CrossingsError):
-        table(tmp_path / "none.md")
+def test_crossing_corners(tmp_path):
+    path = tmp_path / "crossings.toml"
+    path.write_text('[[corner]]\nname = "cold"\n[[corner]]\nname = "hot"\n')
+    assert crossings(path) == ["cold", "hot"]
+    path.write_text('include = "signoff/gurna.toml"\n')
+    with pytest.raises(CrossingsError, match="no crossing corners"):
+        crossings(path)
 
 
 # ------------------------------------------------------------------------------
