@@ -1,0 +1,65 @@
+# ==============================================================================
+# test_datasheet.py   electrical characteristics of the datasheet
+# ==============================================================================
+
+import pytest
+
+from gurna.datasheet import DatasheetError, characteristics, crossing_worst, power, spread
+
+GAIN = {"name": "gain_high", "figure": "ac.gain_high_db", "min": 16, "max": 20, "unit": "dB",
+        "about": "differential gain at 5 MHz, high range"}
+HD2 = {"name": "hd2_high_mismatch", "figure": "hd2.high_dbc", "max": -40, "unit": "dBc", "about": "HD2"}
+MODEL = {"name": "model_gain_high", "figure": "model.gain_error_high_db", "max": 0.5, "unit": "dB"}
+
+
+def test_spread_over_corners():
+    found = {"tt": [(18.15, "schematic")], "fast_hot": [(17.51, "schematic")], "slow_cold": [(18.3, "schematic")]}
+    assert spread(GAIN, found) == (17.51, 18.15, 18.3)
+
+
+@pytest.mark.parametrize("samples", [[-59.0, -45.0, -52.0], [-45.0, -52.0, -59.0]])
+def test_spread_of_samples_takes_the_median_at_tt(samples):
+    found = {"tt": [(value, "schematic") for value in samples], "fast_hot": [(-41.1, "schematic")]}
+    assert spread(HD2, found) == (-59.0, -52.0, -41.1)
+
+
+@pytest.mark.parametrize("order", [[-41.0, -44.0], [-44.0, -41.0]])
+def test_crossing_worst_of_an_upper_limit(order):
+    found = {"hd2_high_mismatch": {"a": [(order[0], "schematic")], "b": [(order[1], "schematic")]}}
+    assert crossing_worst(HD2, found) == -41.0
+    assert crossing_worst(GAIN, found) is None
+
+
+def test_table_names_the_source_and_the_run():
+    found = {"gain_high": {"tt": [(18.15, "schematic")]}, "model_gain_high": {"tt": [(0.12, "schematic")]}}
+    crossed = {"gain_high": {"cold": [(16.58, "schematic")], "hot": [(19.9, "schematic")]}}
+    text = characteristics([GAIN, MODEL, HD2], found, crossed, ["gurna_core"], "the CI run of commit abc")
+    assert "from the CI run of commit abc" in text
+    assert "   * - gain_high\n     - differential gain at 5 MHz, high range\n     - ≥ 16 and ≤ 20 dB\n" \
+           "     - 18.15\n     - 18.15\n     - 18.15\n     - 19.9\n     - extracted, bias schematic" in text
+    assert "     - model against extracted, bias schematic" in text
+    assert "hd2_high_mismatch" not in text
+
+
+def test_power_per_corner(tmp_path):
+    for corner, value in (("tt", "0.5513"), ("fast_hot", "0.80")):
+        (tmp_path / "echo" / corner).mkdir(parents=True)
+        (tmp_path / "echo" / corner / "run.log").write_text(f"gain\npower_mw = {value}\n")
+    assert power(tmp_path, ("tt", "fast_hot")) == {"tt": 0.5513, "fast_hot": 0.8}
+
+
+def test_power_missing_or_garbled(tmp_path):
+    with pytest.raises(DatasheetError, match="run.log"):
+        power(tmp_path, ("tt",))
+    (tmp_path / "echo" / "tt").mkdir(parents=True)
+    (tmp_path / "echo" / "tt" / "run.log").write_text("power_mw = lots\n")
+    with pytest.raises(DatasheetError, match="lots"):
+        power(tmp_path, ("tt",))
+    (tmp_path / "echo" / "tt" / "run.log").write_text("no figure here\n")
+    with pytest.raises(DatasheetError, match="no power_mw"):
+        power(tmp_path, ("tt",))
+
+
+def test_spread_without_values():
+    with pytest.raises(DatasheetError, match="no values"):
+        spread(GAIN, {"tt": []})
