@@ -105,6 +105,50 @@ echo: netlists layout $(PACKAGES)
 	@echo "plot written to $(BUILD)/echo_tt.png"
 
 # ------------------------------------------------------------------------------
+# Datasheet characterization
+# ------------------------------------------------------------------------------
+# Outside CI, through characterization/datasheet.toml. Each signoff sim empties
+# its folder first, so the mismatch samples of psrr get a folder of their own.
+
+.PHONY: psrr recovery datasheet
+
+DATASHEET      := characterization/datasheet.toml
+DATASHEET_JOBS ?= 1
+DATASHEET_SIM   = signoff sim $(DATASHEET) -j $(DATASHEET_JOBS)
+LOCKED_CORNERS := tt,slow_cold,slow_hot,fast_hot
+SIM_RUNS       := $(BUILD)/signoff/datasheet.sim
+
+PSRR_RUN       := $(SIM_RUNS).psrr/spec/psrr
+PSRR_SAMPLES   := $(SIM_RUNS).psrr_mismatch/spec/psrr
+RECOVERY_RUN   := $(SIM_RUNS).recovery/spec/recovery
+CURVES_RUN     := $(SIM_RUNS).curves/spec/curves
+OFFSET_RUN     := $(SIM_RUNS).offset/spec/offset
+CMLOOP_RUN     := $(SIM_RUNS).cmloop/spec/cmloop/tt
+
+# Supply rejection at the locked corners and on 30 samples at typical
+psrr: netlists layout $(PACKAGES)
+	$(DATASHEET_SIM) psrr --corner $(LOCKED_CORNERS) --samples 0
+	$(DATASHEET_SIM) psrr --corner tt --samples 30 --out $(SIM_RUNS).psrr_mismatch
+	$(PYTHON) -m gurna.runs $(PSRR_RUN) $(PSRR_SAMPLES) --corners $(LOCKED_CORNERS) \
+	  --worst psrr_high_db=max --worst psrr_high_input_db=min \
+	  --worst psrr_low_db=max --worst psrr_low_input_db=min
+
+# Recovery from a 1 Vpp burst at the locked corners
+recovery: netlists layout $(PACKAGES)
+	$(DATASHEET_SIM) recovery --corner $(LOCKED_CORNERS) --samples 0
+	$(PYTHON) -m gurna.runs $(RECOVERY_RUN) --corners $(LOCKED_CORNERS) \
+	  --worst recover_5mv_us=max --worst recover_1mv_us=max
+
+# Typical curves into doc/datasheet_*.png
+datasheet: psrr recovery echo
+	$(DATASHEET_SIM) curves --corner $(LOCKED_CORNERS) --samples 0
+	$(DATASHEET_SIM) offset --corner tt
+	$(DATASHEET_SIM) cmloop --corner tt --samples 0
+	$(PYTHON) -m gurna.figures --out doc --commit $$(git describe --always --dirty --abbrev=7) \
+	  --curves $(CURVES_RUN) --psrr $(PSRR_RUN) --recovery $(RECOVERY_RUN) \
+	  --offset $(OFFSET_RUN) --echo $(BUILD)/echo_tt.png --cmloop $(CMLOOP_RUN)
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
