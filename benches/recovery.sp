@@ -30,15 +30,30 @@ vrange    range_drive 0 0
 rrange    range_drive low_range 1k
 
 .control
-* The source amplitude is set from the element's transfer at 5 MHz, so the pin
-* reaches 1 Vpp once the element has rung up.
+* The drive starts from the element's transfer at 5 MHz. The overloaded
+* follower pulls the pin about 9 % short of that, so a run of the burst alone
+* scales the drive once more to bring the pin to 1 Vpp.
 ac lin 1 5meg 5meg
 let drive = 0.5 / mag(v(in))
+set drive = $&drive
+alterparam amplitude = $drive
+reset
+
+save in
+tran 1n 3.2u 0 2n
+meas tran probe_top max v(in) from=2u to=3u
+meas tran probe_bottom min v(in) from=2u to=3u
+let drive = $drive / (probe_top - probe_bottom)
 alterparam amplitude = $&drive
 reset
 
 save outp outn in
 tran 1n 63u 0 2n
+meas tran pin_top max v(in) from=2u to=3u
+meas tran pin_bottom min v(in) from=2u to=3u
+let pin_vpp = pin_top - pin_bottom
+echo "pin_vpp = $&pin_vpp"
+
 let vout = v(outp) - v(outn)
 let vin = v(in)
 set wr_singlescale

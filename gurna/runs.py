@@ -18,27 +18,33 @@ class RunError(Exception):
     pass
 
 
-def printed(log):
-    """Every 'name = number' line of a run log; a name printed twice maps to None."""
-    log = Path(log)
-    if not log.is_file():
-        raise RunError(f"{log}: no such file")
+LOGS    = ("run.log", "post.log")
+
+
+def printed(folder):
+    """Every 'name = number' line of a run's deck and post logs; a name printed twice maps to None."""
+    folder = Path(folder)
+    if not (folder / LOGS[0]).is_file():
+        raise RunError(f"{folder}: no {LOGS[0]}")
     found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = PRINTED.fullmatch(line)
-        if match:
-            found[match[1]] = None if match[1] in found else float(match[2])
+    for log in LOGS:
+        if not (folder / log).is_file():
+            continue
+        for line in (folder / log).read_text(errors="replace").splitlines():
+            match = PRINTED.fullmatch(line)
+            if match:
+                found[match[1]] = None if match[1] in found else float(match[2])
     return found
 
 
-def figure(log, name):
-    found = printed(log)
+def figure(folder, name):
+    found = printed(folder)
     if name not in found:
-        raise RunError(f"{log}: no line '{name} = ...'")
+        raise RunError(f"{folder}: no line '{name} = ...' in {' or '.join(LOGS)}")
     if found[name] is None:
-        raise RunError(f"{log}: '{name}' is printed more than once")
+        raise RunError(f"{folder}: '{name}' is printed more than once")
     if not np.isfinite(found[name]):
-        raise RunError(f"{log}: '{name}' is not finite")
+        raise RunError(f"{folder}: '{name}' is not finite")
     return found[name]
 
 
@@ -66,7 +72,7 @@ def sample_figures(bench, corner, name):
     if corner not in samples:
         raise RunError(f"{bench}: no mismatch samples at {corner}")
     numbers = sorted(samples[corner])
-    return numbers, np.array([figure(samples[corner][number] / "run.log", name) for number in numbers])
+    return numbers, np.array([figure(samples[corner][number], name) for number in numbers])
 
 
 def worst(values, numbers, sense):
@@ -93,7 +99,7 @@ def table(benches, senses, corners=None):
         for corner in corners or sorted(nominal):
             if corner in nominal:
                 rows.append([f"{corner}, nominal"] +
-                            [f"{figure(nominal[corner] / 'run.log', name):.2f}" for name in names])
+                            [f"{figure(nominal[corner], name):.2f}" for name in names])
         for corner in corners or sorted(samples):
             if corner not in samples:
                 continue

@@ -131,7 +131,7 @@ def test_every_figure_is_written(tmp_path):
             "gain_low.txt": {"frequency": frequency, "gain_db": 10 - frequency / 3e7, "phase_deg": 0 * frequency},
             "noise_high.txt": {"frequency": frequency, "referred_nv": 10 + 1e6 / frequency}})
         corner_folder(psrr, corner, {
-            name: {"frequency": frequency, "supply_db": -45 + 0 * frequency}
+            name: {"frequency": frequency, "supply_db": -45 + 0 * frequency, "referred_db": 63 + 0 * frequency}
             for name in ("psrr_high.txt", "psrr_low.txt")})
         t = np.linspace(0, 63e-6, 6301)
         vout = np.where(t < 3e-6, 0.0, 0.03 * np.exp(-(t - 3e-6) / 8e-6))

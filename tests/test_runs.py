@@ -28,7 +28,7 @@ def bench(tmp_path):
 
 
 def test_printed_reads_echo_and_meas_lines(tmp_path):
-    found = printed(run(tmp_path / "tt", gain_high_db=18.154) / "run.log")
+    found = printed(run(tmp_path / "tt", gain_high_db=18.154))
     assert found["gain_high_db"] == 18.154
     assert found["supply5"] == -50.43941
     assert "TEMP" not in found
@@ -76,14 +76,28 @@ def test_sample_figures_in_sample_order(bench):
 
 def test_missing_figure(bench):
     with pytest.raises(RunError, match="no line"):
-        figure(bench / "tt" / "run.log", "gain_high_db")
+        figure(bench / "tt", "gain_high_db")
+
+
+def test_post_log_is_read(tmp_path):
+    folder = run(tmp_path / "tt", baseline_mv=0.0)
+    (folder / "post.log").write_text("recover_5mv_us = 13.68\nrecover_1mv_us = 25.05\n")
+    assert figure(folder, "recover_1mv_us") == 25.05
+    assert figure(folder, "baseline_mv") == 0.0
+
+
+def test_figure_in_both_logs(tmp_path):
+    folder = run(tmp_path / "tt", recover_5mv_us=13.0)
+    (folder / "post.log").write_text("recover_5mv_us = 13.68\n")
+    with pytest.raises(RunError, match="more than once"):
+        figure(folder, "recover_5mv_us")
 
 
 def test_figure_printed_twice(bench):
     log = bench / "tt" / "run.log"
     log.write_text(log.read_text() + "psrr_high_db = -40\n")
     with pytest.raises(RunError, match="more than once"):
-        figure(log, "psrr_high_db")
+        figure(bench / "tt", "psrr_high_db")
 
 
 def test_garbled_value_is_not_read(tmp_path):
@@ -91,12 +105,12 @@ def test_garbled_value_is_not_read(tmp_path):
     folder.mkdir()
     (folder / "run.log").write_text("psrr_high_db = -4x3.5\n")
     with pytest.raises(RunError):
-        figure(folder / "run.log", "psrr_high_db")
+        figure(folder, "psrr_high_db")
 
 
 def test_missing_log(tmp_path):
-    with pytest.raises(RunError, match="no such file"):
-        figure(tmp_path / "run.log", "x")
+    with pytest.raises(RunError, match="no run.log"):
+        figure(tmp_path, "x")
 
 
 def test_missing_corner(bench):
