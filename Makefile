@@ -146,7 +146,7 @@ datasheet: psrr recovery echo
 	$(DATASHEET_SIM) cmloop --corner tt --samples 0
 	$(PYTHON) -m gurna.figures --out doc --commit $$(git describe --always --dirty --abbrev=7) \
 	  --curves $(CURVES_RUN) --psrr $(PSRR_RUN) --recovery $(RECOVERY_RUN) \
-	  --offset $(OFFSET_RUN) --echo $(BUILD)/echo_tt.png --cmloop $(CMLOOP_RUN)
+	  --offset $(OFFSET_RUN) --echo $(BUILD)/echo_tt.png $(ECHO_RUN) --cmloop $(CMLOOP_RUN)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
