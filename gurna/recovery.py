@@ -65,9 +65,8 @@ def recovery_time(t, v, level, end, band):
 
 
 def measure(data, baseline_window, end):
-    for name in ("vout",):
-        if name not in data:
-            raise RecoveryError(f"the record holds no vector {name!r}")
+    if "vout" not in data:
+        raise RecoveryError("the record holds no vector 'vout'")
     t = data["time"]
     if baseline_window[1] > end:
         raise RecoveryError("the baseline window must close before the burst ends")

@@ -76,8 +76,8 @@ def test_read_loops_names_the_missing_files(tmp_path):
 
 
 def test_sweep_without_column(tmp_path):
+    sweep(tmp_path / "x.txt", {"frequency": [1, 2, 3], "loop_db": [3, 2, 1]})
     with pytest.raises(FigureError, match="no column loop_phase"):
-        sweep(tmp_path / "x.txt", {"frequency": [1, 2, 3], "loop_db": [3, 2, 1]})
         read_sweep(tmp_path / "x.txt", ["loop_db", "loop_phase"])
 
 
