@@ -36,6 +36,7 @@ option numdgt=7
 noise v(outp,outn) vecho dec 20 100k 100meg
 setplot noise1
 let density = onoise_spectrum
+save outp outn in
 ac dec 20 100k 100meg
 let referred_nv = noise1.density / mag(v(outp,outn) / v(in)) * 1e9
 meas ac noise5_nv find referred_nv at=5meg

@@ -34,6 +34,7 @@ rrange    range_drive low_range 1k
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+save outp outn in vdd
 
 foreach selection 0 1
   alterparam lowsel = $selection
