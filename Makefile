@@ -34,7 +34,7 @@ $(PACKAGES): requirements.txt
 # Netlists
 # ------------------------------------------------------------------------------
 
-.PHONY: all netlists layout plots symbols levels crossings review echo test clean
+.PHONY: all netlists layout model plots symbols levels crossings review echo sweeps test clean
 
 all: netlists layout
 
@@ -56,6 +56,16 @@ symbols:
 	  $(XSCHEM_RUN) --command "make_symbol xschem/$$cell.sch; exit" xschem/$$cell.sch >/dev/null 2>&1; \
 	  sed -i -e '0,/^K {type=subcircuit/s//K {type=subcircuit\ngenerator="make symbols, from xschem\/'$$cell'.sch"/' xschem/$$cell.sym; \
 	done
+
+# ------------------------------------------------------------------------------
+# Behavioural model
+# ------------------------------------------------------------------------------
+
+model: $(BUILD)/model/gurna_lna.osdi
+
+$(BUILD)/model/gurna_lna.osdi: model/gurna_lna.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -104,12 +114,16 @@ echo: netlists layout $(PACKAGES)
 	$(PYTHON) -m gurna.plot $(ECHO_RUN)/echo.txt --out $(BUILD)/echo_tt.png --switch 5e-6 $(ECHO_WINDOWS)
 	@echo "plot written to $(BUILD)/echo_tt.png"
 
+# Model over amplitude and frequency at every corner, with transistor checkpoints
+sweeps: netlists layout model $(PACKAGES)
+	$(PYTHON) -m gurna.sweeps --commit $$(git rev-parse --short HEAD)
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
 # Every configuration is run even after one fails, and any failure fails the test.
-test: netlists layout $(PACKAGES)
+test: netlists layout model $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
