@@ -28,12 +28,21 @@ OUTPUT_BAND = (1e6, 50e6)
 PIN_BAND    = (1e6, 10e6)
 PIN_DC      = 1e3
 TONE        = 5e6
+TONE_PEAK   = 0.03
+HD2_PERIODS = 10
+CLOCK_HARMONICS = 40
 
 # model parameters, in the order of the card
 PARAMETERS = ("cin", "rin", "vin_bias", "fc", "fp", "gm_high", "gm_low", "k2", "rcore_high", "rcore_low",
               "ravg", "cload",
               "vocm_high", "vocm_low", "rshunt", "roff", "vswitch", "vwidth",
               "noise_white", "noise_flicker", "idd", "ribias")
+
+LOADED_CORE = """\
+xcore     vdd 0 in outp outn vload inb vgate vsinkb junction     gurna_core
+xcmfb     vdd 0 outp outn vcm junction vload vload itail         gurna_cmfb
+xbias     vdd 0 ibias inb vgate vsinkb vcm itail low_range       gurna_bias"""
+MODEL_INSTANCE = "ndut      vdd 0 in outp outn low_range ibias    gurna_model"
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
@@ -76,12 +85,13 @@ def table(path, names):
     header = lines[0].split()
     if header[1:] != list(names):
         raise ModelError(f"{path}: vectors {header[1:]} where {list(names)} were expected")
+    rows = [line.split() for line in lines[1:]]
+    if any(len(row) != len(header) for row in rows):
+        raise ModelError(f"{path}: rows do not hold {len(header)} values")
     try:
-        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+        data = np.array([[float(field) for field in row] for row in rows])
     except ValueError:
         raise ModelError(f"{path}: a value is not a number") from None
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise ModelError(f"{path}: rows do not hold {len(header)} values")
     if not np.all(np.isfinite(data)):
         raise ModelError(f"{path}: NaN or an infinite value")
     return {name: data[:, column] for column, name in enumerate(["scale", *names])}
@@ -167,7 +177,7 @@ def fit_admittance(frequency, values, low=OUTPUT_BAND[0], high=OUTPUT_BAND[1]):
 
 
 def logistic(level, on, off, centre, width):
-    return off + (on - off) / (1 + np.exp(-(level - centre) / width))
+    return off + (on - off) / (1 + np.exp(np.clip(-(level - centre) / width, -500, 500)))
 
 
 def fit_turn_on(level, conductance):
@@ -186,8 +196,8 @@ def fit_turn_on(level, conductance):
     return on_fit * on, off_fit * on, centre, abs(width)
 
 
-def second_order(t, pin, current, f0=TONE, periods=10, count=hd2.HARMONICS):
-    """k2 of i = gm (v + k2 v2) from a tone at the pin and the current it drives."""
+def second_harmonic(t, pin, output, f0=TONE, periods=HD2_PERIODS, count=CLOCK_HARMONICS):
+    """V2 / (V1 X1) of an output against the tone X at the pin, as a complex number in 1/V."""
     t = np.asarray(t, dtype=float)
     start = t[-1] - periods / f0
     if start < t[0]:
@@ -203,14 +213,11 @@ def second_order(t, pin, current, f0=TONE, periods=10, count=hd2.HARMONICS):
         coefficients, *_ = np.linalg.lstsq(basis, np.asarray(signal, dtype=float)[inside], rcond=None)
         return coefficients[1::2] - 1j * coefficients[2::2]
 
-    # harmonic amplitude checks reuse the HD2 measure
-    hd2.harmonics(t, current, f0, periods, count)
+    # the HD2 measure's own checks: enough points, a clean tone
+    hd2.harmonics(t, output, f0, periods, count)
     tone = phasors(pin)[0]
-    response = phasors(current)
-    first = response[0] / tone
-    second = 2 * response[1] / tone ** 2
-    ratio = second / first
-    return math.copysign(abs(ratio), ratio.real)
+    response = phasors(output)
+    return response[1] / (response[0] * tone)
 
 
 # ------------------------------------------------------------------------------
@@ -401,6 +408,51 @@ def errors(found):
     return result
 
 
+def core_second_order(folder, header, netlist, parameters, osdi=OSDI, amplitude=TONE_PEAK):
+    """k2 from the core's HD2 into its loads, matched by the model in the same testbench."""
+    folder = Path(folder)
+    values = {"vpin": parameters["vin_bias"], "amplitude": amplitude}
+    trial = dict(parameters, k2=1.0)
+    runs = {"block": deck(BLOCKS / "core_loaded.sp", header, netlist,
+                          dict(values, dut=LOADED_CORE, osdi="")),
+            "trial": deck(BLOCKS / "core_loaded.sp", header, None,
+                          dict(values, dut=model_card(trial) + MODEL_INSTANCE,
+                               osdi=f"pre_osdi {Path(osdi).resolve()}"))}
+    ratios = {}
+    for name, text in runs.items():
+        run(folder / name, "core_loaded", text)
+        record = table(folder / name / "core_loaded.txt", ("pin", "output"))
+        try:
+            ratios[name] = second_harmonic(record["scale"], record["pin"], record["output"])
+        except hd2.Hd2Error as error:
+            raise ModelError(f"{name}/core_loaded.txt: {error}") from None
+
+    # The second harmonic grows linearly with k2 and leaves the first alone.
+    ratio = ratios["block"] / ratios["trial"]
+    block_dbc = 20 * math.log10(abs(ratios["block"]) * amplitude)
+    return math.copysign(abs(ratio), ratio.real), block_dbc
+
+
+def compare_hd2(folder, header, netlist, parameters, osdi=OSDI):
+    """HD2 of the model and of the channel in the channel's hd2 testbench."""
+    folder = Path(folder)
+    source = Path("benches") / "hd2.sp"
+    runs = {"model": with_model(deck(source, header), model_card(parameters), osdi),
+            "channel": deck(source, header, netlist)}
+    found = {}
+    for name, text in runs.items():
+        run(folder / name, "hd2", text)
+        for side in ("high", "low"):
+            try:
+                found[f"{name}_hd2_{side}_dbc"] = hd2.measure(folder / name / f"hd2_{side}.txt", TONE,
+                                                              HD2_PERIODS, count=CLOCK_HARMONICS)
+            except (hd2.Hd2Error, hd2.waveform.WaveformError) as error:
+                raise ModelError(str(error)) from None
+    for side in ("high", "low"):
+        found[f"hd2_error_{side}_db"] = abs(found[f"model_hd2_{side}_dbc"] - found[f"channel_hd2_{side}_dbc"])
+    return found
+
+
 def environment():
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD") if not os.environ.get(name)]
     if missing:
@@ -416,6 +468,8 @@ def main(argv=None):
                                      description="fit the model from block runs and compare it with the channel")
     parser.add_argument("--osdi", default=str(OSDI), help="compiled model")
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--hd2", action="store_true",
+                        help="fit the second-order term and compare HD2 in place of gain and noise")
     args = parser.parse_args(argv)
 
     try:
@@ -424,13 +478,20 @@ def main(argv=None):
         header, netlist, vdd = environment()
         folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ".")
         measured, (parameters, extra) = blocks(folder, header, netlist, vdd)
-        found = compare(folder, header, netlist, parameters, args.osdi)
-        agreement = errors(found)
+        if args.hd2:
+            parameters["k2"], block_dbc = core_second_order(folder, header, netlist, parameters, args.osdi)
+            found = compare_hd2(folder, header, netlist, parameters, args.osdi)
+            found["block_hd2_high_dbc"] = block_dbc
+        else:
+            found = compare(folder, header, netlist, parameters, args.osdi)
+            found = {**errors(found), **found}
+            # k2 is left at zero here and fitted by the hd2 comparison alone
+            parameters = {name: value for name, value in parameters.items() if name != "k2"}
     except (ModelError, RuntimeError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    for name, value in {**agreement, **found, **parameters, **extra}.items():
+    for name, value in {**found, **parameters, **extra}.items():
         print(f"{name} = {value:.6g}")
     return 0
 
