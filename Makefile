@@ -17,6 +17,7 @@ MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES := $(BUILD)/packages.stamp
+JOBS     ?= 1
 
 XSCHEM_RUN = HOME=$${HOME:-/tmp} $(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc \
              --tcl 'set undo_type memory'
@@ -116,7 +117,7 @@ echo: netlists layout $(PACKAGES)
 
 # Model over amplitude and frequency at every corner, with transistor checkpoints
 sweeps: netlists layout model $(PACKAGES)
-	$(PYTHON) -m gurna.sweeps --commit $$(git rev-parse --short HEAD)
+	$(PYTHON) -m gurna.sweeps --jobs $(JOBS) --commit $$(git rev-parse --short HEAD)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
