@@ -20,8 +20,6 @@ OSDI    = Path("build/model/gurna_lna.osdi")
 BLOCKS  = Path("benches/model")
 CHANNEL = Path("spice/gurna_lna.spice")
 
-BOLTZMANN = 1.380649e-23
-
 # fit bands
 NOISE_BAND  = (0.3e6, 30e6)
 OUTPUT_BAND = (1e6, 50e6)
@@ -312,8 +310,7 @@ def blocks(folder, header, netlist, vdd):
     measured.update(figures(text, ("i_cmfb",)))
     cmfb = table(folder / "cmfb_output.txt", ("side_re", "side_im"))
 
-    # The shunt runs at the low range's own vcm, because its transmission gate
-    # reads about 0.2 dB of gain apart between 0.70 V and that level.
+    # shunt at the low range's own vcm
     text = run(folder, "range", deck(BLOCKS / "range.sp", header, netlist,
                                      {"vdd": vdd, "common": measured["vcm_low"]}))
     measured.update(figures(text, ("i_range",)))

@@ -94,6 +94,8 @@ let referred = inoise_spectrum
 wrdata core_noise.txt referred
 
 * low range: the bias cell lowers vcm, and the outputs follow it
+* The core's output conductance rises by about a fifth at that level, which is
+* worth 0.15 dB of low-range gain, so gm and the output are run again there.
 alterparam lowsel = 1
 reset
 op
