@@ -32,7 +32,7 @@ CLOCK_HARMONICS = 40
 
 # model parameters, in the order of the card
 PARAMETERS = ("cin", "rin", "vin_bias", "fc", "fp", "gm_high", "gm_low", "k2", "rcore_high", "rcore_low",
-              "ravg", "cload",
+              "ravg", "cload_high", "cload_low",
               "vocm_high", "vocm_low", "rshunt", "roff", "vswitch", "vwidth",
               "noise_white", "noise_flicker", "idd", "ribias")
 
@@ -353,7 +353,10 @@ def fit(measured, core, core_low, output, output_low, noise, cmfb, shunt_on, shu
     parameters["rcore_high"] = 1 / core_g
     parameters["rcore_low"] = 1 / low_g
     parameters["ravg"] = 1 / cmfb_g
-    parameters["cload"] = core_c + cmfb_c + off_c + max(wires.values())
+    # The shunt's inner nodes sit at the differential null once the gate is
+    # closed, so its capacitance per side falls from tens of fF to a few.
+    parameters["cload_high"] = core_c + cmfb_c + off_c + max(wires.values())
+    parameters["cload_low"] = core_c + cmfb_c + on_c + max(wires.values())
     parameters["rshunt"] = 2 / on_g
     parameters["roff"] = 2 / max(abs(off_g), 1e-12)
     parameters["vocm_high"] = measured["vcm_high"]

@@ -33,7 +33,8 @@ module gurna_lna(vdd, vss, in, outp, outn, low_range, ibias);
     parameter real rcore_high    = 33e3    from (0:inf);   // Ohm  core output resistance per side, noiseless here, high range
     parameter real rcore_low     = 28e3    from (0:inf);   // Ohm  the same at the low range's output common mode
     parameter real ravg          = 6.2e3   from (0:inf);   // Ohm  averaging resistors per side, thermal noise
-    parameter real cload         = 0.3e-12 from [0:inf);   // F    capacitance per side to vss, wires included
+    parameter real cload_high    = 0.2e-12 from [0:inf);   // F    capacitance per side to vss, wires included, high range
+    parameter real cload_low     = 0.15e-12 from [0:inf);  // F    the same with the shunt closed
     parameter real vocm_high     = 0.7;                    // V    output common mode, high range
     parameter real vocm_low      = 0.66;                   // V    output common mode, low range
 
@@ -51,7 +52,7 @@ module gurna_lna(vdd, vss, in, outp, outn, low_range, ibias);
     parameter real idd           = 300e-6  from [0:inf);   // A    supply current, reference current excluded
     parameter real ribias        = 70e3    from (0:inf);   // Ohm  ibias pin to vss (mirror diode at its current)
 
-    real on, gm, gload, gshunt, vocm, tauc, taup, signal, current;
+    real on, gm, gload, gshunt, cload, vocm, tauc, taup, signal, current;
 
     analog begin
         tauc = 1.0 / (`M_TWO_PI * fc);
@@ -75,6 +76,7 @@ module gurna_lna(vdd, vss, in, outp, outn, low_range, ibias);
         gshunt = 2.0 * (on / rshunt + (1.0 - on) / roff);
         gm     = gm_high + on * (gm_low - gm_high);
         gload  = 1.0 / rcore_high + on * (1.0 / rcore_low - 1.0 / rcore_high) + 1.0 / ravg + gshunt;
+        cload  = cload_high + on * (cload_low - cload_high);
         vocm   = vocm_high + on * (vocm_low - vocm_high);
 
         // differential current out of outp, and into outn
