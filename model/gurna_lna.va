@@ -34,7 +34,7 @@ module gurna_lna(vdd, vss, in, outp, outn, low_range, ibias);
     parameter real rcore_low     = 28e3    from (0:inf);   // Ohm  the same at the low range's output common mode
     parameter real ravg          = 6.2e3   from (0:inf);   // Ohm  averaging resistors per side, thermal noise
     parameter real cload_high    = 0.2e-12 from [0:inf);   // F    capacitance per side to vss, wires included, high range
-    parameter real cload_low     = 0.15e-12 from [0:inf);  // F    the same with the shunt closed
+    parameter real cload_low     = 150e-15 from [0:inf);   // F    the same with the shunt closed
     parameter real vocm_high     = 0.7;                    // V    output common mode, high range
     parameter real vocm_low      = 0.66;                   // V    output common mode, low range
 
