@@ -4,16 +4,12 @@
 
 import argparse
 import glob
-import re
 import statistics
 import sys
 import tomllib
 from pathlib import Path
 
-from gurna import results
-
-POWER = re.compile(r"^power_mw = (\S+)$", re.M)
-
+from gurna import results, runs
 
 class DatasheetError(Exception):
     pass
@@ -49,20 +45,10 @@ def source(spec, by_corner, extracted):
 
 
 def power(folder, corners=results.CORNERS):
-    found = {}
-    for corner in corners:
-        path = Path(folder) / "echo" / corner / "run.log"
-        try:
-            match = POWER.search(path.read_text())
-        except OSError as error:
-            raise DatasheetError(f"{path}: {error.strerror}") from None
-        if not match:
-            raise DatasheetError(f"{path}: no power_mw line")
-        try:
-            found[corner] = float(match[1])
-        except ValueError:
-            raise DatasheetError(f"{path}: power_mw reads {match[1]!r}") from None
-    return found
+    try:
+        return {corner: runs.figure(Path(folder) / "echo" / corner, "power_mw") for corner in corners}
+    except runs.RunError as error:
+        raise DatasheetError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------

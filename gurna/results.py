@@ -9,7 +9,25 @@ import sys
 import tomllib
 from pathlib import Path
 
+from gurna import runs
+
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
+
+# rows that the model also gives, with the bench and figure of the model's own value
+MODELLED = {
+    "gain_high":       ("model", "model_gain_high_db"),
+    "gain_low":        ("model", "model_gain_low_db"),
+    "bandwidth_high":  ("model", "model_bw_high_mhz"),
+    "bandwidth_low":   ("model", "model_bw_low_mhz"),
+    "noise":           ("model", "model_avg_nv"),
+    "hd2_high":        ("modelhd2", "model_hd2_high_dbc"),
+    "hd2_low":         ("modelhd2", "model_hd2_low_dbc"),
+    "model_gain_high": ("model", "model_gain_high_db"),
+    "model_gain_low":  ("model", "model_gain_low_db"),
+    "model_noise":     ("model", "model_avg_nv"),
+    "model_hd2_high":  ("modelhd2", "model_hd2_high_dbc"),
+    "model_hd2_low":   ("modelhd2", "model_hd2_low_dbc"),
+}
 WHERE   = re.compile(r"^(\w+)(?: sample \d+|, sigma of \d+ samples)?$")
 
 
@@ -88,9 +106,33 @@ def status(spec, found, pending):
     return "met" if met else "missed"
 
 
-def markdown(specs, found, pending, extracted=()):
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | From | Status |",
-             "|---" * (len(CORNERS) + 4) + "|"]
+def modelled(folder, corners=CORNERS):
+    # the model's own figure of each modelled row, over the corners it ran at
+    found = {}
+    for row, (bench, name) in MODELLED.items():
+        values = []
+        for corner in corners:
+            run = Path(folder) / bench / corner
+            if run.is_dir():
+                try:
+                    values.append(runs.figure(run, name, ("command.log",)))
+                except runs.RunError as error:
+                    raise ResultsError(str(error)) from None
+        if values:
+            found[row] = values
+    if not found:
+        raise ResultsError(f"{folder}: no model runs")
+    return found
+
+
+def span(values):
+    return f"{values[0]:.4g}" if min(values) == max(values) else f"{min(values):.4g} to {max(values):.4g}"
+
+
+def markdown(specs, found, pending, extracted=(), model=None):
+    columns = CORNERS + (("model",) if model is not None else ())
+    lines = ["| Row | Limit | " + " | ".join(columns) + " | From | Status |",
+             "|---" * (len(columns) + 4) + "|"]
     for spec in specs:
         row = found.get(spec["name"], {})
         cells = []
@@ -99,10 +141,14 @@ def markdown(specs, found, pending, extracted=()):
                 cells.append(f"{worst(spec, [value for value, _ in row[corner]]):.4g}")
             else:
                 cells.append("")
+        if model is not None:
+            cells.append(span(model[spec["name"]]) if spec["name"] in model else "")
         sources = sorted({netlist for corner in row.values() for _, netlist in corner}) or ["none"]
         # signoff names a run "schematic" while any cell is; the drawn cells were extracted
         if extracted and sources == ["schematic"]:
             sources = ["extracted, bias schematic"]
+        if spec.get("figure", "").startswith("model") and sources != ["none"]:
+            sources = ["model against " + ", ".join(sources)]
         lines.append(f"| {spec['name']} | {limit(spec)} | " + " | ".join(cells)
                      + f" | {', '.join(sources)} | {status(spec, row, pending)} |")
     return "\n".join(lines) + "\n"
@@ -114,16 +160,18 @@ def main(argv=None):
     parser.add_argument("--configuration", default="signoff/gurna.toml")
     parser.add_argument("--values", default="build/signoff/gurna/spec/values.csv")
     parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--model", help="spec folder of the run, for the model's own figures")
     args = parser.parse_args(argv)
     try:
         specs = rows(args.configuration)
         extracted = drawn(args.configuration)
         found = values(args.values)
         pending = {line.split()[0] for line in Path(args.pending).read_text().splitlines() if line.strip()}
+        model = modelled(args.model) if args.model else None
     except (ResultsError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"results: {error}", file=sys.stderr)
         return 1
-    print(markdown(specs, found, pending, extracted), end="")
+    print(markdown(specs, found, pending, extracted, model), end="")
     return 0
 
 

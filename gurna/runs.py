@@ -21,13 +21,13 @@ class RunError(Exception):
 LOGS    = ("run.log", "post.log")
 
 
-def printed(folder):
-    """Every 'name = number' line of a run's deck and post logs; a name printed twice maps to None."""
+def printed(folder, logs=LOGS):
+    """Every 'name = number' line of a run's logs, the first of which must exist; a name printed twice maps to None."""
     folder = Path(folder)
-    if not (folder / LOGS[0]).is_file():
-        raise RunError(f"{folder}: no {LOGS[0]}")
+    if not (folder / logs[0]).is_file():
+        raise RunError(f"{folder}: no {logs[0]}")
     found = {}
-    for log in LOGS:
+    for log in logs:
         if not (folder / log).is_file():
             continue
         for line in (folder / log).read_text(errors="replace").splitlines():
@@ -37,10 +37,10 @@ def printed(folder):
     return found
 
 
-def figure(folder, name):
-    found = printed(folder)
+def figure(folder, name, logs=LOGS):
+    found = printed(folder, logs)
     if name not in found:
-        raise RunError(f"{folder}: no line '{name} = ...' in {' or '.join(LOGS)}")
+        raise RunError(f"{folder}: no line '{name} = ...' in {' or '.join(logs)}")
     if found[name] is None:
         raise RunError(f"{folder}: '{name}' is printed more than once")
     if not np.isfinite(found[name]):

@@ -53,10 +53,10 @@ def test_power_missing_or_garbled(tmp_path):
         power(tmp_path, ("tt",))
     (tmp_path / "echo" / "tt").mkdir(parents=True)
     (tmp_path / "echo" / "tt" / "run.log").write_text("power_mw = lots\n")
-    with pytest.raises(DatasheetError, match="lots"):
+    with pytest.raises(DatasheetError, match="no line 'power_mw"):
         power(tmp_path, ("tt",))
-    (tmp_path / "echo" / "tt" / "run.log").write_text("no figure here\n")
-    with pytest.raises(DatasheetError, match="no power_mw"):
+    (tmp_path / "echo" / "tt" / "run.log").write_text("power_mw = 0.5\npower_mw = 0.6\n")
+    with pytest.raises(DatasheetError, match="more than once"):
         power(tmp_path, ("tt",))
 
 

@@ -4,7 +4,7 @@
 
 import pytest
 
-from gurna.results import ResultsError, drawn, markdown, rows, status, values, worst
+from gurna.results import ResultsError, drawn, markdown, modelled, rows, status, values, worst
 
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -82,3 +82,40 @@ def test_rows_and_drawn_cells_through_includes(tmp_path):
         assert drawn("signoff/top.toml") == ["gurna_core"]
     finally:
         os.chdir(here)
+
+
+# ------------------------------------------------------------------------------
+# Model column
+# ------------------------------------------------------------------------------
+
+OTHERS = "model_gain_low_db = 10.1\nmodel_bw_high_mhz = 22.5\nmodel_bw_low_mhz = 57.1\nmodel_avg_nv = 10.6\n"
+
+
+def model_run(folder, bench, corner, text):
+    (folder / bench / corner).mkdir(parents=True)
+    (folder / bench / corner / "command.log").write_text(text + (OTHERS if bench == "model" else ""))
+
+
+@pytest.mark.parametrize("gains", [("18.19", "17.47"), ("17.47", "18.19")])
+def test_model_column(tmp_path, gains):
+    model_run(tmp_path, "model", "tt", f"gain_error_high_db = 0.04\nmodel_gain_high_db = {gains[0]}\n")
+    model_run(tmp_path, "model", "fast_hot", f"model_gain_high_db = {gains[1]}\n")
+    model = modelled(tmp_path)
+    assert sorted(model["gain_high"]) == [17.47, 18.19]
+    assert model["gain_low"] == [10.1, 10.1]
+    assert "hd2_high" not in model
+    found = {"gain_high": {"tt": [(18.15, "schematic")]}, "model_gain_high": {"tt": [(0.04, "schematic")]}}
+    specs = [{"name": "gain_high", "figure": "ac.gain_high_db", "min": 16, "max": 20, "unit": "dB"},
+             {"name": "model_gain_high", "figure": "model.gain_error_high_db", "max": 0.5, "unit": "dB"}]
+    table = markdown(specs, found, set(), ["gurna_core"], model)
+    assert "| gain_high | ≥ 16 and ≤ 20 dB | 18.15 |  |  |  | 17.47 to 18.19 | extracted, bias schematic | met |" in table
+    assert "| 0.04 |  |  |  | 17.47 to 18.19 | model against extracted, bias schematic | met |" in table
+
+
+def test_model_column_missing_runs(tmp_path):
+    with pytest.raises(ResultsError, match="no model runs"):
+        modelled(tmp_path)
+    model_run(tmp_path, "model", "tt", "gain_error_high_db = 0.04\nmodel_gain_high_db = 18.19\n")
+    (tmp_path / "modelhd2" / "tt").mkdir(parents=True)
+    with pytest.raises(ResultsError, match="command.log"):
+        modelled(tmp_path)
