@@ -4,7 +4,8 @@
 
 import pytest
 
-from gurna.datasheet import DatasheetError, characteristics, crossing_worst, power, spread
+from gurna.datasheet import (DatasheetError, characteristics, crossing_worst, fitted, model_table, parameters,
+                             power, spread)
 
 GAIN = {"name": "gain_high", "figure": "ac.gain_high_db", "min": 16, "max": 20, "unit": "dB",
         "about": "differential gain at 5 MHz, high range"}
@@ -63,3 +64,27 @@ def test_power_missing_or_garbled(tmp_path):
 def test_spread_without_values():
     with pytest.raises(DatasheetError, match="no values"):
         spread(GAIN, {"tt": []})
+
+
+def test_parameters_from_the_model(tmp_path):
+    source = tmp_path / "model.va"
+    source.write_text("    parameter real cin   = 1.0e-12 from [0:inf);   // F    pin capacitance to vss\n"
+                      "    parameter real gm_high = 0.74e-3;   // S    short-circuit transconductance\n"
+                      "    real on;\n")
+    assert parameters(source) == [("cin", "F", "pin capacitance to vss"),
+                                  ("gm_high", "S", "short-circuit transconductance")]
+    source.write_text("module empty; endmodule\n")
+    with pytest.raises(DatasheetError, match="no parameters"):
+        parameters(source)
+
+
+def test_fitted_parameters_per_corner(tmp_path):
+    for corner, gm in (("tt", "0.000746"), ("fast_hot", "0.000791")):
+        (tmp_path / "model" / corner).mkdir(parents=True)
+        (tmp_path / "model" / corner / "command.log").write_text(f"cin = 1.95e-13\ngm_high = {gm}\n")
+    values = fitted(tmp_path, ["cin", "gm_high"], ("tt", "fast_hot"))
+    assert values["fast_hot"]["gm_high"] == 0.000791
+    table = model_table([("cin", "F", "pin capacitance"), ("gm_high", "S", "transconductance")], values, "run A")
+    assert "   * - gm_high\n     - S\n     - 0.000746\n     - 0.000791\n     - transconductance" in table
+    with pytest.raises(DatasheetError, match="no line 'rin"):
+        fitted(tmp_path, ["rin"], ("tt",))
