@@ -4,7 +4,7 @@
 
 import pytest
 
-from gurna.datasheet import (DatasheetError, characteristics, crossing_worst, fitted, model_table, parameters,
+from gurna.datasheet import (AGREEMENT, DatasheetError, agreement_table, characteristics, crossing_worst, fitted, model_table, parameters,
                              power, spread)
 
 GAIN = {"name": "gain_high", "figure": "ac.gain_high_db", "min": 16, "max": 20, "unit": "dB",
@@ -88,3 +88,12 @@ def test_fitted_parameters_per_corner(tmp_path):
     assert "   * - gm_high\n     - S\n     - 0.000746\n     - 0.000791\n     - transconductance" in table
     with pytest.raises(DatasheetError, match="no line 'rin"):
         fitted(tmp_path, ["rin"], ("tt",))
+
+
+def test_agreement_table():
+    values = {"tt": {f"{side}_{name}": number for side, number in (("channel", 18.15), ("model", 18.19))
+                     for name, _ in AGREEMENT}}
+    table = agreement_table(values, "run A")
+    assert "   * - 5 MHz gain, high range (dB)\n     - 18.15 / 18.19" in table
+    with pytest.raises(KeyError):
+        agreement_table({"tt": {"channel_gain_high_db": 18.15}}, "run A")
