@@ -35,9 +35,22 @@ rrange    range_drive low_range 1k
 * Each state takes a voltage and a current injection. The loop gain is
 * T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v(driving)/v(driven) from the
 * first and Ti = i/(1 - i) from the second. Each range prints the worse of
-* the samplers tracking and holding.
+* the samplers tracking and holding, and each state's loop gain is written
+* to loop_RANGE_STATE.txt.
+set wr_singlescale
+set wr_vecnames
 foreach selection 0 1
+  if $selection eq 0
+    set range = high
+  else
+    set range = low
+  end
   foreach tracking 1 0
+    if $tracking eq 1
+      set state = track
+    else
+      set state = hold
+    end
     alterparam lowsel = $selection
     alterparam tracking = $tracking
     reset
@@ -56,9 +69,27 @@ foreach selection 0 1
     let loop = (tv*ti - 1)/(tv + ti + 2)
     let loop_db = db(loop)
     let loop_phase = 180/pi*cph(loop)
-    meas ac crossing when loop_db=0
-    meas ac phase find loop_phase at=crossing
-    let margin = 180 + phase
+    wrdata loop_{$range}_{$state}.txt loop_db loop_phase
+
+    * first point at or below 0 dB
+    let count = length(loop_db)
+    let index = vector(count)
+    let first = vecmin(index + count*(loop_db gt 0))
+
+    * margin at the crossing, interpolated as meas does
+    * The dominant pole lies below 1 kHz, so at 1 kHz a correct loop reads
+    * about -76 degrees at tt and an inverted one about +104. An inverted
+    * loop, or a latched one with no gain left, reads a margin of 0 rather
+    * than a failed meas.
+    let margin = 0
+    let start = loop_phase[0]
+    if start gt -135 and start lt 45 and first gt 0 and first lt count
+      let before = first - 1
+      let fraction = loop_db[before]/(loop_db[before] - loop_db[first])
+      let phase = loop_phase[before] + (loop_phase[first] - loop_phase[before])*fraction
+      let margin = 180 + phase
+    end
+
     if $tracking eq 1
       set worse = $&margin
     else
@@ -66,11 +97,7 @@ foreach selection 0 1
       if margin < worse
         let worse = margin
       end
-      if $selection eq 0
-        echo "pm_high_deg = $&worse"
-      else
-        echo "pm_low_deg = $&worse"
-      end
+      echo "pm_{$range}_deg = $&worse"
     end
   end
 end

@@ -36,11 +36,18 @@ tran 20n 200u 0 50n uic
 let error_p = abs(v(outp) - $final_p)
 let error_n = abs(v(outn) - $final_n)
 let error = error_p + (error_n - error_p) * (error_n gt error_p)
-meas tran settled when error=0.01 fall=last
-let settle_us = settled * 1e6
-let last = error[length(error) - 1]
-if last gt 0.01
-  let settle_us = 1000
+
+* last fall through 10 mV
+* Outputs that never come within 10 mV read 1000 us, past the 200 us record,
+* so a latched loop prints a failing figure rather than a failed meas.
+let count = length(error)
+let index = vector(count)
+let last = vecmax(index*(error gt 0.01))
+let settle_us = 1000
+if error[count - 1] le 0.01
+  let after = last + 1
+  let fraction = (error[last] - 0.01)/(error[last] - error[after])
+  let settle_us = (time[last] + (time[after] - time[last])*fraction) * 1e6
 end
 echo "settle_us = $&settle_us"
 .endc
