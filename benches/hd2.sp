@@ -26,11 +26,19 @@ vclock_in  clock_in 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
 vrange    range_drive 0 {lowsel*vdd}
 rrange    range_drive low_range 1k
 
+.save v(in) v(outp) v(outn)
+.options klu
+
 .control
 * The source amplitude is set from the element's transfer at 5 MHz so that the
-* pin swings 60 mVpp in the high range and 100 mVpp in the low range. Ten
-* periods up to 4 us are kept, well past the element's ring-up.
-option interp
+* pin swings 60 mVpp in the high range and 100 mVpp in the low range. The last
+* two periods before 2.2 us are fitted. The gate and reference networks still
+* drift then, and HD2 on the worst mismatch samples creeps by about 0.1 dB a
+* microsecond, so the record must not be cut shorter.
+*
+* The maximum step is 0.25 ns and the output is linearized onto the 0.2 ns
+* print grid, because option interp returns garbage once the maximum step
+* exceeds the print step.
 set wr_singlescale
 set wr_vecnames
 
@@ -39,8 +47,10 @@ ac lin 1 5meg 5meg
 let drive = 0.03/mag(v(in))
 alterparam amplitude = $&drive
 reset
-tran 0.2n 4u 1.9u
-wrdata hd2_high.txt v(outp)-v(outn)
+tran 0.2n 2.2u 1.7u 0.25n
+let output = v(outp) - v(outn)
+linearize output
+wrdata hd2_high.txt output
 
 * low range
 alterparam lowsel=1
@@ -49,7 +59,9 @@ ac lin 1 5meg 5meg
 let drive = 0.05/mag(v(in))
 alterparam amplitude = $&drive
 reset
-tran 0.2n 4u 1.9u
-wrdata hd2_low.txt v(outp)-v(outn)
+tran 0.2n 2.2u 1.7u 0.25n
+let output = v(outp) - v(outn)
+linearize output
+wrdata hd2_low.txt output
 .endc
 .end
