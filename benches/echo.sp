@@ -33,6 +33,9 @@ vclock_in  clock_in 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
 vrange    range_drive 0 pwl(0 0 5u 0 5.0001u {vdd})
 rrange    range_drive low_range 1k
 
+.save v(in) v(vdd) i(vdd) v(xsamplers.hold_p) v(xsamplers.hold_n) v(xsamplers.clock)
+.options klu
+
 .control
 * source amplitudes from the element's transfer at 5 MHz
 ac lin 1 5meg 5meg
