@@ -34,11 +34,9 @@ rrange    range_drive low_range 1k
 * pin swings 60 mVpp in the high range and 100 mVpp in the low range. The last
 * two periods before 2.2 us are fitted. The gate and reference networks still
 * drift then, and HD2 on the worst mismatch samples creeps by about 0.1 dB a
-* microsecond, so the record must not be cut shorter.
-*
-* The maximum step is 0.25 ns and the output is linearized onto the 0.2 ns
-* print grid, because option interp returns garbage once the maximum step
-* exceeds the print step.
+* microsecond, so the record must not be cut shorter. A step of 0.25 ns
+* already moves HD2 on some samples by 0.25 dB, so the step stays at 0.2 ns.
+option interp
 set wr_singlescale
 set wr_vecnames
 
@@ -47,10 +45,8 @@ ac lin 1 5meg 5meg
 let drive = 0.03/mag(v(in))
 alterparam amplitude = $&drive
 reset
-tran 0.2n 2.2u 1.7u 0.25n
-let output = v(outp) - v(outn)
-linearize output
-wrdata hd2_high.txt output
+tran 0.2n 2.2u 1.7u
+wrdata hd2_high.txt v(outp)-v(outn)
 
 * low range
 alterparam lowsel=1
@@ -59,9 +55,7 @@ ac lin 1 5meg 5meg
 let drive = 0.05/mag(v(in))
 alterparam amplitude = $&drive
 reset
-tran 0.2n 2.2u 1.7u 0.25n
-let output = v(outp) - v(outn)
-linearize output
-wrdata hd2_low.txt output
+tran 0.2n 2.2u 1.7u
+wrdata hd2_low.txt v(outp)-v(outn)
 .endc
 .end
