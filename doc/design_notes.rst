@@ -231,3 +231,41 @@ MIMs (2,756 um2), which cover its devices and its 2 MOhm resistor.
   and drops the pin from the .subckt line.
 - ngspice vectors made in one plot are gone after the next analysis, so the
   review benches keep values across analyses in ``set`` variables.
+
+16. Model gain in the low range
+-------------------------------
+
+The first fit took the core's transconductance and output conductance at the
+high range's output common mode only. The model then read the low range's
+gain 0.20 dB above the transistors at tt, 40 % of the 0.5 dB row. The range
+shunt run at the low range's own common mode (0.666 V against 0.70 V) moved
+its resistance by 0.08 % only, so the transmission gate was not the cause.
+At the lower common mode the core's output conductance rises by about a
+fifth and its gm falls by 0.4 %. The model bench now runs the core at both
+ranges' common mode (gm_low, rcore_low), which brought the error to 0.05 dB
+at tt (model bench, extracted, commit a0b0163).
+
+17. Second-order term of the model
+----------------------------------
+
+A second-order term fitted from the core's short-circuit current with its
+outputs held overstated the channel's HD2 by 9.5 dB (high) and 7.7 dB (low)
+at tt. Held outputs cut the common-mode loop that makes the junction's swing
+cancel (note 1). The term is now fitted from the core with its CMFB and bias
+cell driving the tracking samplers, which gives -57.1 against -58.5 dBc
+(high) and -51.9 against -51.5 dBc (low) at tt (modelhd2 bench, extracted).
+The term still does not follow the transistors over amplitude and frequency
+(doc/sweeps.rst), because the cancellation depends on the loop's response at
+the tone and its harmonic.
+
+18. Supply coupling through the deep n-well
+-------------------------------------------
+
+After extraction the supply rejection at 5 MHz fell from -51.8 dB (schematic)
+to -43.5 dB at tt. Magic extracts 50 fF from the follower's p-well, which is
+its source, to the deep n-well tied to vdd, and the source drives g1 through
+Cc. Removing that one capacitor from the extracted netlist restored -51.8 dB
+(psrr bench, commit 00a8380). The fix is to feed the deep n-well through an
+RC filter from vdd, since it draws only leakage. It would change the core's
+ports and layout and was not built in this revision, so the datasheet gives
+the figure as a known limit.

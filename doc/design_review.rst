@@ -194,3 +194,56 @@ columns.
      - One block in a loop over range and sampler state.
      - cmloop: the same 72.48 and 72.32 degrees at tt as before the change (schematic).
 
+
+5. Findings on the drawn channel
+--------------------------------
+
+A review ran the clean-clone CI, read the extracted netlists, and ran the
+project's benches and its own on the extracted channel at corners beyond the
+locked four. Each finding is listed with the same columns. Figures are from
+the extracted core, CMFB and range shunt with the bias cell as a schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test and figure
+   * - W1
+     - The clean-clone CI took 2.7 CPU-hours, nine tenths of it in 154 hd2 runs, against the 2 CPU-hours that a 2-core machine allows within CI's limit.
+     - high
+     - @@W1_FIX@@
+     - @@W1_TEST@@
+   * - W2
+     - On the extracted channel the crossings leave 1.0 dB of HD2 margin (high range, fast transistors at 85 C and 1.62 V) and 0.58 dB of echo gain margin, while make crossings had run on the schematic only.
+     - medium
+     - make crossings now runs the extracted cells, every crossing of a bench in one parallel run, and the thinnest echo-gain crossing is the row echo_high_crossing of signoff/gurna_crossing.toml, where every row carries its own corner.
+     - @@W2_TEST@@
+   * - W3
+     - The deep n-well, tied to vdd, couples the supply into the follower's source through 50 fF, so the supply rejection after extraction is about 8 dB worse than on the schematic.
+     - medium
+     - None in this revision; it is a known limit of the datasheet, with an RC-fed deep n-well named as the fix.
+     - make psrr (extracted, commit 00a8380): -43.5 dB nominal and -38.1 dB on the worst of 30 samples at tt (61.6 and 56.1 dB referred to the input), -41.4 to -51.6 dB over the corners. The schematic gives -51.8 dB, and the extracted netlist without that capacitor gives -51.8 dB as well.
+   * - W4
+     - After a 1 Vpp burst at the pin the outputs take about 25 us to return within 1 mV, set by the gate networks' 8.6 us.
+     - medium
+     - None; the recovery is measured and given in the datasheet with its cause, since a faster gate network would raise the noise.
+     - make recovery (extracted, samplers tracking, commit 00a8380): 13.2 to 16.0 us to 5 mV and 22.7 to 30.9 us to 1 mV over the locked corners, 14.6 and 25.8 us at tt.
+   * - W5
+     - The drawn cells take 0.0176 mm2 against 0.010 mm2 aimed at.
+     - low
+     - None; the datasheet gives each cell's area and what sets it (MC1 for HD2, the bias resistors for noise).
+     - @@W5_TEST@@
+   * - W6
+     - A model whose gain, noise or HD2 is fitted from the channel's own runs cannot fail its agreement rows, so the fault that must move a model figure could never be caught.
+     - high
+     - Every model parameter comes from block runs (core held at vcm, the CMFB's resistors, the shunt at the low range's common mode, the core into its loads for the second-order term); the channel's runs are only compared.
+     - @@W6_TEST@@
+   * - W7
+     - With the CMFB's inputs swapped the loop latches, and cmloop and startup void their runs with failed measures, which no planted fault can count as a catch.
+     - high
+     - @@W7_FIX@@
+     - @@W7_TEST@@

@@ -28,6 +28,7 @@ PIN_DC      = 1e3
 TONE        = 5e6
 TONE_PEAK   = 0.03
 HD2_PERIODS = 10
+BENCH_PERIODS = 2       # as the hd2 bench's post fits its shorter record
 CLOCK_HARMONICS = 40
 
 # model parameters, in the order of the card
@@ -445,7 +446,7 @@ def compare_hd2(folder, header, netlist, parameters, osdi=OSDI):
         for side in ("high", "low"):
             try:
                 found[f"{name}_hd2_{side}_dbc"] = hd2.measure(folder / name / f"hd2_{side}.txt", TONE,
-                                                              HD2_PERIODS, count=CLOCK_HARMONICS)
+                                                              BENCH_PERIODS, count=CLOCK_HARMONICS)
             except (hd2.Hd2Error, hd2.waveform.WaveformError) as error:
                 raise ModelError(str(error)) from None
     for side in ("high", "low"):

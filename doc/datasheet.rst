@@ -1,0 +1,561 @@
+.. ==============================================================================
+.. datasheet.rst   GURNA receive LNA datasheet
+.. ==============================================================================
+
+GURNA receive LNA
+=================
+
+1. Description
+--------------
+
+GURNA is the per-channel receive low-noise amplifier of a 2D-array ultrasound
+beamformer on SKY130 at 1.8 V. One bias current runs through an inductorless
+current-reuse stack. A source follower in deep n-well buffers the transducer
+element and is AC-coupled through MIM capacitors to one gate of an NMOS
+differential pair, whose tail is the follower's drain. pfet_01v8 current
+sources load the pair, and a five-transistor OTA holds the output common mode
+through res_high_po averaging resistors, which also set the high-range gain.
+A res_high_po shunt between the outputs, closed at its midpoint by a
+transmission gate, selects the low range from one pin.
+
+The features are listed below.
+
+- Two gain ranges from one CMOS pin: 18 dB for weak deep echoes and 10 dB for
+  near-field returns.
+- Second harmonic set by matching alone, with the pair and loads drawn in
+  common centroid.
+- About 0.55 mW at 1.8 V with the reference current, within 0.65 mW.
+- 1.62 to 1.98 V supply, 0 to 85 C.
+- Drives one NMOS sampling switch into 1 pF on each output at 40 MHz.
+- Core, common-mode feedback and range shunt drawn in Magic and judged after
+  extraction; a Verilog-A model, fitted per corner from block runs, carries
+  the long harmonic sweeps.
+
+2. Pins and block diagram
+-------------------------
+
+The pins of gurna_lna are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Description and level
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+   * - vss
+     - supply
+     - ground and substrate
+   * - in
+     - input
+     - transducer element, DC-biased inside at about 0.9 V through 1.2 MOhm
+   * - outp, outn
+     - output
+     - differential output, common mode 0.64 V (slow_cold) to 0.81 V (fast_hot)
+       in the high range and about 38 mV lower in the low range
+   * - low_range
+     - input
+     - CMOS level from the same supply; high selects the 10 dB range, low the
+       18 dB range
+   * - ibias
+     - input
+     - reference current into the pin, 10 uA at 27 C from a PTAT source (section
+       5.1); the pin sits at about 0.73 V
+
+The channel and its cells are shown below.
+
+.. code-block:: text
+
+    vdd ──────────┬──────────────────────────────────┬──────────
+              M5 load ◄────────── vload ─────────── M6 load
+                  │                                  │
+     outn ────────┼──Ravg──┬── vsense ──┬──Ravg─────┼──────── outp
+                  │        └─► OTA ◄── vcm + junction (Cp)
+                  │        Cm from vsense to the load gates
+                  ├──Rsh/2──── TG (low_range) ──Rsh/2┤
+                  │                                  │
+         g1 ──────┤ M1                           M2 ├────── g2 ──Rb── vgate, Cg2
+         │        └─────────────── junction ─────────┘
+    vgate─Rb                          │
+         Cc                    MF follower, deep n-well
+         └──────────── source ────────┤  gate = in ◄── transducer
+                                  MK sink ◄── vsink (filtered)
+    vss ──────────────────────────────┴──────────────────────────
+
+The cells are gurna_core (MK, MF, M1, M2, M5, M6, Cc, the gate networks and
+the vsink filter), gurna_cmfb (Ravg, the OTA, Cm and the reference from vcm
+and the junction), gurna_range (the shunt halves, the transmission gate and
+its buffer) and gurna_bias (the mirror from ibias and the replicas for in,
+vgate, vsink and vcm).
+
+3. Electrical characteristics
+-----------------------------
+
+The characteristics below hold from 1.62 to 1.98 V and 0 to 85 C with the
+testbench surroundings of every run: the transducer element (5 pF with a
+motional branch of 10 kOhm, 0.81 mH and 1.25 pF), a 10/0.15 um nfet_01v8
+sampler into a 1 pF MIM on each output, clocked at 40 MHz by two inverters
+with real edges, and the PTAT reference of section 5.1. Gains, amplitudes and
+noise are referred to the input pin. Min and Max are over the four locked
+corners (tt, slow_cold, slow_hot and fast_hot, with their samples where a row
+has them), Typ is tt (the median of its samples for a mismatch row), and
+Crossings is the worst over the crossings of section 3.2. The column From
+says which view gave each figure.
+
+@@CHARACTERISTICS_RUN@@
+
+.. include:: datasheet_characteristics.rst
+
+3.1 Power
+~~~~~~~~~
+
+Power is the supply current averaged over the echo bench's whole transient,
+with the reference current counted as drawn from vdd and the sampler clock on
+a supply of its own. Its limit (0.65 mW) holds at the typical corner. The
+power at every corner is given in the following table.
+
+.. include:: datasheet_power.rst
+
+3.2 Crossings
+~~~~~~~~~~~~~
+
+The locked corners pair slow transistors with high resistors and fast ones
+with low resistors. Five crossings pair each process with the other end of
+the supply, temperature or resistor range, and every block's shortest bench
+runs there by ``make crossings`` (doc/crossings.rst). Two of them stay in CI
+with the row that came closest to its limit: HD2 on mismatch in the low range
+with slow transistors at 0 C, 1.62 V and low resistors, and the high range's
+echo gain with fast transistors at 85 C, 1.62 V and low resistors.
+
+4. Typical curves
+-----------------
+
+The curves below are drawn by gurna/figures.py (``make datasheet``) and
+gurna/sweeps.py (``make sweeps``) from the run folders that each caption
+names. Every transistor curve is from the extracted core, CMFB and range shunt
+with the bias cell as a schematic, in the same testbench surroundings as
+section 3.
+
+4.1 Gain against frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The differential gain from the pin in both ranges at the four locked corners
+(curves bench, ``make datasheet`` at @@DATASHEET_COMMIT@@) is shown below.
+The gain falls by less than 0.3 dB from 100 kHz to 5 MHz, and the high range
+rolls off first because its outputs see the larger resistance.
+
+.. image:: datasheet_gain.png
+
+4.2 Second harmonic
+~~~~~~~~~~~~~~~~~~~
+
+HD2 against the input amplitude at 5 MHz and against frequency at the
+specification's amplitudes is shown below (model lines and extracted
+transistor checkpoints, ``make sweeps`` at commit a0b0163, table in
+doc/sweeps.rst). The dotted lines mark the amplitude at which the levels
+bench shows a stacked device leaving saturation (86 to 94 mVpp in the high
+range and 135 to 156 mVpp in the low range), past which only transistor
+points are given. The model matches the transistors at tt and 5 MHz, where
+its second-order term is fitted, and misses them by 3 to 21 dB elsewhere
+(section 7.3), so the transistor points are the figures to use.
+
+.. image:: hd2_sweeps.png
+
+4.3 Input noise density
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The input-referred noise density in the high range from 100 kHz to 100 MHz,
+from .noise with the samplers held tracking (``make datasheet`` at
+@@DATASHEET_COMMIT@@), is shown below. ngspice has no periodic noise
+analysis, so with the samplers clocked these curves are an estimate. The
+flicker noise of the pair and the follower lifts the density to about
+60 nV/rtHz at 100 kHz, while from 3 to 100 MHz it stays between 10 and
+12.5 nV/rtHz. The shaded band is the 1 to 10 MHz average of the noise row.
+
+.. image:: datasheet_noise.png
+
+4.4 Common-mode loop
+~~~~~~~~~~~~~~~~~~~~
+
+The loop gain and phase of the common-mode loop at tt, read by the Tian probe
+between the CMFB output and the load gates in both ranges with the samplers
+tracking and holding (cmloop bench, ``make datasheet`` at
+@@DATASHEET_COMMIT@@), are shown below.
+
+.. image:: datasheet_cmloop.png
+
+4.5 Echo record
+~~~~~~~~~~~~~~~
+
+The held samples of the typical echo run (``make echo``, echo bench at tt)
+are shown below over the whole record: a Hann-windowed 5 MHz burst of 60 mVpp
+at the pin in the high range, then 100 mVpp in the low range after low_range
+rises at 5 us.
+
+.. image:: datasheet_echo_tt.png
+
+4.6 Offset
+~~~~~~~~~~
+
+The untrimmed offset at the pair's gates over the 30 mismatch samples at tt
+(offset bench, ``make datasheet`` at @@DATASHEET_COMMIT@@) is shown below.
+
+.. image:: datasheet_offset.png
+
+5. Application notes
+--------------------
+
+5.1 Reference current
+~~~~~~~~~~~~~~~~~~~~~
+
+The channel takes 10 uA at 27 C into ibias from the chip's shared bias
+generator, which drives a PTAT voltage across a res_high_po resistor of the
+same die. The benches model it as 440.36 mV x T / 300.15 K across a
+W = 1.41 um, L = 190 um res_high_po (44 kOhm at tt), mirrored 1:1 into the
+pin. Every level inside is a replica current in resistors of the same kind,
+so the levels do not follow the resistor corner, while the current and with
+it every saturation voltage does. The transconductance then tracks the
+averaging resistors closely enough to hold the gain within its window. With a
+fixed 10 uA the low range's gain would reach 7.42 dB at fast_hot and miss its
+8 dB floor (``make review``, schematic, commit 2e36a61).
+
+5.2 Range switching
+~~~~~~~~~~~~~~~~~~~
+
+low_range is buffered inside gurna_range, so it can come straight from
+logic on the same supply. It closes the transmission gate between the two
+shunt halves, and it also lowers vcm by about 38 mV in the bias cell, because
+the low range keeps its best HD2 at a lower output common mode. The CMFB
+reference follows vcm through 2 MOhm and 3.2 pF, so the output common mode
+settles with a time constant of about 6.4 us after low_range changes, while
+the differential gain changes within a clock period. The echo bench switches
+the range 2 us before its low-range burst.
+
+5.3 Start-up
+~~~~~~~~~~~~
+
+After a 1 us supply ramp both outputs come within 10 mV of their operating
+point within 100 us at every corner (row startup). The gate networks of in,
+g1 and g2 (1.2 MOhm each) and the vsink filter (300 kOhm) set the time. The
+startup bench prints a settling time past its 200 us record where the outputs
+never settle, so a latched common-mode loop shows as a failing figure.
+
+5.4 Input coupling
+~~~~~~~~~~~~~~~~~~
+
+The element connects straight to in. The pin is biased inside at about 0.9 V
+through 1.2 MOhm from a follower replica, so the element must carry no DC
+path of its own. The input capacitance is set by the follower's gate
+(200/1 um) and is part of the model (section 7). The follower drives g1
+through 7.2 pF (Cc), and g2 is held at the same DC level through its own
+1.2 MOhm and a 7.3 pF MOS capacitor, so the coupling corner lies near 20 kHz.
+
+5.5 Overload recovery
+~~~~~~~~~~~~~~~~~~~~~
+
+A transmit pulse that leaks to the pin drives the channel far past its
+linear range. After a 1 Vpp, 1 us, 5 MHz burst at the pin the differential
+output returns to within 5 mV of its baseline in 13.2 to 16.0 us and within
+1 mV in 22.7 to 30.9 us over the locked corners (recovery bench, samplers
+tracking, ``make recovery``, extracted, commit 00a8380). The figures at each
+corner are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Within 5 mV (us)
+     - Within 1 mV (us)
+   * - tt
+     - 14.59
+     - 25.78
+   * - slow_cold
+     - 13.60
+     - 25.66
+   * - slow_hot
+     - 15.97
+     - 30.90
+   * - fast_hot
+     - 13.18
+     - 22.66
+
+The burst drives the follower and the pair out of their linear range, which
+leaves a net charge on Cc, and g1 returns through its gate network with a time
+constant of about 8.6 us (1.2 MOhm into Cc and the gate capacitance). At 1540 m/s, 25 us is a blind depth of about 19 mm below
+the transducer. A clocked run at tt reached 5 mV in 15.2 us, but the extracted
+outputs carry about 2.6 mVpp of differential clock ripple, so the 1 mV band is
+given with the samplers tracking only. The recovery transient is shown below.
+
+.. image:: datasheet_recovery.png
+
+5.6 Supply rejection
+~~~~~~~~~~~~~~~~~~~~
+
+The transfer from vdd to the differential output at 5 MHz, with the
+samplers tracking, is given in the following table (psrr bench,
+``make psrr``, extracted, commit 00a8380). Referred to the input it is the
+5 MHz gain minus that transfer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - High range (dB)
+     - Referred to the input (dB)
+     - Low range (dB)
+     - Referred to the input (dB)
+   * - tt
+     - -43.5
+     - 61.6
+     - -50.4
+     - 60.5
+   * - slow_cold
+     - -49.3
+     - 67.6
+     - -55.7
+     - 66.0
+   * - slow_hot
+     - -51.6
+     - 69.8
+     - -57.1
+     - 67.5
+   * - fast_hot
+     - -41.4
+     - 58.9
+     - -47.9
+     - 57.3
+   * - tt, worst of 30 samples
+     - -38.1
+     - 56.1
+     - -46.6
+     - 56.4
+
+The extraction sets most of it. The follower's p-well sits in a deep n-well
+tied to vdd, and Magic extracts 50 fF from the follower's source to vdd
+across that junction. The source drives g1 through Cc, so supply ripple
+reaches the pair as a differential input. The schematic gives -51.8 dB at
+tt, and the extracted netlist with that one capacitor removed gives the same
+-51.8 dB. Below 1 MHz the rejection falls to about -34 dB at 100 kHz (tt,
+high range) and -18 dB at slow_hot. The supply should be filtered for the channel, and a later revision
+can feed the deep n-well through an RC filter from vdd (section 8). Both
+views are shown below.
+
+.. image:: datasheet_psrr.png
+
+6. Layout
+---------
+
+The core, the CMFB and the range shunt are drawn by one Magic Tcl script each
+(layout/CELL.tcl, built by ``make layout``) and simulated from their
+extraction (capacitance only). The bias cell stays a schematic and is placed
+beside the core. The cells, their areas from the sign-off run of section 3
+and what sets each area are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 12 58
+
+   * - Cell
+     - Width x height
+     - Area
+     - What sets it
+   * - gurna_core
+     - 131.3 x 106.2 um
+     - @@AREA_CORE@@ um2
+     - MC1 on vsink (27 pF of nfet_01v8_lvt gate, 3,200 um2), kept for HD2;
+       the four bias resistors of the gate networks and the vsink filter
+       (about 3,200 um2), held by their noise; MC2 on g2 (900 um2). The Cc MIMs
+       (3,600 um2) lie over MC1.
+   * - gurna_cmfb
+     - 83.9 x 40.6 um
+     - @@AREA_CMFB@@ um2
+     - its two MIMs (Cm and the junction capacitor, 2,756 um2), over the
+       devices and the 2 MOhm reference resistor
+   * - gurna_range
+     - 12.4 x 20.3 um
+     - @@AREA_RANGE@@ um2
+     - the shunt halves and the transmission gate
+
+The matching that each cell carries is listed below.
+
+- gurna_core: the pair and the loads in common centroid, ABBA over BAAB in
+  units of two fingers, with a dummy at each end of every row; the follower
+  in its own deep n-well with its body on its source; Cc as a 2 x 2 MIM array.
+- gurna_cmfb: the input pair ABBA with a dummy finger at each end, the
+  averaging resistors interleaved ABBA, the mirror with a dummy at each end.
+- gurna_range: the shunt halves interleaved ABBA with a dummy at each end.
+
+The ports of each drawn cell are given in the following table, in um from
+the lower left corner of the cell, each as a label on metal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Port
+     - Layer
+     - x
+     - y
+   * - gurna_core
+     - vdd, outn, outp
+     - metal1
+     - 67.9, 71.1, 97.5
+     - 103.9, 104.7, 105.5
+   * - gurna_core
+     - vss, junction
+     - metal1
+     - 68.7, 70.3
+     - 25.2, 52.2
+   * - gurna_core
+     - inb, vsinkb
+     - metal1
+     - 11.0, 9.9
+     - 67.1
+   * - gurna_core
+     - in, vload
+     - metal2
+     - 66.7, 67.6
+     - 39.5, 94.5
+   * - gurna_core
+     - vgate
+     - metal3
+     - 38.9
+     - 72.1
+   * - gurna_cmfb
+     - vdd, outp, outn, vload, itail, vss
+     - metal2
+     - 83.7 (right edge)
+     - 29.2, 26.3, 27.1, 5.0, 31.7, 2.6
+   * - gurna_cmfb
+     - vcm
+     - metal1
+     - 0.2 (left edge)
+     - 1.9
+   * - gurna_cmfb
+     - junction, miller
+     - metal4
+     - 0.7, 83.6
+     - 20.3, 23.3
+   * - gurna_range
+     - outp, outn
+     - metal2
+     - 0.3 (left edge)
+     - 10.9, 9.8
+   * - gurna_range
+     - vdd, vss, low_range
+     - metal1
+     - 3.0, 1.5, 1.0
+     - 14.4, 11.0, 13.0
+
+The drawn cells are shown below (``make plots``, from the GDS, with the MIM
+layers hidden).
+
+.. image:: layout_gurna_core.png
+
+.. image:: layout_gurna_cmfb.png
+
+.. image:: layout_gurna_range.png
+
+7. Model
+--------
+
+The Verilog-A model (model/gurna_lna.va, compiled by OpenVAF with
+``make model``) has the ports of gurna_lna and drops into every testbench in
+place of the transistors. It is continuous-time only. The signal path is a
+pin load, a coupling high-pass, a transconductor with one pole and a
+second-order term, and an R || C load per side to the output common mode.
+
+7.1 Equations
+~~~~~~~~~~~~~
+
+The model's equations, with sigma the smooth range select, are given below.
+
+.. code-block:: text
+
+   pin          I(in) = cin dV(in)/dt + (V(in) - vin_bias) / rin
+   coupling     Vg = V(in) s tc / (1 + s tc),        tc = 1 / (2 pi fc)
+   pole         Vd = (Vg + vn) / (1 + s tp),         tp = 1 / (2 pi fp)
+   noise        vn^2 = noise_white + noise_flicker / f
+   gm           i = gm (Vd + k2 Vd^2), out of outp and into outn
+   select       sigma = 1 / (1 + exp(-(V(low_range) - vswitch) / vwidth))
+   load         G = 1/rcore + 1/ravg + 2 sigma/rshunt + 2 (1 - sigma)/roff
+   per side     I(out) = -/+ i + G (V(out) - vocm) + cload dV(out)/dt
+   supply       I(vdd) = idd,   I(ibias) = V(ibias) / ribias
+
+gm, rcore, cload and vocm move from their high-range to their low-range
+values with sigma. The load resistors carry their thermal noise, and the
+core's output resistance is noiseless because its noise is part of vn.
+
+7.2 Fit
+~~~~~~~
+
+The model bench (``model`` in signoff/gurna.toml) fits every parameter at
+each corner from block runs of the cells as they are signed off (core, CMFB
+and range shunt extracted, bias cell as a schematic) and never from a run of
+the whole channel, whose 5 MHz gain is only compared. The block runs are the
+core with its outputs held at vcm (transconductance against frequency, output
+admittance, short-circuit output noise, pin admittance, in both ranges'
+common mode), the CMFB's averaging resistors and output capacitance, and the
+range shunt at the low range's own common mode. The second-order term is
+fitted in the modelhd2 bench from a transient of the core, the CMFB and the
+bias cell driving the tracking samplers at 60 mVpp. The fitted parameters at
+each corner are given in the following table.
+
+.. include:: datasheet_model.rst
+
+7.3 Agreement
+~~~~~~~~~~~~~
+
+The model against the transistors in the channel's own ac and noise
+testbenches at each corner is given in the following table. The rows
+model_gain_high and model_gain_low hold the 5 MHz gain within 0.5 dB, and
+the project's row model_noise holds the noise within 1 dB.
+
+.. include:: datasheet_agreement.rst
+
+At tt the model's HD2 is @@MODEL_HD2_HIGH@@ dBc in the high range and
+@@MODEL_HD2_LOW@@ dBc in the low range (modelhd2 bench), within 3 dB of the
+transistors (rows model_hd2_high and model_hd2_low). Away from that point it
+is not a good predictor. Over amplitude and frequency it misses the
+transistor checkpoints by 3 to 21 dB at most points (doc/sweeps.rst),
+because the channel's HD2 is a partial cancellation that depends on the
+common-mode loop's response at the tone and its harmonic, which a static
+second-order term cannot carry, and the fitted term even changes sign at
+slow_hot and fast_hot. The high range's agreement at tt is also a weak test,
+because the block that fits k2 differs from the channel only by the range
+shunt and the source at the pin, and the low range is the independent check.
+
+8. Known limits
+---------------
+
+The limits below are known and are not hidden by any row.
+
+- Stretch rows. HD2 at typical without mismatch meets -50 dBc in both
+  ranges. The noise stretch of 9 nV/rtHz at typical is missed
+  (@@NOISE_TT@@ nV/rtHz); three sizing attempts reached 9.96 nV/rtHz at best,
+  and the 9 nV/rtHz would need the pair's gm nearly doubled, which the power
+  row does not allow (design notes, note 12).
+- Thinnest margins. HD2 on mismatch has @@HD2_MARGIN@@ dB of margin
+  (@@HD2_WORST@@ dBc, high range, fast_hot). At the crossings the high
+  range's echo gain with fast transistors at 85 C and 1.62 V with low
+  resistors keeps 0.58 dB over its 16 dB floor, and is a CI row.
+- Supply rejection is -43.5 dB at 5 MHz at tt and -38.1 dB on the worst
+  mismatch sample, set by the deep n-well's coupling to vdd (section 5.6).
+  Feeding the deep n-well through an RC filter from vdd, which draws only
+  leakage, would remove most of it; it is not built.
+- Overload recovery takes up to 31 us to 1 mV (section 5.5), a blind depth
+  of up to 24 mm after a transmit pulse at the pin.
+- Area. The three drawn cells take @@AREA_TOTAL@@ um2 against the
+  10,000 um2 aimed at (section 6). Halving MC1 would cost 3 to 4 dB of
+  low-range HD2 (design notes, note 11).
+- Estimates. The routes between cells are estimated wire loads in the top
+  level (20 fF on each output and 3 to 25 fF elsewhere), and the bias cell is
+  a schematic. Noise with the samplers clocked is estimated from .noise with
+  them tracking, because ngspice has no periodic noise analysis and its
+  devices are silent in transient.
+- The model's HD2 holds only at its fitted point (section 7.3), and it has
+  no compression, so the HD2 curves past the saturation marks are
+  transistor points.
