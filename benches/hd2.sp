@@ -8,6 +8,10 @@
 
 .param lowsel=0 amplitude=0.1
 
+* both ranges, or with high_range=0 the low range alone
+.param high_range=1
+.csparam high_range={high_range}
+
 * ------------------------------------------------------------------------------
 * Channel and its surroundings
 * ------------------------------------------------------------------------------
@@ -41,12 +45,14 @@ set wr_singlescale
 set wr_vecnames
 
 * high range
-ac lin 1 5meg 5meg
-let drive = 0.03/mag(v(in))
-alterparam amplitude = $&drive
-reset
-tran 0.2n 2.2u 1.7u
-wrdata hd2_high.txt v(outp)-v(outn)
+if high_range > 0
+  ac lin 1 5meg 5meg
+  let drive = 0.03/mag(v(in))
+  alterparam amplitude = $&drive
+  reset
+  tran 0.2n 2.2u 1.7u
+  wrdata hd2_high.txt v(outp)-v(outn)
+end
 
 * low range
 alterparam lowsel=1

@@ -29,6 +29,7 @@ vrange    range_drive 0 {vdd}
 rrange    range_drive low_range 1k
 
 .save v(outp) v(outn) v(in) v(xdut.xchannel.xcore.g1) v(xdut.xchannel.xcore.g2)
+.options klu
 
 .control
 ac lin 1 5meg 5meg

@@ -28,7 +28,7 @@ MODELLED = {
     "model_hd2_high":  ("modelhd2", "model_hd2_high_dbc"),
     "model_hd2_low":   ("modelhd2", "model_hd2_low_dbc"),
 }
-WHERE   = re.compile(r"^(\w+)(?: sample \d+|, sigma of \d+ samples)?$")
+WHERE   = re.compile(r"^(\w+)(?: \w+=\S+)*(?: sample \d+|, sigma of \d+ samples)?$")
 
 
 class ResultsError(Exception):

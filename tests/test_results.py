@@ -29,10 +29,12 @@ def test_values_by_corner(tmp_path):
     path.write_text(HEADER + "hd2_high_mismatch,tt sample 1,-52,dBc,schematic\n"
                     "hd2_high_mismatch,tt sample 2,-41.5,dBc,schematic\n"
                     'offset_sigma,"tt, sigma of 30 samples",0.94,mV,schematic\n'
-                    "gain_high,fast_hot,17.4,dB,schematic\n")
+                    "gain_high,fast_hot,17.4,dB,schematic\n"
+                    "hd2_low_mismatch_crossing,cold high_range=0 sample 2,-46.75,dBc,schematic\n")
     found = values(path)
     assert [value for value, _ in found["hd2_high_mismatch"]["tt"]] == [-52, -41.5]
     assert found["offset_sigma"]["tt"] == [(0.94, "schematic")]
+    assert found["hd2_low_mismatch_crossing"]["cold"] == [(-46.75, "schematic")]
     table = markdown([{"name": "hd2_high_mismatch", "max": -40, "unit": "dBc"}], found, set())
     assert "| hd2_high_mismatch | ≤ -40 dBc | -41.5 |  |  |  | schematic | met |" in table
 
