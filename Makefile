@@ -169,9 +169,14 @@ datasheet: psrr recovery echo
 # ------------------------------------------------------------------------------
 
 # Every configuration is run even after one fails, and any failure fails the test.
+# At most four runs go at once: eight extracted channels on eight cores slowed
+# each other through the shared caches, one hd2 run taking 99 s of CPU against
+# 70 s beside four others.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+
 test: netlists layout model $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config -j $(SIGNOFF_JOBS) || status=1; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

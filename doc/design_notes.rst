@@ -269,3 +269,34 @@ Cc. Removing that one capacitor from the extracted netlist restored -51.8 dB
 RC filter from vdd, since it draws only leakage. It would change the core's
 ports and layout and was not built in this revision, so the datasheet gives
 the figure as a known limit.
+
+19. Cost of the hd2 bench
+-------------------------
+
+The 154 hd2 runs of CI took nine tenths of its CPU time. Saving only the pin
+and the outputs and solving with KLU cut one run by about a fifth with no
+change to any figure. A record that ends at 2.2 us with its last two periods
+fitted cut the time points by 45 % in all. A shorter record does not serve,
+because the gate and reference networks still drift after the tone starts and
+HD2 on the worst mismatch samples creeps by about 0.1 dB a microsecond. A
+larger maximum step does not serve either: 0.25 ns moved HD2 on one sample by
+0.25 dB, and ngspice's ``option interp`` writes wrong points once the maximum
+step exceeds the print step. The same 0.5 ns step in the 60 us hd2long record
+moved its gate drift from 0.025 to 0.33 mV, so that record keeps 0.2 ns and
+takes KLU alone. Gear integration with a 0.4 to 0.6 ns step saved a further
+quarter but moved HD2 at tt and on slow_cold sample 4 by up to 0.15 dB, so
+it was not kept. Eight extracted channels on eight cores slowed one another,
+one hd2 run taking 99 s of CPU against 70 s beside four others, so signoff
+runs at most four at once.
+
+20. A latched common-mode loop voided its benches
+-------------------------------------------------
+
+With the CMFB's sense inverted the loop latches, its 1 kHz loop gain reads
+-162 dB, and no 0 dB crossing exists. cmloop's ``meas`` of the crossing then
+failed, which is an ngspice error that voids the run, and startup's settle
+``meas`` failed the same way. Both benches now find the crossing and the last
+settle by vector operations, cmloop checks that the loop's phase at 1 kHz
+lies within -135 to +45 degrees (a correct loop reads -63 to -78 degrees at
+every corner), and each prints a failing figure (a margin of 0, a settling
+time of 1000 us past the 200 us record) in place of a failed measure.

@@ -215,8 +215,8 @@ the extracted core, CMFB and range shunt with the bias cell as a schematic.
    * - W1
      - The clean-clone CI took 2.7 CPU-hours, nine tenths of it in 154 hd2 runs, against the 2 CPU-hours that a 2-core machine allows within CI's limit.
      - high
-     - @@W1_FIX@@
-     - @@W1_TEST@@
+     - The hd2 bench saves only the pin and the outputs, solves with KLU and ends its record at 2.2 us with two periods fitted (45 % fewer time points, 47 to 60 % less CPU); the crossing's hd2 samples run the low range alone; hd2long takes KLU; echo saves only its probed nodes, takes KLU and a 0.2 ns step; signoff runs at most four at once (design notes, note 19).
+     - HD2 before and after the hd2 change (extracted, signoff sim -j 4): tt -58.52 to -58.53 and -51.51 to -51.51 dBc; fast_hot sample 13 -41.14 to -41.22 and -45.44 to -45.49; slow_cold sample 4 -49.40 to -49.40 and -44.35 to -44.33. Over every run of the four corners and the crossing, the worst and nominal figures moved by more than 0.1 dB only for slow_cold nominal high (+0.17 dB) and tt sample 13 high (-0.14 dB), both 5 dB or more inside the limit, and samples 16 to 22 dB inside it (slow_cold samples 1, 5, 7 and 13) moved by 0.3 to 0.5 dB. hd2long with KLU: -51.42 dBc and 0.0253 mV as before, 670 to 502 s. echo with a 0.2 ns step: gains within 0.003 dB at tt and fast_hot, 144 to 81 s. @@W1_CI@@
    * - W2
      - On the extracted channel the crossings leave 1.0 dB of HD2 margin (high range, fast transistors at 85 C and 1.62 V) and 0.58 dB of echo gain margin, while make crossings had run on the schematic only.
      - medium
@@ -241,9 +241,9 @@ the extracted core, CMFB and range shunt with the bias cell as a schematic.
      - A model whose gain, noise or HD2 is fitted from the channel's own runs cannot fail its agreement rows, so the fault that must move a model figure could never be caught.
      - high
      - Every model parameter comes from block runs (core held at vcm, the CMFB's resistors, the shunt at the low range's common mode, the core into its loads for the second-order term); the channel's runs are only compared.
-     - @@W6_TEST@@
+     - model bench at every corner (extracted, bias schematic): 5 MHz gain within 0.04 to 0.08 dB high and 0.01 to 0.07 dB low, noise within 0.2 to 0.42 dB (commit a0b0163). The planted fault range_select_grounded, a slip between cells that no block run sees, moves gain_error_low_db to 7.74 dB at tt (signoff sim on a patched copy); the closing CI run catches it at every corner.
    * - W7
      - With the CMFB's inputs swapped the loop latches, and cmloop and startup void their runs with failed measures, which no planted fault can count as a catch.
      - high
-     - @@W7_FIX@@
-     - @@W7_TEST@@
+     - cmloop and startup find the crossing and the settle by vector operations with no measure that can fail; cmloop checks the loop's phase at 1 kHz and prints a margin of 0 for a wrong sign or no crossing, and startup prints 1000 us for outputs that never settle. The planted fault cmfb_drains_swapped inverts the CMFB's sense in both its schematic and its layout script.
+     - cmloop on the good channel, extracted: 72.45 and 72.29 degrees at tt, unchanged at every corner; startup 64.1 us. On a patched copy (LVS still matches): cmloop 0 and 0 degrees, no voided run; startup 25.8 us, which passes, so cmloop is the row that catches it. signoff's fault run failed cm_phase_margin_high with 0 degrees at all four corners.

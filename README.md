@@ -1,5 +1,7 @@
 # GURNA
 
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+
 GURNA is the per-channel receive LNA of a 2D-array ultrasound beamformer on
 SKY130 at 1.8 V. One bias current runs through an inductorless current-reuse
 stack: a source follower in deep n-well buffers the transducer element, its
@@ -148,13 +150,20 @@ The tests run the Python measures' unit tests and then the whole sign-off:
     make test
 
 Both install the Python packages that they use (`requirements.txt`) and build
-the netlists and layouts first. CI runs `.ci/run`, which installs make,
-checks for the tools, runs `make test` and prints `signoff/pending`.
+the netlists, layouts and the compiled model first. `make test` runs signoff
+on every configuration in `signoff/`, at most four runs at once
+(`SIGNOFF_JOBS`). CI runs `.ci/run`, which installs make, checks for the
+tools, runs `make test` and prints `signoff/pending`. @@CI_TIME@@
 
 The following targets run outside CI.
 
 | Target | Runs |
 |---|---|
+| `make model` | compiles the Verilog-A model into `build/model` |
+| `make sweeps` | the model's HD2 over amplitude and frequency at every corner, with transistor checkpoints (doc/sweeps.rst, doc/hd2_sweeps.png) |
+| `make psrr` | supply rejection at every corner and on 30 samples at typical |
+| `make recovery` | recovery after a 1 Vpp burst at the pin, at every corner |
+| `make datasheet` | psrr, recovery, echo and the curves, offset and cmloop runs, then the datasheet's plots (doc/datasheet_*.png) |
 | `make levels` | thresholds, node levels and the stack's margins at every corner (doc/levels.rst) |
 | `make crossings` | levels and each block's shortest bench at the five crossings, writing doc/crossings_table.rst |
 | `make review` | noise split by device group, single-device noise, the gain with a fixed reference, and the common-mode loop over the vcm window |
@@ -163,21 +172,24 @@ The following targets run outside CI.
 
 `python3 -m gurna.mismatch RUN --range high --out DIR` splits the HD2 of one
 mismatch sample by device group, from a run folder of the hd2 bench.
+`python3 -m gurna.datasheet --run NAME` writes the datasheet's tables from a
+sign-off run, and `python3 -m gurna.results --model build/signoff/gurna/spec`
+the results table above.
 
 ## 5. Tools
 
 `signoff` is a tool that the project needs: it runs the benches at every
 corner and on mismatch samples, checks DRC and LVS of the drawn cells,
-extracts them, and holds each figure to the specification. Its last line is
-the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
-everything that failed is listed in `signoff/pending`.
+extracts them, plants the faults in copies of the project, and holds each
+figure to the specification. Its last line is the verdict, and only
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
+listed in `signoff/pending`.
 
-The flow also needs ngspice, xschem, Magic, make and the SKY130 kit under
-`$PDK_ROOT` (sky130A); signoff itself uses Magic, Netgen and KLayout. The
-Python measures need numpy, pytest and matplotlib (`requirements.txt`), and
-`make plots` a Python with the klayout module (`$PYTHON_EXE`). The
-specification names scipy as well; no measure uses it yet, so it is not
-installed.
+The flow also needs ngspice, xschem, Magic, OpenVAF (for the model), make and
+the SKY130 kit under `$PDK_ROOT` (sky130A); signoff itself uses Magic, Netgen
+and KLayout. The Python measures need numpy, scipy, pytest and matplotlib
+(`requirements.txt`), and `make plots` a Python with the klayout module
+(`$PYTHON_EXE`).
 
 ## 6. Files
 
@@ -187,11 +199,14 @@ The source files are listed in the following table.
 |---|---|
 | `xschem/*.sch`, `*.sym` | leaf cells: gurna_core, gurna_cmfb, gurna_range, gurna_bias |
 | `spice/gurna_lna.spice` | top level with the estimated routes between cells |
+| `model/gurna_lna.va` | Verilog-A model of the channel |
 | `layout/*.tcl`, `plot.py` | Magic scripts of the drawn cells, and their pictures |
 | `benches/*.sp` | ngspice testbenches, block benches (core, cmfb, range) and `parts.spice` with the transducer, samplers, clock driver and reference |
+| `benches/model/` | block and model decks of the model benches |
 | `benches/review/` | benches of `make review` |
-| `gurna/` | HD2, echo-gain, levels, crossing, review and mismatch measures, the echo plot and the results table |
-| `tests/` | unit tests of the measures, with cases in `tests/cases` and the planted fault in `tests/faults` |
-| `signoff/` | sign-off configurations (channel, three drawn cells, crossing), the locked limits, shared cell views in `parts/` and `pending` |
+| `gurna/` | HD2, echo-gain, recovery, levels, crossing, review and mismatch measures, the model's fit and sweeps, the plots and the results and datasheet tables |
+| `tests/` | unit tests of the measures, with cases in `tests/cases` and the planted faults in `tests/faults` |
+| `signoff/` | sign-off configurations (channel, three drawn cells, crossings), the locked limits, shared cell views in `parts/` and `pending` |
+| `characterization/` | the datasheet's configuration, outside CI |
 | `crossings/` | the crossing corners, run by `make crossings` |
-| `doc/` | levels, crossings, mismatch split, design review and design notes |
+| `doc/` | datasheet, levels, crossings, sweeps, mismatch split, design review and design notes |
