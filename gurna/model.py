@@ -43,7 +43,6 @@ xcmfb     vdd 0 outp outn vcm junction vload vload itail         gurna_cmfb
 xbias     vdd 0 ibias inb vgate vsinkb vcm itail low_range       gurna_bias"""
 MODEL_INSTANCE = "ndut      vdd 0 in outp outn low_range ibias    gurna_model"
 
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
 class ModelError(Exception):
@@ -55,18 +54,13 @@ class ModelError(Exception):
 # ------------------------------------------------------------------------------
 
 def figures(text, required=()):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise ModelError(f"figure {match[1]} reads {match[2]!r}, not a number") from None
+    try:
+        found = levels.parse(text)
+    except levels.LevelsError as error:
+        raise ModelError(str(error)) from None
+    for name, value in found.items():
         if not math.isfinite(value):
-            raise ModelError(f"figure {match[1]} is {value}")
-        found[match[1]] = value
+            raise ModelError(f"figure {name} is {value}")
     missing = [name for name in required if name not in found]
     if missing:
         raise ModelError(f"figures {', '.join(missing)} were not printed")
