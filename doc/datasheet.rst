@@ -143,7 +143,7 @@ section 3.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The differential gain from the pin in both ranges at the four locked corners
-(curves bench, ``make datasheet`` at @@DATASHEET_COMMIT@@) is shown below.
+(curves bench, ``make datasheet`` at commit a19564f) is shown below.
 The gain falls by less than 0.3 dB from 100 kHz to 5 MHz, and the high range
 rolls off first because its outputs see the larger resistance.
 
@@ -168,8 +168,8 @@ its second-order term is fitted, and misses them by 3 to 21 dB elsewhere
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The input-referred noise density in the high range from 100 kHz to 100 MHz,
-from .noise with the samplers held tracking (``make datasheet`` at
-@@DATASHEET_COMMIT@@), is shown below. ngspice has no periodic noise
+from .noise with the samplers held tracking (``make datasheet`` at commit
+a19564f), is shown below. ngspice has no periodic noise
 analysis, so with the samplers clocked these curves are an estimate. The
 flicker noise of the pair and the follower lifts the density to about
 60 nV/rtHz at 100 kHz, while from 3 to 100 MHz it stays between 10 and
@@ -182,8 +182,8 @@ flicker noise of the pair and the follower lifts the density to about
 
 The loop gain and phase of the common-mode loop at tt, read by the Tian probe
 between the CMFB output and the load gates in both ranges with the samplers
-tracking and holding (cmloop bench, ``make datasheet`` at
-@@DATASHEET_COMMIT@@), are shown below.
+tracking and holding (cmloop bench, ``make datasheet`` at commit
+a19564f), are shown below.
 
 .. image:: datasheet_cmloop.png
 
@@ -201,7 +201,7 @@ rises at 5 us.
 ~~~~~~~~~~
 
 The untrimmed offset at the pair's gates over the 30 mismatch samples at tt
-(offset bench, ``make datasheet`` at @@DATASHEET_COMMIT@@) is shown below.
+(offset bench, ``make datasheet`` at commit a19564f) is shown below.
 
 .. image:: datasheet_offset.png
 
@@ -260,8 +260,8 @@ A transmit pulse that leaks to the pin drives the channel far past its
 linear range. After a 1 Vpp, 1 us, 5 MHz burst at the pin the differential
 output returns to within 5 mV of its baseline in 13.2 to 16.0 us and within
 1 mV in 22.7 to 30.9 us over the locked corners (recovery bench, samplers
-tracking, ``make recovery``, extracted, commit 00a8380). The figures at each
-corner are given in the following table.
+tracking, ``make datasheet`` at commit a19564f, extracted). The figures at
+each corner are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -296,8 +296,8 @@ given with the samplers tracking only. The recovery transient is shown below.
 
 The transfer from vdd to the differential output at 5 MHz, with the
 samplers tracking, is given in the following table (psrr bench,
-``make psrr``, extracted, commit 00a8380). Referred to the input it is the
-5 MHz gain minus that transfer.
+``make datasheet`` at commit a19564f, extracted). Referred to the input it
+is the 5 MHz gain minus that transfer.
 
 .. list-table::
    :header-rows: 1
@@ -338,7 +338,8 @@ tied to vdd, and Magic extracts 50 fF from the follower's source to vdd
 across that junction. The source drives g1 through Cc, so supply ripple
 reaches the pair as a differential input. The schematic gives -51.8 dB at
 tt, and the extracted netlist with that one capacitor removed gives the same
--51.8 dB. Below 1 MHz the rejection falls to about -34 dB at 100 kHz (tt,
+-51.8 dB (a run of the extracted tt deck with that capacitor taken out, at
+commit 00a8380). Below 1 MHz the rejection falls to about -34 dB at 100 kHz (tt,
 high range) and -18 dB at slow_hot. The supply should be filtered for the channel, and a later revision
 can feed the deep n-well through an RC filter from vdd (section 8). Both
 views are shown below.
