@@ -53,16 +53,25 @@ crossings/crossings.toml, listed in the following table.
 2. Results
 ----------
 
-Every row is met at every crossing. The thinnest margins are at
-slow_cold_low_resistance, where the reference gives about 25 % more current
-than at slow_cold while the stack's levels, set by the same current in
-resistors of the same kind, stay put. There the low-range HD2 on mismatch is
--40.8 dBc, the echo gain of the low range 8.73 dB and the 5 MHz gain of the
-high range 17.0 dB. Before the low-range vcm offset of design note 9 the same
-HD2 read -39.4 dBc and missed its limit, so this crossing is kept as the row
-hd2_low_mismatch_crossing of signoff/gurna_crossing.toml, which CI runs on
-the extracted core, CMFB and range shunt.
+Every row is met at every crossing, with the core, the CMFB and the range
+shunt extracted and the bias cell as a schematic (``make crossings`` at
+commit fb3c8fa; its echo runs took the 0.2 ns step of commit a19564f, which
+moves the echo gains by less than 0.01 dB). The thinnest margins are the
+high range's echo gain with fast transistors at 85 C and 1.62 V with low
+resistors, 16.58 dB against its 16 dB floor, and HD2 on mismatch in the high
+range at the same crossing, -41.1 dBc. With slow transistors at 0 C and
+1.62 V with low resistors the reference gives about 25 % more current than at
+slow_cold while the stack's levels stay put, and there the low range's echo
+gain is 8.69 dB, the high range's 5 MHz gain 16.92 dB and the low range's HD2
+on mismatch -42.3 dBc. Before the low-range vcm offset of design note 9 that
+HD2 read -39.4 dBc and missed its limit.
 
-The table below is written by the run.
+Two crossings stay in CI as rows of signoff/gurna_crossing.toml, each at its
+own corner: hd2_low_mismatch_crossing with slow transistors at 0 C and low
+resistors, and echo_high_crossing, the thinnest echo gain, with fast
+transistors at 85 C and 1.62 V.
+
+The run took 7,167 s of user CPU time (1,964 s on four cores). The table
+below is written by the run.
 
 .. include:: crossings_table.rst

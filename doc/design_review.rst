@@ -221,7 +221,7 @@ the extracted core, CMFB and range shunt with the bias cell as a schematic.
      - On the extracted channel the crossings leave 1.0 dB of HD2 margin (high range, fast transistors at 85 C and 1.62 V) and 0.58 dB of echo gain margin, while make crossings had run on the schematic only.
      - medium
      - make crossings now runs the extracted cells, every crossing of a bench in one parallel run, and the thinnest echo-gain crossing is the row echo_high_crossing of signoff/gurna_crossing.toml, where every row carries its own corner.
-     - @@W2_TEST@@
+     - make crossings (extracted, bias schematic, commit fb3c8fa): every row met at all five crossings; thinnest echo_high 16.58 dB and hd2_high_mismatch -41.12 dBc (fast_hot_low_supply), echo_low 8.69 dB and hd2_low_mismatch -42.25 dBc (slow_cold_low_resistance). echo_high_crossing and hd2_low_mismatch_crossing in the closing CI run: @@W2_CI@@.
    * - W3
      - The deep n-well, tied to vdd, couples the supply into the follower's source through 50 fF, so the supply rejection after extraction is about 8 dB worse than on the schematic.
      - medium
