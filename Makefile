@@ -169,10 +169,10 @@ datasheet: psrr recovery echo
 # ------------------------------------------------------------------------------
 
 # Every configuration is run even after one fails, and any failure fails the test.
-# At most four runs go at once: eight extracted channels on eight cores slowed
-# each other through the shared caches, one hd2 run taking 99 s of CPU against
-# 70 s beside four others.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+# At most two runs go at once, as on a 2-core machine. Parallel extracted
+# channels slow each other through the shared caches: one hd2 run took 35 s of
+# CPU alone, 39 s beside three others, and the old deck 99 s among eight.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 2 ] && n=2; echo $$n)
 
 test: netlists layout model $(PACKAGES)
 	$(PYTHON) -m pytest -q tests

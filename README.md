@@ -151,7 +151,7 @@ The tests run the Python measures' unit tests and then the whole sign-off:
 
 Both install the Python packages that they use (`requirements.txt`) and build
 the netlists, layouts and the compiled model first. `make test` runs signoff
-on every configuration in `signoff/`, at most four runs at once
+on every configuration in `signoff/`, at most two runs at once
 (`SIGNOFF_JOBS`). CI runs `.ci/run`, which installs make, checks for the
 tools, runs `make test` and prints `signoff/pending`. @@CI_TIME@@
 
