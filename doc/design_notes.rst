@@ -285,9 +285,12 @@ step exceeds the print step. The same 0.5 ns step in the 60 us hd2long record
 moved its gate drift from 0.025 to 0.33 mV, so that record keeps 0.2 ns and
 takes KLU alone. Gear integration with a 0.4 to 0.6 ns step saved a further
 quarter but moved HD2 at tt and on slow_cold sample 4 by up to 0.15 dB, so
-it was not kept. Eight extracted channels on eight cores slowed one another,
-one hd2 run taking 99 s of CPU against 70 s beside four others, so signoff
-runs at most four at once.
+it was not kept. Parallel extracted channels slow one another
+through the shared caches. With the old deck one hd2 run took 99 s of CPU
+among eight and 70 s beside four others, and with the new deck 35 s alone and
+39 s beside three others. A clean-clone CI with four runs at once took 7,365 s
+of CPU, 2.3 % over the 2 hours, so signoff now runs at most two at once, as a
+2-core machine would.
 
 20. A latched common-mode loop voided its benches
 -------------------------------------------------
