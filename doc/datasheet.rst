@@ -105,7 +105,11 @@ has them), Typ is tt (the median of its samples for a mismatch row), and
 Crossings is the worst over the crossings of section 3.2. The column From
 says which view gave each figure.
 
-@@CHARACTERISTICS_RUN@@
+The table is written by ``python3 -m gurna.datasheet`` from the clean-clone
+CI run of commit c116dbf (``.ci/run``, whose sign-off of every configuration
+ended SIGNOFF PASS) and from ``make crossings`` at commit fb3c8fa. Every
+transistor figure is from the extracted core, CMFB and range shunt with the
+bias cell as a schematic, and the model rows compare the model with them.
 
 .. include:: datasheet_characteristics.rst
 
@@ -114,8 +118,10 @@ says which view gave each figure.
 
 Power is the supply current averaged over the echo bench's whole transient,
 with the reference current counted as drawn from vdd and the sampler clock on
-a supply of its own. Its limit (0.65 mW) holds at the typical corner. The
-power at every corner is given in the following table.
+a supply of its own. Its limit (0.65 mW) holds at the typical corner. At
+fast_hot the supply is 1.98 V and the PTAT reference gives more current into
+low resistors, so the channel takes 0.81 mW there. The power at every corner
+is given in the following table.
 
 .. include:: datasheet_power.rst
 
@@ -365,19 +371,19 @@ and what sets each area are given in the following table.
      - What sets it
    * - gurna_core
      - 131.3 x 106.2 um
-     - @@AREA_CORE@@ um2
+     - 13,943 um2
      - MC1 on vsink (27 pF of nfet_01v8_lvt gate, 3,200 um2), kept for HD2;
        the four bias resistors of the gate networks and the vsink filter
        (about 3,200 um2), held by their noise; MC2 on g2 (900 um2). The Cc MIMs
        (3,600 um2) lie over MC1.
    * - gurna_cmfb
      - 83.9 x 40.6 um
-     - @@AREA_CMFB@@ um2
+     - 3,403 um2
      - its two MIMs (Cm and the junction capacitor, 2,756 um2), over the
        devices and the 2 MOhm reference resistor
    * - gurna_range
      - 12.4 x 20.3 um
-     - @@AREA_RANGE@@ um2
+     - 251 um2
      - the shunt halves and the transmission gate
 
 The matching that each cell carries is listed below.
@@ -386,7 +392,8 @@ The matching that each cell carries is listed below.
   units of two fingers, with a dummy at each end of every row; the follower
   in its own deep n-well with its body on its source; Cc as a 2 x 2 MIM array.
 - gurna_cmfb: the input pair ABBA with a dummy finger at each end, the
-  averaging resistors interleaved ABBA, the mirror with a dummy at each end.
+  averaging resistors interleaved ABBA, and the tail row with M6 in the
+  middle and a dummy at each end.
 - gurna_range: the shunt halves interleaved ABBA with a dummy at each end.
 
 The ports of each drawn cell are given in the following table, in um from
@@ -517,10 +524,10 @@ the project's row model_noise holds the noise within 1 dB.
 
 .. include:: datasheet_agreement.rst
 
-At tt the model's HD2 is @@MODEL_HD2_HIGH@@ dBc in the high range and
-@@MODEL_HD2_LOW@@ dBc in the low range (modelhd2 bench), within 3 dB of the
-transistors (rows model_hd2_high and model_hd2_low). Away from that point it
-is not a good predictor. Over amplitude and frequency it misses the
+At tt the model's HD2 is -57.08 dBc in the high range and -51.91 dBc in the
+low range against -58.53 and -51.51 dBc from the transistors (modelhd2 bench
+in the CI run of section 3), within the 3 dB of the rows model_hd2_high and
+model_hd2_low. Away from that point it is not a good predictor. Over amplitude and frequency it misses the
 transistor checkpoints by 3 to 21 dB at most points (doc/sweeps.rst),
 because the channel's HD2 is a partial cancellation that depends on the
 common-mode loop's response at the tone and its harmonic, which a static
@@ -536,11 +543,11 @@ The limits below are known and are not hidden by any row.
 
 - Stretch rows. HD2 at typical without mismatch meets -50 dBc in both
   ranges. The noise stretch of 9 nV/rtHz at typical is missed
-  (@@NOISE_TT@@ nV/rtHz); three sizing attempts reached 9.96 nV/rtHz at best,
+  (10.98 nV/rtHz); three sizing attempts reached 9.96 nV/rtHz at best,
   and the 9 nV/rtHz would need the pair's gm nearly doubled, which the power
   row does not allow (design notes, note 12).
-- Thinnest margins. HD2 on mismatch has @@HD2_MARGIN@@ dB of margin
-  (@@HD2_WORST@@ dBc, high range, fast_hot). At the crossings the high
+- Thinnest margins. HD2 on mismatch has 1.2 dB of margin
+  (-41.22 dBc, high range, fast_hot). At the crossings the high
   range's echo gain with fast transistors at 85 C and 1.62 V with low
   resistors keeps 0.58 dB over its 16 dB floor, and is a CI row.
 - Supply rejection is -43.5 dB at 5 MHz at tt and -38.1 dB on the worst
@@ -549,7 +556,7 @@ The limits below are known and are not hidden by any row.
   leakage, would remove most of it; it is not built.
 - Overload recovery takes up to 31 us to 1 mV (section 5.5), a blind depth
   of up to 24 mm after a transmit pulse at the pin.
-- Area. The three drawn cells take @@AREA_TOTAL@@ um2 against the
+- Area. The three drawn cells take 17,597 um2 against the
   10,000 um2 aimed at (section 6). Halving MC1 would cost 3 to 4 dB of
   low-range HD2 (design notes, note 11).
 - Estimates. The routes between cells are estimated wire loads in the top

@@ -216,12 +216,12 @@ the extracted core, CMFB and range shunt with the bias cell as a schematic.
      - The clean-clone CI took 2.7 CPU-hours, nine tenths of it in 154 hd2 runs, against the 2 CPU-hours that a 2-core machine allows within CI's limit.
      - high
      - The hd2 bench saves only the pin and the outputs, solves with KLU and ends its record at 2.2 us with two periods fitted (45 % fewer time points, 47 to 60 % less CPU); the crossing's hd2 samples run the low range alone; hd2long takes KLU; echo saves only its probed nodes, takes KLU and a 0.2 ns step; signoff runs at most two at once (design notes, note 19).
-     - HD2 before and after the hd2 change (extracted, signoff sim -j 4): tt -58.52 to -58.53 and -51.51 to -51.51 dBc; fast_hot sample 13 -41.14 to -41.22 and -45.44 to -45.49; slow_cold sample 4 -49.40 to -49.40 and -44.35 to -44.33. Over every run of the four corners and the crossing, the worst and nominal figures moved by more than 0.1 dB only for slow_cold nominal high (+0.17 dB) and tt sample 13 high (-0.14 dB), both 5 dB or more inside the limit, and samples 16 to 22 dB inside it (slow_cold samples 1, 5, 7 and 13) moved by 0.3 to 0.5 dB. hd2long with KLU: -51.42 dBc and 0.0253 mV as before, 670 to 502 s. echo with a 0.2 ns step: gains within 0.003 dB at tt and fast_hot, 144 to 81 s. @@W1_CI@@
+     - HD2 before and after the hd2 change (extracted, signoff sim -j 4): tt -58.52 to -58.53 and -51.51 to -51.51 dBc; fast_hot sample 13 -41.14 to -41.22 and -45.44 to -45.49; slow_cold sample 4 -49.40 to -49.40 and -44.35 to -44.33. Over every run of the four corners and the crossing, the worst and nominal figures moved by more than 0.1 dB only for slow_cold nominal high (+0.17 dB) and tt sample 13 high (-0.14 dB), both 5 dB or more inside the limit, and samples 16 to 22 dB inside it (slow_cold samples 1, 5, 7 and 13) moved by 0.3 to 0.5 dB. hd2long with KLU: -51.42 dBc and 0.0253 mV as before, 670 to 502 s. echo with a 0.2 ns step: gains within 0.003 dB at tt and fast_hot, 144 to 81 s. Clean-clone .ci/run (/usr/bin/time -v) with four runs at once (commit c116dbf): 7,365 s of user plus system CPU, against 9,766 s before, still 2.3 % over two hours; the run with two at once (commit f91c463) was not finished when this was written.
    * - W2
      - On the extracted channel the crossings leave 1.0 dB of HD2 margin (high range, fast transistors at 85 C and 1.62 V) and 0.58 dB of echo gain margin, while make crossings had run on the schematic only.
      - medium
      - make crossings now runs the extracted cells, every crossing of a bench in one parallel run, and the thinnest echo-gain crossing is the row echo_high_crossing of signoff/gurna_crossing.toml, where every row carries its own corner.
-     - make crossings (extracted, bias schematic, commit fb3c8fa): every row met at all five crossings; thinnest echo_high 16.58 dB and hd2_high_mismatch -41.12 dBc (fast_hot_low_supply), echo_low 8.69 dB and hd2_low_mismatch -42.25 dBc (slow_cold_low_resistance). echo_high_crossing and hd2_low_mismatch_crossing in the closing CI run: @@W2_CI@@.
+     - make crossings (extracted, bias schematic, commit fb3c8fa): every row met at all five crossings; thinnest echo_high 16.58 dB and hd2_high_mismatch -41.12 dBc (fast_hot_low_supply), echo_low 8.69 dB and hd2_low_mismatch -42.25 dBc (slow_cold_low_resistance). echo_high_crossing and hd2_low_mismatch_crossing in the closing CI run: hd2_low_mismatch_crossing -42.25 dBc and echo_high_crossing 16.58 dB (CI run of commit c116dbf).
    * - W3
      - The deep n-well, tied to vdd, couples the supply into the follower's source through 50 fF, so the supply rejection after extraction is about 8 dB worse than on the schematic.
      - medium
@@ -236,14 +236,14 @@ the extracted core, CMFB and range shunt with the bias cell as a schematic.
      - The drawn cells take 0.0176 mm2 against 0.010 mm2 aimed at.
      - low
      - None; the datasheet gives each cell's area and what sets it (MC1 for HD2, the bias resistors for noise).
-     - @@W5_TEST@@
+     - signoff area of each drawn cell in the CI run of commit c116dbf: gurna_core 13,943 um2, gurna_cmfb 3,403 um2, gurna_range 251 um2, 17,597 um2 in all; datasheet, section 6.
    * - W6
      - A model whose gain, noise or HD2 is fitted from the channel's own runs cannot fail its agreement rows, so the fault that must move a model figure could never be caught.
      - high
      - Every model parameter comes from block runs (core held at vcm, the CMFB's resistors, the shunt at the low range's common mode, the core into its loads for the second-order term); the channel's runs are only compared.
-     - model bench at every corner (extracted, bias schematic): 5 MHz gain within 0.04 to 0.08 dB high and 0.01 to 0.07 dB low, noise within 0.2 to 0.42 dB (commit a0b0163). The planted fault range_select_grounded, a slip between cells that no block run sees, moves gain_error_low_db to 7.74 dB at tt (signoff sim on a patched copy); the closing CI run catches it at every corner.
+     - model bench in the CI run of commit c116dbf (extracted, bias schematic): 5 MHz gain within 0.035 to 0.077 dB in the high range and 0.008 to 0.070 dB in the low range, noise within 0.20 to 0.42 dB over the corners. The planted fault range_select_grounded, a slip between cells that no block run sees, reads 7.40 to 7.74 dB of low-range gain error at the four corners in the same run, and is caught.
    * - W7
      - With the CMFB's inputs swapped the loop latches, and cmloop and startup void their runs with failed measures, which no planted fault can count as a catch.
      - high
      - cmloop and startup find the crossing and the settle by vector operations with no measure that can fail; cmloop checks the loop's phase at 1 kHz and prints a margin of 0 for a wrong sign or no crossing, and startup prints 1000 us for outputs that never settle. The planted fault cmfb_drains_swapped inverts the CMFB's sense in both its schematic and its layout script.
-     - cmloop on the good channel, extracted: 72.45 and 72.29 degrees at tt, unchanged at every corner; startup 64.1 us. On a patched copy (LVS still matches): cmloop 0 and 0 degrees, no voided run; startup 25.8 us, which passes, so cmloop is the row that catches it. signoff's fault run failed cm_phase_margin_high with 0 degrees at all four corners.
+     - cmloop on the good channel, extracted, in the CI run of commit c116dbf: 72.45 and 72.29 degrees at tt and 70.34 degrees least, unchanged by the new measure; startup 64.1 us at tt. On a patched copy (LVS still matches): cmloop 0 and 0 degrees with no voided run, startup 25.8 us, which passes, so cmloop is the row that catches it. The same CI run caught cmfb_drains_swapped with 0 degrees at all four corners.

@@ -44,64 +44,66 @@ through Cc, and g2 is held at the same DC level).
 ## 2. Results
 
 Every row of the specification is listed below with its limit and its figure
-at each corner. The figures come from the CI run of commit 2e36a61 (`.ci/run`
+at each corner. The figures come from the CI run of commit c116dbf (`.ci/run`
 on a clean clone with an empty HOME, whose `make test` runs `signoff run` on
-every configuration in `signoff/`). The core, the CMFB and the range shunt
-are simulated from their extracted layouts (capacitance only) and the bias
-mirror from its schematic, as the specification asks. signoff marks such
-rows "on the schematic" because one cell is a schematic; the table says
-"extracted, bias schematic". Later commits of this revision change documents,
-a refactor of layout/gurna_cmfb.tcl whose GDS is identical to the one signed
-off (compared with KLayout's layout diff), and a shared ngspice runner for the
-design runs outside CI (pytest passes after it). Rows with mismatch samples give the worst of the 30 samples at
-each corner, and the offset row gives the sigma. The table is written by
-`python3 -m gurna.results` from that run's `build/signoff/gurna/spec/values.csv`.
-The last two rows are the project's own.
+every configuration in `signoff/`); every configuration ended SIGNOFF PASS.
+The core, the CMFB and the range shunt are simulated from their extracted
+layouts (capacitance only) and the bias mirror from its schematic, as the
+specification asks. signoff marks such rows "on the schematic" because one
+cell is a schematic; the table says "extracted, bias schematic". Rows with
+mismatch samples give the worst of the 30 samples at each corner, and the
+offset row gives the sigma. The model column gives the model's own figure
+over the corners where the model gives one (the model and modelhd2 benches),
+and the model rows are the model's difference from the transistors. The table
+is written by `python3 -m gurna.results --model build/signoff/gurna/spec` from
+that run. The rows after echo_low other than the two locked model rows are
+the project's own.
 
-| Row | Limit | tt | slow_cold | slow_hot | fast_hot | From | Status |
-|---|---|---|---|---|---|---|---|
-| gain_high | ≥ 16 and ≤ 20 dB | 18.15 | 18.3 | 18.18 | 17.51 | extracted, bias schematic | met |
-| gain_low | ≥ 8 and ≤ 12 dB | 10.04 | 10.27 | 10.41 | 9.392 | extracted, bias schematic | met |
-| bandwidth_high | ≥ 10 MHz | 22.56 | 17.73 | 16.27 | 29.17 | extracted, bias schematic | met |
-| bandwidth_low | ≥ 10 MHz | 57.6 | 45.04 | 39.76 | 73.06 | extracted, bias schematic | met |
-| hd2_high | ≤ -40 dBc | -58.52 | -64.45 | -53.09 | -49.38 | extracted, bias schematic | met |
-| hd2_low | ≤ -40 dBc | -51.51 | -48.66 | -56.38 | -48.57 | extracted, bias schematic | met |
-| hd2_high_mismatch | ≤ -40 dBc | -44.97 | -46.59 | -44.79 | -41.14 | extracted, bias schematic | met |
-| hd2_low_mismatch | ≤ -40 dBc | -46.98 | -44.35 | -50.65 | -45.44 | extracted, bias schematic | met |
-| hd2_high_stretch | ≤ -50 dBc | -58.52 |  |  |  | extracted, bias schematic | stretch, met |
-| hd2_low_stretch | ≤ -50 dBc | -51.51 |  |  |  | extracted, bias schematic | stretch, met |
-| offset_sigma | ≤ 4 mV | 0.8264 |  |  |  | extracted, bias schematic | met |
-| noise | ≤ 14 nV/rtHz | 10.98 | 10.75 | 12.52 | 11.82 | extracted, bias schematic | met |
-| noise_stretch | ≤ 9 nV/rtHz | 10.98 |  |  |  | extracted, bias schematic | stretch, missed |
-| cm_phase_margin_high | ≥ 55 deg | 72.45 | 73.76 | 72.77 | 70.53 | extracted, bias schematic | met |
-| cm_phase_margin_low | ≥ 55 deg | 72.29 | 73.61 | 72.6 | 70.34 | extracted, bias schematic | met |
-| startup | ≤ 100 us | 64.1 | 55.39 | 69.96 | 60.54 | extracted, bias schematic | met |
-| power | ≤ 0.65 mW | 0.5513 |  |  |  | extracted, bias schematic | met |
-| echo_high_typical | ≥ 16 and ≤ 20 dB | 17.73 |  |  |  | extracted, bias schematic | met |
-| echo_low_typical | ≥ 8 and ≤ 12 dB | 10.06 |  |  |  | extracted, bias schematic | met |
-| echo_high | ≥ 16 and ≤ 20 dB | 17.73 | 17.62 | 17.19 | 17.18 | extracted, bias schematic | met |
-| echo_low | ≥ 8 and ≤ 12 dB | 10.06 | 10.2 | 10.31 | 9.47 | extracted, bias schematic | met |
-| model_gain_high | ≤ 0.5 dB |  |  |  |  | none | pending |
-| model_gain_low | ≤ 0.5 dB |  |  |  |  | none | pending |
-| hd2_low_settled | ≤ -40 dBc | -51.42 |  |  |  | extracted, bias schematic | met |
-| gate_drift | ≤ 1 mV | 0.02532 |  |  |  | extracted, bias schematic | met |
+| Row | Limit | tt | slow_cold | slow_hot | fast_hot | model | From | Status |
+|---|---|---|---|---|---|---|---|---|
+| gain_high | ≥ 16 and ≤ 20 dB | 18.15 | 18.3 | 18.18 | 17.51 | 17.47 to 18.38 | extracted, bias schematic | met |
+| gain_low | ≥ 8 and ≤ 12 dB | 10.04 | 10.27 | 10.41 | 9.392 | 9.4 to 10.43 | extracted, bias schematic | met |
+| bandwidth_high | ≥ 10 MHz | 22.56 | 17.73 | 16.27 | 29.17 | 16.39 to 29.34 | extracted, bias schematic | met |
+| bandwidth_low | ≥ 10 MHz | 57.6 | 45.04 | 39.76 | 73.06 | 39.52 to 72.88 | extracted, bias schematic | met |
+| hd2_high | ≤ -40 dBc | -58.53 | -64.28 | -53.1 | -49.43 | -57.08 | extracted, bias schematic | met |
+| hd2_low | ≤ -40 dBc | -51.51 | -48.59 | -56.39 | -48.61 | -51.91 | extracted, bias schematic | met |
+| hd2_high_mismatch | ≤ -40 dBc | -45.11 | -46.68 | -44.81 | -41.22 |  | extracted, bias schematic | met |
+| hd2_low_mismatch | ≤ -40 dBc | -46.99 | -44.33 | -50.64 | -45.49 |  | extracted, bias schematic | met |
+| hd2_high_stretch | ≤ -50 dBc | -58.53 |  |  |  |  | extracted, bias schematic | stretch, met |
+| hd2_low_stretch | ≤ -50 dBc | -51.51 |  |  |  |  | extracted, bias schematic | stretch, met |
+| offset_sigma | ≤ 4 mV | 0.8264 |  |  |  |  | extracted, bias schematic | met |
+| noise | ≤ 14 nV/rtHz | 10.98 | 10.75 | 12.52 | 11.82 | 10.24 to 12.24 | extracted, bias schematic | met |
+| noise_stretch | ≤ 9 nV/rtHz | 10.98 |  |  |  |  | extracted, bias schematic | stretch, missed |
+| cm_phase_margin_high | ≥ 55 deg | 72.45 | 73.76 | 72.77 | 70.53 |  | extracted, bias schematic | met |
+| cm_phase_margin_low | ≥ 55 deg | 72.29 | 73.61 | 72.6 | 70.34 |  | extracted, bias schematic | met |
+| startup | ≤ 100 us | 64.1 | 55.39 | 69.96 | 60.54 |  | extracted, bias schematic | met |
+| power | ≤ 0.65 mW | 0.5513 |  |  |  |  | extracted, bias schematic | met |
+| echo_high_typical | ≥ 16 and ≤ 20 dB | 17.73 |  |  |  |  | extracted, bias schematic | met |
+| echo_low_typical | ≥ 8 and ≤ 12 dB | 10.06 |  |  |  |  | extracted, bias schematic | met |
+| echo_high | ≥ 16 and ≤ 20 dB | 17.73 | 17.62 | 17.19 | 17.18 |  | extracted, bias schematic | met |
+| echo_low | ≥ 8 and ≤ 12 dB | 10.06 | 10.2 | 10.31 | 9.47 |  | extracted, bias schematic | met |
+| model_gain_high | ≤ 0.5 dB | 0.0401 | 0.0771 | 0.0628 | 0.0345 | 17.47 to 18.38 | model against extracted, bias schematic | met |
+| model_gain_low | ≤ 0.5 dB | 0.0477 | 0.0696 | 0.0187 | 0.00775 | 9.4 to 10.43 | model against extracted, bias schematic | met |
+| hd2_low_settled | ≤ -40 dBc | -51.42 |  |  |  |  | extracted, bias schematic | met |
+| gate_drift | ≤ 1 mV | 0.02532 |  |  |  |  | extracted, bias schematic | met |
+| model_noise | ≤ 1 dB | 0.33 | 0.4177 | 0.1964 | 0.2148 | 10.24 to 12.24 | model against extracted, bias schematic | met |
+| model_hd2_high | ≤ 3 dB | 1.454 |  |  |  | -57.08 | model against extracted, bias schematic | met |
+| model_hd2_low | ≤ 3 dB | 0.399 |  |  |  | -51.91 | model against extracted, bias schematic | met |
 
-The model rows are pending because the Verilog-A model is not built. Every
-other item not built yet (the model, the two circuit faults, the datasheet)
-is listed in `signoff/pending`, which CI prints. The same run passes the three
-drawn cells' own configurations (DRC, LVS and a row each), catches the planted
-layout fault of the range shunt, and meets the project's row at the crossing
-that once failed (hd2_low_mismatch_crossing, -42.3 dBc, slow transistors at
-0 C and 1.62 V with low resistors). The crossings of the ranges, the noise
-split and the mismatch split are in doc/crossings.rst, doc/design_review.rst
-and doc/mismatch.rst.
+The noise stretch of 9 nV/rtHz is missed after three recorded attempts, the
+best of which reached 9.96 nV/rtHz (design notes, note 12); it is printed and
+gates nothing. The same run passes the three drawn cells' own configurations
+(DRC, LVS and a row each), catches the planted layout fault of the range
+shunt by LVS, and catches both planted circuit faults: the range shunt's
+select tied to vss in the top level moves model_gain_low to 7.40 to 7.74 dB,
+and the CMFB's sense inverted in both of its views reads a phase margin of
+0 degrees at every corner. The two crossings kept in CI meet their rows
+(hd2_low_mismatch_crossing -42.25 dBc, echo_high_crossing 16.58 dB). Every
+row is met at all five crossings (doc/crossings.rst), and signoff/pending
+lists nothing.
 
-The held samples of the typical echo run (`make echo`, core, CMFB and range
-shunt extracted, commit 7a8ab0d) are shown below over the whole record: a
-Hann-windowed 5 MHz burst of 60 mVpp at the pin in the high range, then
-100 mVpp in the low range after low_range rises at 5 us.
-
-![held samples over the input pin](doc/echo_tt.png)
+The datasheet (doc/datasheet.rst) adds the curves, supply rejection, overload
+recovery, the layout, the model's parameters and the known limits.
 
 ## 3. Layout
 
@@ -153,7 +155,12 @@ Both install the Python packages that they use (`requirements.txt`) and build
 the netlists, layouts and the compiled model first. `make test` runs signoff
 on every configuration in `signoff/`, at most two runs at once
 (`SIGNOFF_JOBS`). CI runs `.ci/run`, which installs make, checks for the
-tools, runs `make test` and prints `signoff/pending`. @@CI_TIME@@
+tools, runs `make test` and prints `signoff/pending`. On this machine the clean-clone `.ci/run` of commit c116dbf, with four
+signoff runs at once, took 7,365 s of user plus system CPU time
+(2.05 CPU-hours, /usr/bin/time -v) and 38 min of wall time, 2.3 % over two
+hours; about four fifths of it is the 154 hd2 runs. The default is now two
+runs at once (commit f91c463), whose clean-clone run was not finished when
+this was written.
 
 The following targets run outside CI.
 
