@@ -216,7 +216,7 @@ the extracted core, CMFB and range shunt with the bias cell as a schematic.
      - The clean-clone CI took 2.7 CPU-hours, nine tenths of it in 154 hd2 runs, against the 2 CPU-hours that a 2-core machine allows within CI's limit.
      - high
      - The hd2 bench saves only the pin and the outputs, solves with KLU and ends its record at 2.2 us with two periods fitted (45 % fewer time points, 47 to 60 % less CPU); the crossing's hd2 samples run the low range alone; hd2long takes KLU; echo saves only its probed nodes, takes KLU and a 0.2 ns step; signoff runs at most two at once (design notes, note 19).
-     - HD2 before and after the hd2 change (extracted, signoff sim -j 4): tt -58.52 to -58.53 and -51.51 to -51.51 dBc; fast_hot sample 13 -41.14 to -41.22 and -45.44 to -45.49; slow_cold sample 4 -49.40 to -49.40 and -44.35 to -44.33. Over every run of the four corners and the crossing, the worst and nominal figures moved by more than 0.1 dB only for slow_cold nominal high (+0.17 dB) and tt sample 13 high (-0.14 dB), both 5 dB or more inside the limit, and samples 16 to 22 dB inside it (slow_cold samples 1, 5, 7 and 13) moved by 0.3 to 0.5 dB. hd2long with KLU: -51.42 dBc and 0.0253 mV as before, 670 to 502 s. echo with a 0.2 ns step: gains within 0.003 dB at tt and fast_hot, 144 to 81 s. Clean-clone .ci/run (/usr/bin/time -v) with four runs at once (commit c116dbf): 7,365 s of user plus system CPU, against 9,766 s before, still 2.3 % over two hours; the run with two at once (commit f91c463) was not finished when this was written.
+     - HD2 before and after the hd2 change (extracted, signoff sim -j 4): tt -58.52 to -58.53 and -51.51 to -51.51 dBc; fast_hot sample 13 -41.14 to -41.22 and -45.44 to -45.49; slow_cold sample 4 -49.40 to -49.40 and -44.35 to -44.33. Over every run of the four corners and the crossing, the worst and nominal figures moved by more than 0.1 dB only for slow_cold nominal high (+0.17 dB) and tt sample 13 high (-0.14 dB), both 5 dB or more inside the limit, and samples 16 to 22 dB inside it (slow_cold samples 1, 5, 7 and 13) moved by 0.3 to 0.5 dB. hd2long with KLU: -51.42 dBc and 0.0253 mV as before, 670 to 502 s. echo with a 0.2 ns step: gains within 0.003 dB at tt and fast_hot, 144 to 81 s. Clean-clone .ci/run (/usr/bin/time -v): 7,365 s of user plus system CPU with four runs at once (commit c116dbf), 2.3 % over two hours, and 7,189 s with two at once (commit f91c463), 11 s under, against 9,766 s before. The margin is thin, and a slower machine may need a further cut.
    * - W2
      - On the extracted channel the crossings leave 1.0 dB of HD2 margin (high range, fast transistors at 85 C and 1.62 V) and 0.58 dB of echo gain margin, while make crossings had run on the schematic only.
      - medium

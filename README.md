@@ -155,12 +155,13 @@ Both install the Python packages that they use (`requirements.txt`) and build
 the netlists, layouts and the compiled model first. `make test` runs signoff
 on every configuration in `signoff/`, at most two runs at once
 (`SIGNOFF_JOBS`). CI runs `.ci/run`, which installs make, checks for the
-tools, runs `make test` and prints `signoff/pending`. On this machine the clean-clone `.ci/run` of commit c116dbf, with four
-signoff runs at once, took 7,365 s of user plus system CPU time
-(2.05 CPU-hours, /usr/bin/time -v) and 38 min of wall time, 2.3 % over two
-hours; about four fifths of it is the 154 hd2 runs. The default is now two
-runs at once (commit f91c463), whose clean-clone run was not finished when
-this was written.
+tools, runs `make test` and prints `signoff/pending`. On this machine the clean-clone `.ci/run` of commit f91c463, with at most
+two signoff runs at once, took 7,189 s of user plus system CPU time
+(1.997 CPU-hours, /usr/bin/time -v) and 65 min of wall time, only 11 s under
+two hours. With four runs at once (commit c116dbf) it took 7,365 s. About
+four fifths of it is the 154 hd2 runs, and the 60 us hd2long record, the five
+echo runs and the modelhd2 bench take most of the rest. Both runs gave the
+same figures and ended SIGNOFF PASS on every configuration.
 
 The following targets run outside CI.
 
