@@ -290,7 +290,7 @@ through the shared caches. With the old deck one hd2 run took 99 s of CPU
 among eight and 70 s beside four others, and with the new deck 35 s alone and
 39 s beside three others. A clean-clone CI with four runs at once took 7,365 s
 of CPU, 2.3 % over the 2 hours, so signoff now runs at most two at once, as a
-2-core machine would.
+2-core machine would, and the same CI took 7,189 s.
 
 20. A latched common-mode loop voided its benches
 -------------------------------------------------
