@@ -39,15 +39,6 @@ def crossing_worst(spec, found):
     return results.worst(spec, judged) if judged else None
 
 
-def source(spec, by_corner, extracted):
-    netlists = sorted({netlist for corner in by_corner.values() for _, netlist in corner})
-    if extracted and netlists == ["schematic"]:
-        netlists = ["extracted, bias schematic"]
-    if spec.get("figure", "").startswith("model."):
-        return "model against " + ", ".join(netlists)
-    return ", ".join(netlists)
-
-
 def power(folder, corners=results.CORNERS):
     try:
         return {corner: runs.figure(Path(folder) / "echo" / corner, "power_mw") for corner in corners}
@@ -95,7 +86,7 @@ def characteristics(specs, found, crossed, extracted, run):
         lines += [f"   * - {label}", f"     - {spec.get('about', '')}", f"     - {results.limit(spec)}",
                   f"     - {number(least)}", f"     - {number(typical)}", f"     - {number(greatest)}",
                   f"     - {number(crossing_worst(spec, crossed))}",
-                  f"     - {source(spec, by_corner, extracted)}"]
+                  f"     - {results.source(spec, by_corner, extracted)}"]
     return "\n".join(lines) + "\n"
 
 

@@ -106,6 +106,19 @@ def status(spec, found, pending):
     return "met" if met else "missed"
 
 
+def source(spec, by_corner, extracted=()):
+    # the view behind a row's values; signoff names a run "schematic" while any
+    # cell is one, though the drawn cells were extracted
+    netlists = sorted({netlist for corner in by_corner.values() for _, netlist in corner})
+    if not netlists:
+        return "none"
+    if extracted and netlists == ["schematic"]:
+        netlists = ["extracted, bias schematic"]
+    if spec.get("figure", "").startswith("model"):
+        return "model against " + ", ".join(netlists)
+    return ", ".join(netlists)
+
+
 def modelled(folder, corners=CORNERS):
     # the model's own figure of each modelled row, over the corners it ran at
     found = {}
@@ -143,14 +156,9 @@ def markdown(specs, found, pending, extracted=(), model=None):
                 cells.append("")
         if model is not None:
             cells.append(span(model[spec["name"]]) if spec["name"] in model else "")
-        sources = sorted({netlist for corner in row.values() for _, netlist in corner}) or ["none"]
-        # signoff names a run "schematic" while any cell is; the drawn cells were extracted
-        if extracted and sources == ["schematic"]:
-            sources = ["extracted, bias schematic"]
-        if spec.get("figure", "").startswith("model") and sources != ["none"]:
-            sources = ["model against " + ", ".join(sources)]
+        sources = source(spec, row, extracted)
         lines.append(f"| {spec['name']} | {limit(spec)} | " + " | ".join(cells)
-                     + f" | {', '.join(sources)} | {status(spec, row, pending)} |")
+                     + f" | {sources} | {status(spec, row, pending)} |")
     return "\n".join(lines) + "\n"
 
 

@@ -4,7 +4,7 @@
 
 import pytest
 
-from gurna.results import ResultsError, drawn, markdown, modelled, rows, status, values, worst
+from gurna.results import ResultsError, drawn, markdown, modelled, rows, source, status, values, worst
 
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -121,3 +121,12 @@ def test_model_column_missing_runs(tmp_path):
     (tmp_path / "modelhd2" / "tt").mkdir(parents=True)
     with pytest.raises(ResultsError, match="command.log"):
         modelled(tmp_path)
+
+
+def test_source_of_model_rows():
+    found = {"tt": [(1.45, "schematic")]}
+    assert source({"figure": "modelhd2.hd2_error_high_db"}, found, ["gurna_core"]) \
+        == "model against extracted, bias schematic"
+    assert source({"figure": "hd2.high_dbc"}, found, ["gurna_core"]) == "extracted, bias schematic"
+    assert source({"figure": "hd2.high_dbc"}, found) == "schematic"
+    assert source({"figure": "model.gain_error_high_db"}, {}) == "none"
