@@ -12,7 +12,7 @@
 * Channel and its surroundings
 * ------------------------------------------------------------------------------
 
-xdut      vdd 0 in outp outn low_range ibias  gurna_lna
+xdut      vdd 0 in outp outn low_range blank ibias  gurna_lna
 vdd       vdd 0 {vdd}
 xref      vdd 0 ibias                         bench_reference
 xelement  in 0 drive                          bench_transducer
@@ -26,6 +26,8 @@ vclock_in  clock_in 0 {vdd}
 * range pin from a CMOS driver of 1 kOhm
 vrange    range_drive 0 {lowsel*vdd}
 rrange    range_drive low_range 1k
+vblank    blank_drive 0 0
+rblank    blank_drive blank 1k
 
 .control
 * high range

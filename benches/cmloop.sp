@@ -14,7 +14,7 @@
 * vprobe runs from the driving side (the CMFB output) to the driven side (the
 * load gates and the Miller capacitor), and iprobe injects into the driven side.
 
-xdut      vdd 0 in outp outn low_range ibias vload_ota vload_core  gurna_lna_open
+xdut      vdd 0 in outp outn low_range blank ibias vload_ota vload_core  gurna_lna_open
 vprobe    vload_core vload_ota dc 0 ac 0
 iprobe    0 vload_core dc 0 ac 0
 
@@ -30,6 +30,8 @@ vclock_in  clock_in 0 {tracking*vdd}
 
 vrange    range_drive 0 {lowsel*vdd}
 rrange    range_drive low_range 1k
+vblank    blank_drive 0 0
+rblank    blank_drive blank 1k
 
 .control
 * Each state takes a voltage and a current injection. The loop gain is

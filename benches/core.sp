@@ -10,7 +10,7 @@
 * Core and its bias
 * ------------------------------------------------------------------------------
 
-xdut      vdd 0 in outp outn vload inb vgate vsinkb junction  gurna_core
+xdut      vdd 0 in outp outn vload inb vgate vsinkb junction 0  gurna_core
 vdd       vdd 0 {vdd}
 xbias     vdd 0 ibias inb vgate vsinkb vcm itail 0           gurna_bias
 xref      vdd 0 ibias                                       bench_reference

@@ -14,7 +14,7 @@
 * The element's motional resistor is noiseless, so only the LNA's own noise
 * (and the tracking samplers') reaches the output.
 
-xdut      vdd 0 in outp outn low_range ibias  gurna_lna
+xdut      vdd 0 in outp outn low_range blank ibias  gurna_lna
 vdd       vdd 0 {vdd}
 xref      vdd 0 ibias                         bench_reference
 xelement  in 0 drive                          bench_transducer  noisy=0
@@ -26,6 +26,8 @@ vclock_in  clock_in 0 {vdd}
 
 vrange    range_drive 0 {lowsel*vdd}
 rrange    range_drive low_range 1k
+vblank    blank_drive 0 0
+rblank    blank_drive blank 1k
 
 .control
 set wr_singlescale

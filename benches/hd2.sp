@@ -16,7 +16,7 @@
 * Channel and its surroundings
 * ------------------------------------------------------------------------------
 
-xdut      vdd 0 in outp outn low_range ibias  gurna_lna
+xdut      vdd 0 in outp outn low_range blank ibias  gurna_lna
 vdd       vdd 0 {vdd}
 xref      vdd 0 ibias                         bench_reference
 xelement  in 0 drive                          bench_transducer
@@ -29,6 +29,8 @@ vclock_in  clock_in 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
 
 vrange    range_drive 0 {lowsel*vdd}
 rrange    range_drive low_range 1k
+vblank    blank_drive 0 0
+rblank    blank_drive blank 1k
 
 .save v(in) v(outp) v(outn)
 .options klu

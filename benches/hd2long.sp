@@ -15,7 +15,7 @@
 * (1.2 MOhm and 7.3 pF), so a rectified shift of g1 against g2 would have
 * built up by the end of the record.
 
-xdut      vdd 0 in outp outn low_range ibias  gurna_lna
+xdut      vdd 0 in outp outn low_range blank ibias  gurna_lna
 vdd       vdd 0 {vdd}
 xref      vdd 0 ibias                         bench_reference
 xelement  in 0 drive                          bench_transducer
@@ -27,6 +27,8 @@ vclock_in  clock_in 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
 
 vrange    range_drive 0 {vdd}
 rrange    range_drive low_range 1k
+vblank    blank_drive 0 0
+rblank    blank_drive blank 1k
 
 .save v(outp) v(outn) v(in) v(xdut.xchannel.xcore.g1) v(xdut.xchannel.xcore.g2)
 .options klu

@@ -10,7 +10,7 @@
 * Channel and its surroundings
 * ------------------------------------------------------------------------------
 
-xdut      vdd 0 in outp outn low_range ibias  gurna_lna
+xdut      vdd 0 in outp outn low_range blank ibias  gurna_lna
 vdd       vdd 0 {vdd}
 xref      vdd 0 ibias                         bench_reference
 xelement  in 0 drive                          bench_transducer
@@ -22,6 +22,8 @@ vclock_in  clock_in 0 {vdd}
 
 vrange    range_drive 0 0
 rrange    range_drive low_range 1k
+vblank    blank_drive 0 0
+rblank    blank_drive blank 1k
 
 .control
 * The gates are AC-coupled, so the gain from them is taken at 1 MHz, above the

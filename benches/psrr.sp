@@ -14,7 +14,7 @@
 * The clock driver has its own supply, which stays quiet, so only the channel
 * and its reference see the ripple on vdd.
 
-xdut      vdd 0 in outp outn low_range ibias  gurna_lna
+xdut      vdd 0 in outp outn low_range blank ibias  gurna_lna
 vdd       vdd 0 dc {vdd} ac 1
 xref      vdd 0 ibias                         bench_reference
 xelement  in 0 drive                          bench_transducer
@@ -26,6 +26,8 @@ vclock_in  clock_in 0 {vdd}
 
 vrange    range_drive 0 {lowsel*vdd}
 rrange    range_drive low_range 1k
+vblank    blank_drive 0 0
+rblank    blank_drive blank 1k
 
 .control
 * Each range takes one run with ripple on vdd and one with the echo source, on

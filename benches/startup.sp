@@ -12,7 +12,7 @@
 * The supplies carry their final level as DC, so op gives the operating point,
 * while the transient starts from zero on every node.
 
-xdut      vdd 0 in outp outn low_range ibias  gurna_lna
+xdut      vdd 0 in outp outn low_range blank ibias  gurna_lna
 vdd       vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 xref      vdd 0 ibias                         bench_reference
 xelement  in 0 drive                          bench_transducer
@@ -24,6 +24,8 @@ vclock_in  clock_in 0 dc {vdd} pwl(0 0 1u {vdd})
 
 vrange    range_drive 0 0
 rrange    range_drive low_range 1k
+vblank    blank_drive 0 0
+rblank    blank_drive blank 1k
 
 .control
 op

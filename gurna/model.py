@@ -38,7 +38,7 @@ PARAMETERS = ("cin", "rin", "vin_bias", "fc", "fp", "gm_high", "gm_low", "k2", "
               "noise_white", "noise_flicker", "idd", "ribias")
 
 LOADED_CORE = """\
-xcore     vdd 0 in outp outn vload inb vgate vsinkb junction     gurna_core
+xcore     vdd 0 in outp outn vload inb vgate vsinkb junction 0  gurna_core
 xcmfb     vdd 0 outp outn vcm junction vload vload itail         gurna_cmfb
 xbias     vdd 0 ibias inb vgate vsinkb vcm itail low_range       gurna_bias"""
 MODEL_INSTANCE = "ndut      vdd 0 in outp outn low_range ibias    gurna_model"

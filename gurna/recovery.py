@@ -74,13 +74,58 @@ def measure(data, baseline_window, end):
     return level, {name: recovery_time(t, data["vout"], level, end, band) for name, band in BANDS}
 
 
+def blanked(record, pedestal, baseline_window, fall, period=200e-9, hold=(0.5e-6, 1.5e-6)):
+    """Recovery after blank falls, the pin's residual then, and the pedestal of a toggle alone."""
+    for data, name in ((record, "burst"), (pedestal, "pedestal")):
+        for vector in ("vout", "vin"):
+            if vector not in data:
+                raise RecoveryError(f"the {name} record holds no vector '{vector}'")
+    if baseline_window[1] > fall:
+        raise RecoveryError("the baseline window must close before blank falls")
+
+    t = record["time"]
+    level = baseline(t, record["vout"], *baseline_window)
+    settle = recovery_time(t, record["vout"], level, fall, 1e-3)
+
+    # the pin's envelope over the last period before the fall
+    pin_level = baseline(t, record["vin"], *baseline_window)
+    last = (t >= fall - period) & (t <= fall)
+    if np.count_nonzero(last) < FEWEST_POINTS:
+        raise RecoveryError(f"the period before blank falls holds {np.count_nonzero(last)} points")
+    deviation = record["vin"][last] - pin_level
+    residual = float(deviation[np.argmax(np.abs(deviation))])
+
+    tp = pedestal["time"]
+    quiet = baseline(tp, pedestal["vout"], *baseline_window)
+    step = baseline(tp, pedestal["vout"], fall + hold[0], fall + hold[1]) - quiet
+    return {"baseline_mv": level * 1e3, "blank_us": settle * 1e6,
+            "pin_residual_mv": residual * 1e3, "pedestal_mv": step * 1e3}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gurna.recovery",
                                      description="Recovery times of the differential output after a burst")
     parser.add_argument("record", help="wrdata file with time and vout")
     parser.add_argument("--baseline", type=window, required=True, help="START,STOP of the quiet window before the burst, s")
-    parser.add_argument("--end", type=float, required=True, help="time at which the burst ends, s")
+    parser.add_argument("--end", type=float, help="time at which the burst ends, s")
+    parser.add_argument("--fall", type=float, help="time at which blank falls, s")
+    parser.add_argument("--pedestal", help="wrdata file of blank toggled with no burst")
     args = parser.parse_args(argv)
+    if (args.end is None) == (args.fall is None):
+        parser.error("give exactly one of --end (no blank) and --fall (blanked)")
+    if (args.fall is None) != (args.pedestal is None):
+        parser.error("--fall needs --pedestal")
+
+    if args.fall is not None:
+        try:
+            figures = blanked(waveform.read(waveform.locate(args.record)),
+                              waveform.read(waveform.locate(args.pedestal)), args.baseline, args.fall)
+        except (waveform.WaveformError, RecoveryError) as error:
+            print(f"recovery: {error}", file=sys.stderr)
+            return 1
+        for name, value in figures.items():
+            print(f"{name} = {value:.4g}")
+        return 0
 
     try:
         level, times = measure(waveform.read(waveform.locate(args.record)), args.baseline, args.end)

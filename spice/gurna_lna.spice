@@ -11,9 +11,9 @@
 * the Miller capacitor. The cmloop testbench places its Tian probe between them
 * so that every loop crosses it; every other user takes gurna_lna below.
 
-.subckt gurna_lna_open vdd vss in outp outn low_range ibias vload_ota vload_core
+.subckt gurna_lna_open vdd vss in outp outn low_range blank ibias vload_ota vload_core
 
-xcore   vdd vss in outp outn vload_core inb vgate vsinkb junction      gurna_core
+xcore   vdd vss in outp outn vload_core inb vgate vsinkb junction blank  gurna_core
 xcmfb   vdd vss outp outn vcm junction vload_ota vload_core itail     gurna_cmfb
 xrange  vdd vss outp outn low_range                                   gurna_range
 xbias   vdd vss ibias inb vgate vsinkb vcm itail low_range            gurna_bias
@@ -41,12 +41,13 @@ cw_vcm         vcm         vss  12f
 cw_itail       itail       vss  12f
 cw_ibias       ibias       vss  25f
 cw_low_range   low_range   vss  20f
+cw_blank       blank       vss  20f
 .ends gurna_lna_open
 
 * ------------------------------------------------------------------------------
 * Channel
 * ------------------------------------------------------------------------------
 
-.subckt gurna_lna vdd vss in outp outn low_range ibias
-xchannel  vdd vss in outp outn low_range ibias vload vload  gurna_lna_open
+.subckt gurna_lna vdd vss in outp outn low_range blank ibias
+xchannel  vdd vss in outp outn low_range blank ibias vload vload  gurna_lna_open
 .ends gurna_lna

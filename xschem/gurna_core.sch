@@ -17,6 +17,7 @@ C {devices/ipin.sym} -840 -520 0 0 {name=p7 lab=inb}
 C {devices/ipin.sym} -840 -480 0 0 {name=p8 lab=vgate}
 C {devices/ipin.sym} -840 -440 0 0 {name=p9 lab=vsinkb}
 C {devices/opin.sym} -840 -400 0 0 {name=p10 lab=junction}
+C {devices/ipin.sym} -840 -360 0 0 {name=p11 lab=blank}
 
 T {Loads} 0 -900 0 0 0.35 0.35 {}
 L 4 0 -870 700 -870 {}
@@ -85,15 +86,15 @@ C {devices/lab_pin.sym} 980 -570 0 1 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 980 -600 0 1 {name=l38 lab=vss}
 T {7.3 pF of gate, about Cc, so g1 and g2 settle together} 940 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 960 -420 0 0 {name=R1 W=0.35 L=1195 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 960 -450 0 1 {name=l43 lab=vgate}
+C {devices/lab_pin.sym} 960 -450 0 1 {name=l43 lab=vgate1}
 C {devices/lab_pin.sym} 960 -390 0 1 {name=l44 lab=g1}
 C {devices/lab_pin.sym} 940 -420 0 0 {name=l45 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1160 -420 0 0 {name=R2 W=0.35 L=1195 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1160 -450 0 1 {name=l46 lab=vgate}
+C {devices/lab_pin.sym} 1160 -450 0 1 {name=l46 lab=vgate2}
 C {devices/lab_pin.sym} 1160 -390 0 1 {name=l47 lab=g2}
 C {devices/lab_pin.sym} 1140 -420 0 0 {name=l48 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1360 -420 0 0 {name=R3 W=0.35 L=1195 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1360 -450 0 1 {name=l49 lab=inb}
+C {devices/lab_pin.sym} 1360 -450 0 1 {name=l49 lab=inbias}
 C {devices/lab_pin.sym} 1360 -390 0 1 {name=l50 lab=in}
 C {devices/lab_pin.sym} 1340 -420 0 0 {name=l51 lab=vss}
 T {1.2 MOhm, linear, so the swing on g1 and in rectifies nothing} 940 -350 0 0 0.2 0.2 {}
@@ -105,9 +106,145 @@ C {devices/lab_pin.sym} 960 -170 0 1 {name=l52 lab=vsinkb}
 C {devices/lab_pin.sym} 960 -110 0 1 {name=l53 lab=vsink}
 C {devices/lab_pin.sym} 940 -140 0 0 {name=l54 lab=vss}
 T {300 kOhm with MC1 filters the replica, settles in start-up} 940 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -140 0 0 {name=MC1 L=8 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -140 0 0 {name=MC1 L=8 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -170 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1580 -140 0 0 {name=l64 lab=vsink}
 C {devices/lab_pin.sym} 1620 -110 0 1 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 1620 -140 0 1 {name=l66 lab=vss}
-T {about 27 pF under the MIMs, holds vsink against the Cgd of MK} 1560 -70 0 0 0.2 0.2 {}
+T {5 pF stays on vsink while blanked} 1560 -70 0 0 0.2 0.2 {}
+
+T {Sink hold while blanked} 1800 -260 0 0 0.35 0.35 {}
+L 4 1800 -230 3000 -230 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 -140 0 0 {name=MC3 L=8 W=320 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1880 -170 0 1 {name=l301 lab=vss}
+C {devices/lab_pin.sym} 1840 -140 0 0 {name=l302 lab=vsinkf}
+C {devices/lab_pin.sym} 1880 -110 0 1 {name=l303 lab=vss}
+C {devices/lab_pin.sym} 1880 -140 0 1 {name=l304 lab=vss}
+T {22 pF, floats while blanked and keeps vsink} 1820 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2060 -140 0 0 {name=MS L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 -170 0 1 {name=l305 lab=vsinkf}
+C {devices/lab_pin.sym} 2040 -140 0 0 {name=l306 lab=blank_n}
+C {devices/lab_pin.sym} 2080 -110 0 1 {name=l307 lab=vsink}
+C {devices/lab_pin.sym} 2080 -140 0 1 {name=l308 lab=vss}
+T {110 Ohm against 1.4 kOhm of MC3 at 5 MHz} 2020 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 -140 0 0 {name=MSD1 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2280 -170 0 1 {name=l309 lab=vsinkf}
+C {devices/lab_pin.sym} 2240 -140 0 0 {name=l310 lab=blank_b}
+C {devices/lab_pin.sym} 2280 -110 0 1 {name=l311 lab=vsinkf}
+C {devices/lab_pin.sym} 2280 -140 0 1 {name=l312 lab=vss}
+T {half of MS} 2220 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2460 -140 0 0 {name=MSD2 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2480 -170 0 1 {name=l313 lab=vsink}
+C {devices/lab_pin.sym} 2440 -140 0 0 {name=l314 lab=blank_b}
+C {devices/lab_pin.sym} 2480 -110 0 1 {name=l315 lab=vsink}
+C {devices/lab_pin.sym} 2480 -140 0 1 {name=l316 lab=vss}
+T {half of MS} 2420 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 60 0 0 {name=MK2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1880 30 0 1 {name=l317 lab=vsink}
+C {devices/lab_pin.sym} 1840 60 0 0 {name=l318 lab=blank_b}
+C {devices/lab_pin.sym} 1880 90 0 1 {name=l319 lab=vsinkb}
+C {devices/lab_pin.sym} 1880 60 0 1 {name=l320 lab=vss}
+T {vsink on the replica, 0.1 us with MC1} 1820 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2060 60 0 0 {name=MKD L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 30 0 1 {name=l321 lab=vsink}
+C {devices/lab_pin.sym} 2040 60 0 0 {name=l322 lab=blank_n}
+C {devices/lab_pin.sym} 2080 90 0 1 {name=l323 lab=vsink}
+C {devices/lab_pin.sym} 2080 60 0 1 {name=l324 lab=vss}
+T {half of MK2} 2020 120 0 0 0.2 0.2 {}
+
+T {Gate and pin switches} 1800 -900 0 0 0.35 0.35 {}
+L 4 1800 -870 3000 -870 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 -780 0 0 {name=MG L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1880 -810 0 1 {name=l125 lab=g2}
+C {devices/lab_pin.sym} 1840 -780 0 0 {name=l126 lab=blank_n}
+C {devices/lab_pin.sym} 1880 -750 0 1 {name=l127 lab=g1}
+C {devices/lab_pin.sym} 1880 -780 0 1 {name=l128 lab=vdd}
+T {joins g1 and g2, both float on Cc and MC2} 1820 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 -780 0 0 {name=MGD1 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2080 -810 0 1 {name=l129 lab=g1}
+C {devices/lab_pin.sym} 2040 -780 0 0 {name=l130 lab=blank_b}
+C {devices/lab_pin.sym} 2080 -750 0 1 {name=l131 lab=g1}
+C {devices/lab_pin.sym} 2080 -780 0 1 {name=l132 lab=vdd}
+T {half of MG} 2020 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2260 -780 0 0 {name=MGD2 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2280 -810 0 1 {name=l133 lab=g2}
+C {devices/lab_pin.sym} 2240 -780 0 0 {name=l134 lab=blank_b}
+C {devices/lab_pin.sym} 2280 -750 0 1 {name=l135 lab=g2}
+C {devices/lab_pin.sym} 2280 -780 0 1 {name=l136 lab=vdd}
+T {matches MGD1} 2220 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 -600 0 0 {name=MI L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1880 -630 0 1 {name=l137 lab=inb}
+C {devices/lab_pin.sym} 1840 -600 0 0 {name=l138 lab=blank_b}
+C {devices/lab_pin.sym} 1880 -570 0 1 {name=l139 lab=inbias}
+C {devices/lab_pin.sym} 1880 -600 0 1 {name=l140 lab=vdd}
+T {opens R3, so the pin keeps its charge} 1820 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 -600 0 0 {name=MID L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2080 -630 0 1 {name=l141 lab=inbias}
+C {devices/lab_pin.sym} 2040 -600 0 0 {name=l142 lab=blank_n}
+C {devices/lab_pin.sym} 2080 -570 0 1 {name=l143 lab=inbias}
+C {devices/lab_pin.sym} 2080 -600 0 1 {name=l144 lab=vdd}
+T {half of MI} 2020 -540 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2260 -600 0 0 {name=MR1 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2280 -630 0 1 {name=l201 lab=vgate}
+C {devices/lab_pin.sym} 2240 -600 0 0 {name=l202 lab=blank_b}
+C {devices/lab_pin.sym} 2280 -570 0 1 {name=l203 lab=vgate1}
+C {devices/lab_pin.sym} 2280 -600 0 1 {name=l204 lab=vdd}
+T {opens R1, so g1 and g2 keep their charge} 2220 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2460 -600 0 0 {name=MRD1 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2480 -630 0 1 {name=l205 lab=vgate1}
+C {devices/lab_pin.sym} 2440 -600 0 0 {name=l206 lab=blank_n}
+C {devices/lab_pin.sym} 2480 -570 0 1 {name=l207 lab=vgate1}
+C {devices/lab_pin.sym} 2480 -600 0 1 {name=l208 lab=vdd}
+T {half of MR1} 2420 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 -600 0 0 {name=MR2 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2680 -630 0 1 {name=l209 lab=vgate}
+C {devices/lab_pin.sym} 2640 -600 0 0 {name=l210 lab=blank_b}
+C {devices/lab_pin.sym} 2680 -570 0 1 {name=l211 lab=vgate2}
+C {devices/lab_pin.sym} 2680 -600 0 1 {name=l212 lab=vdd}
+T {matches MR1} 2620 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2860 -600 0 0 {name=MRD2 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2880 -630 0 1 {name=l213 lab=vgate2}
+C {devices/lab_pin.sym} 2840 -600 0 0 {name=l214 lab=blank_n}
+C {devices/lab_pin.sym} 2880 -570 0 1 {name=l215 lab=vgate2}
+C {devices/lab_pin.sym} 2880 -600 0 1 {name=l216 lab=vdd}
+T {half of MR2} 2820 -540 0 0 0.2 0.2 {}
+
+T {Blank buffer} 1800 -480 0 0 0.35 0.35 {}
+L 4 1800 -450 2600 -450 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 -360 0 0 {name=MB1N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1880 -390 0 1 {name=l145 lab=blank_n}
+C {devices/lab_pin.sym} 1840 -360 0 0 {name=l146 lab=blank}
+C {devices/lab_pin.sym} 1880 -330 0 1 {name=l147 lab=vss}
+C {devices/lab_pin.sym} 1880 -360 0 1 {name=l148 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2060 -360 0 0 {name=MB1P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 -390 0 1 {name=l149 lab=vdd}
+C {devices/lab_pin.sym} 2040 -360 0 0 {name=l150 lab=blank}
+C {devices/lab_pin.sym} 2080 -330 0 1 {name=l151 lab=blank_n}
+C {devices/lab_pin.sym} 2080 -360 0 1 {name=l152 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 -360 0 0 {name=MB2N L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2280 -390 0 1 {name=l153 lab=blank_b}
+C {devices/lab_pin.sym} 2240 -360 0 0 {name=l154 lab=blank_n}
+C {devices/lab_pin.sym} 2280 -330 0 1 {name=l155 lab=vss}
+C {devices/lab_pin.sym} 2280 -360 0 1 {name=l156 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2460 -360 0 0 {name=MB2P L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2480 -390 0 1 {name=l157 lab=vdd}
+C {devices/lab_pin.sym} 2440 -360 0 0 {name=l158 lab=blank_n}
+C {devices/lab_pin.sym} 2480 -330 0 1 {name=l159 lab=blank_b}
+C {devices/lab_pin.sym} 2480 -360 0 1 {name=l160 lab=vdd}
+
+T {Deep n-well supply filter} 1800 200 0 0 0.35 0.35 {}
+L 4 1800 230 2600 230 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 320 0 0 {name=MW L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1880 290 0 1 {name=l161 lab=vdd}
+C {devices/lab_pin.sym} 1840 320 0 0 {name=l162 lab=vss}
+C {devices/lab_pin.sym} 1880 350 0 1 {name=l163 lab=well}
+C {devices/lab_pin.sym} 1880 320 0 1 {name=l164 lab=vdd}
+T {triode, 1.2 to 2.4 MOhm, the well draws leakage only} 1820 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2060 320 0 0 {name=MCW L=12 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 290 0 1 {name=l165 lab=vss}
+C {devices/lab_pin.sym} 2040 320 0 0 {name=l166 lab=well}
+C {devices/lab_pin.sym} 2080 350 0 1 {name=l167 lab=vss}
+C {devices/lab_pin.sym} 2080 320 0 1 {name=l168 lab=vss}
+T {1 pF, corner 70 to 140 kHz} 2020 380 0 0 0.2 0.2 {}
+T {the follower's deep n-well is tied to well in the layout} 1820 420 0 0 0.2 0.2 {}

@@ -11,7 +11,7 @@
 * Core and its bias, each block on a supply of its own
 * ------------------------------------------------------------------------------
 
-xdut      vdd_core vss_core in outp outn vload inb vgate vsinkb junction  gurna_core
+xdut      vdd_core vss_core in outp outn vload inb vgate vsinkb junction vss_core  gurna_core
 xbias     vdd_bias 0 ibias inb vgate vsinkb vcm itail low_range          gurna_bias
 xref      vdd_ref 0 ibias                                               bench_reference
 vdd_core  vdd_core 0 {vdd}

@@ -10,7 +10,7 @@
 * Channel as in the noise testbench
 * ------------------------------------------------------------------------------
 
-xdut      vdd 0 in outp outn low_range ibias  gurna_lna
+xdut      vdd 0 in outp outn low_range blank ibias  gurna_lna
 vdd       vdd 0 {vdd}
 xref      vdd 0 ibias                         bench_reference
 xelement  in 0 drive                          bench_transducer  noisy=0
@@ -22,6 +22,8 @@ vclock_in  clock_in 0 {vdd}
 
 vrange    range_drive 0 0
 rrange    range_drive low_range 1k
+vblank    blank_drive 0 0
+rblank    blank_drive blank 1k
 
 .control
 * Powers in V^2 over the band; every device's share is printed by name.

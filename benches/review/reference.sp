@@ -14,7 +14,7 @@
 * The PTAT reference runs into a probe, and bchosen passes either its current
 * or, with fixed=1, 10 uA that holds at every corner.
 
-xdut      vdd 0 in outp outn low_range ibias  gurna_lna
+xdut      vdd 0 in outp outn low_range blank ibias  gurna_lna
 vdd       vdd 0 {vdd}
 xref      vdd 0 ptat                          bench_reference
 vptat     ptat 0 0
@@ -28,6 +28,8 @@ vclock_in  clock_in 0 {vdd}
 
 vrange    range_drive 0 {lowsel*vdd}
 rrange    range_drive low_range 1k
+vblank    blank_drive 0 0
+rblank    blank_drive blank 1k
 
 .control
 foreach source 0 1

@@ -11,7 +11,7 @@
 * ------------------------------------------------------------------------------
 * vcm is moved by scaling the level resistor R3 of the bias cell.
 
-xdut      vdd 0 in outp outn low_range ibias vload_ota vload_core  gurna_lna_open
+xdut      vdd 0 in outp outn low_range blank ibias vload_ota vload_core  gurna_lna_open
 vprobe    vload_core vload_ota dc 0 ac 0
 iprobe    0 vload_core dc 0 ac 0
 
@@ -26,6 +26,8 @@ vclock_in  clock_in 0 {vdd}
 
 vrange    range_drive 0 0
 rrange    range_drive low_range 1k
+vblank    blank_drive 0 0
+rblank    blank_drive blank 1k
 
 .control
 op
