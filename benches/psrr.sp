@@ -63,13 +63,21 @@ foreach selection 0 1
     echo "psrr_high_db = $&supply5"
     echo "gain_high_db = $&gain5"
     echo "psrr_high_input_db = $&referred5"
+    set high_input = $&referred5
     wrdata psrr_high.txt supply_db gain_db referred_db
   else
     echo "psrr_low_db = $&supply5"
     echo "gain_low_db = $&gain5"
     echo "psrr_low_input_db = $&referred5"
+    set low_input = $&referred5
     wrdata psrr_low.txt supply_db gain_db referred_db
   end
 end
+
+* lesser of the two ranges, referred to the pin
+let high_input = $high_input
+let low_input = $low_input
+let referred_db = high_input + (low_input - high_input) * (low_input lt high_input)
+echo "referred_db = $&referred_db"
 .endc
 .end

@@ -59,7 +59,7 @@ reset
 * networks' 8.6 us time constant
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 save outp outn in
 tran 1n 20.5u 0 2n
 meas tran pin_top max v(in) from=2u to=3u

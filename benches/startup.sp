@@ -52,5 +52,12 @@ if error[count - 1] le 0.01
   let settle_us = (time[last] + (time[after] - time[last])*fraction) * 1e6
 end
 echo "settle_us = $&settle_us"
+
+* settled level against vcm
+* A loop that settles to a latched state passes the settling figure, so the
+* output common mode is held to the replica vcm at the end of the record.
+let cm_end = (v(outp)[count - 1] + v(outn)[count - 1]) / 2
+let cm_error_mv = abs(cm_end - v(xdut.xchannel.vcm)[count - 1]) * 1e3
+echo "cm_error_mv = $&cm_error_mv"
 .endc
 .end

@@ -116,40 +116,35 @@ T {5 pF stays on vsink while blanked} 1560 -70 0 0 0.2 0.2 {}
 T {Sink hold while blanked} 1800 -260 0 0 0.35 0.35 {}
 L 4 1800 -230 3000 -230 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 -140 0 0 {name=MC3 L=8 W=320 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1880 -170 0 1 {name=l301 lab=vss}
-C {devices/lab_pin.sym} 1840 -140 0 0 {name=l302 lab=vsinkf}
-C {devices/lab_pin.sym} 1880 -110 0 1 {name=l303 lab=vss}
+C {devices/lab_pin.sym} 1880 -170 0 1 {name=l301 lab=sinkcap}
+C {devices/lab_pin.sym} 1840 -140 0 0 {name=l302 lab=vsink}
+C {devices/lab_pin.sym} 1880 -110 0 1 {name=l303 lab=sinkcap}
 C {devices/lab_pin.sym} 1880 -140 0 1 {name=l304 lab=vss}
-T {22 pF, floats while blanked and keeps vsink} 1820 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2060 -140 0 0 {name=MS L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 -170 0 1 {name=l305 lab=vsinkf}
+T {22 pF, its channel floats while blanked} 1820 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2060 -140 0 0 {name=MS L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 -170 0 1 {name=l305 lab=sinkcap}
 C {devices/lab_pin.sym} 2040 -140 0 0 {name=l306 lab=blank_n}
-C {devices/lab_pin.sym} 2080 -110 0 1 {name=l307 lab=vsink}
+C {devices/lab_pin.sym} 2080 -110 0 1 {name=l307 lab=vss}
 C {devices/lab_pin.sym} 2080 -140 0 1 {name=l308 lab=vss}
-T {110 Ohm against 1.4 kOhm of MC3 at 5 MHz} 2020 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2260 -140 0 0 {name=MSD1 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2280 -170 0 1 {name=l309 lab=vsinkf}
+T {ground side, so its gate puts no ripple on vsink} 2020 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 -140 0 0 {name=MSD1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2280 -170 0 1 {name=l309 lab=sinkcap}
 C {devices/lab_pin.sym} 2240 -140 0 0 {name=l310 lab=blank_b}
-C {devices/lab_pin.sym} 2280 -110 0 1 {name=l311 lab=vsinkf}
+C {devices/lab_pin.sym} 2280 -110 0 1 {name=l311 lab=sinkcap}
 C {devices/lab_pin.sym} 2280 -140 0 1 {name=l312 lab=vss}
 T {half of MS} 2220 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2460 -140 0 0 {name=MSD2 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2480 -170 0 1 {name=l313 lab=vsink}
-C {devices/lab_pin.sym} 2440 -140 0 0 {name=l314 lab=blank_b}
-C {devices/lab_pin.sym} 2480 -110 0 1 {name=l315 lab=vsink}
-C {devices/lab_pin.sym} 2480 -140 0 1 {name=l316 lab=vss}
-T {half of MS} 2420 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1860 60 0 0 {name=MK2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 30 0 1 {name=l317 lab=vsink}
 C {devices/lab_pin.sym} 1840 60 0 0 {name=l318 lab=blank_b}
 C {devices/lab_pin.sym} 1880 90 0 1 {name=l319 lab=vsinkb}
 C {devices/lab_pin.sym} 1880 60 0 1 {name=l320 lab=vss}
-T {vsink on the replica, 0.1 us with MC1} 1820 120 0 0 0.2 0.2 {}
+T {vsink on the replica, small for its charge} 1820 120 0 0 0.2 0.2 {}
+
 C {sky130_fd_pr/nfet_01v8.sym} 2060 60 0 0 {name=MKD L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 30 0 1 {name=l321 lab=vsink}
-C {devices/lab_pin.sym} 2040 60 0 0 {name=l322 lab=blank_n}
-C {devices/lab_pin.sym} 2080 90 0 1 {name=l323 lab=vsink}
-C {devices/lab_pin.sym} 2080 60 0 1 {name=l324 lab=vss}
+C {devices/lab_pin.sym} 2080 30 0 1 {name=l401 lab=vsink}
+C {devices/lab_pin.sym} 2040 60 0 0 {name=l402 lab=blank_n}
+C {devices/lab_pin.sym} 2080 90 0 1 {name=l403 lab=vsink}
+C {devices/lab_pin.sym} 2080 60 0 1 {name=l404 lab=vss}
 T {half of MK2} 2020 120 0 0 0.2 0.2 {}
 
 T {Gate and pin switches} 1800 -900 0 0 0.35 0.35 {}
