@@ -136,7 +136,8 @@ SIM_RUNS       := $(BUILD)/signoff/datasheet.sim
 
 PSRR_RUN       := $(SIM_RUNS).psrr/spec/psrr
 PSRR_SAMPLES   := $(SIM_RUNS).psrr_mismatch/spec/psrr
-RECOVERY_RUN   := $(SIM_RUNS).recovery/spec/recovery
+RECOVERY_RUN   := $(SIM_RUNS).overload/spec/overload
+ECHO3_RUN      := $(SIM_RUNS).overload_echo/spec/overload
 CURVES_RUN     := $(SIM_RUNS).curves/spec/curves
 OFFSET_RUN     := $(SIM_RUNS).offset/spec/offset
 CMLOOP_RUN     := $(SIM_RUNS).cmloop/spec/cmloop/tt
@@ -149,10 +150,15 @@ psrr: netlists layout $(PACKAGES)
 	  --worst psrr_high_db=max --worst psrr_high_input_db=min \
 	  --worst psrr_low_db=max --worst psrr_low_input_db=min
 
-# Recovery from a 1 Vpp burst at the locked corners
+# Recovery with blank held low, from a 1 Vpp burst and from an echo at three
+# times the full input (0.18 Vpp in the high range), at the locked corners
 recovery: netlists layout $(PACKAGES)
-	$(DATASHEET_SIM) recovery --corner $(LOCKED_CORNERS) --samples 0
+	$(DATASHEET_SIM) overload --corner $(LOCKED_CORNERS) --samples 0
+	$(DATASHEET_SIM) overload --corner $(LOCKED_CORNERS) --samples 0 --at target=0.18 \
+	  --out $(SIM_RUNS).overload_echo
 	$(PYTHON) -m gurna.runs $(RECOVERY_RUN) --corners $(LOCKED_CORNERS) \
+	  --worst recover_5mv_us=max --worst recover_1mv_us=max
+	$(PYTHON) -m gurna.runs $(ECHO3_RUN) --corners $(LOCKED_CORNERS) \
 	  --worst recover_5mv_us=max --worst recover_1mv_us=max
 
 # Typical curves into doc/datasheet_*.png
@@ -169,10 +175,8 @@ datasheet: psrr recovery echo
 # ------------------------------------------------------------------------------
 
 # Every configuration is run even after one fails, and any failure fails the test.
-# At most two runs go at once, as on a 2-core machine. Parallel extracted
-# channels slow each other through the shared caches: one hd2 run took 35 s of
-# CPU alone, 39 s beside three others, and the old deck 99 s among eight.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 2 ] && n=2; echo $$n)
+# signoff runs as many simulations at once as the machine has cores.
+SIGNOFF_JOBS ?= $(shell nproc)
 
 test: netlists layout model $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
