@@ -303,3 +303,65 @@ settle by vector operations, cmloop checks that the loop's phase at 1 kHz
 lies within -135 to +45 degrees (a correct loop reads -63 to -78 degrees at
 every corner), and each prints a failing figure (a margin of 0, a settling
 time of 1000 us past the 200 us record) in place of a failed measure.
+
+21. Charge lost in the transient
+--------------------------------
+
+While blank is high the pair's gates and the pin hold their charge on
+capacitance alone, through a 1 Vpp burst at the pin. At ngspice's default
+reltol of 1e-3 the integration lost about 0.05 % of that swing's charge, which
+moved the pin by 0.25 mV and left the output 0.6 to 0.75 mV off after blank
+fell (recovery bench, schematic, tt, trial runs before commit d072dbd). At a
+reltol of 1e-5 the same run held the pin within 0.01 mV. The recovery and
+overload testbenches set reltol to 1e-5.
+
+22. Charge pumped through the bias resistors
+--------------------------------------------
+
+Holding the gates is not enough. The burst drives the pin, and the gates
+through Cc, with asymmetric waveforms, so the 1.2 MOhm resistors from inb and
+vgate carry a net current for the 1 us of the burst and the ring-down after
+it. With R3 left on inb the pin kept 1.29 mV, which read -4.1 mV at the output
+8 us later. With R1 and R2 left on vgate the output read 3.7 mV (recovery
+bench, schematic, tt, reltol 1e-5, trial runs before commit d072dbd). While
+blank is high, MI opens R3 from inb and MR1 and MR2 open R1 and R2 from vgate,
+so the pin and the gates float and return to their own charge.
+
+23. Holding the gates at a copy of vgate
+----------------------------------------
+
+The first blanking held g1 and g2 at a copy of vgate (trial runs on the
+schematic in a prototype deck, not kept). A five-transistor OTA buffer,
+enabled by blank, sat 4.5 to 6 mV below vgate at both slow corners, where its
+input pair and load share 1.62 V, and its output rose as soon as it was
+disabled, before the gate switches had opened. Holding the gates at vgate
+itself, which is a 110 kOhm replica, left a common-mode step of 1 to 2.6 mV
+on the gates when blank fell. Through the follower's drain, which sits only
+0.16 V above its source, that step moved the source and so g1 alone. The
+gates are now joined to each other by MG and float with R1 and R2 open, so
+the burst leaves no net charge on Cc and no copy of vgate is needed.
+
+24. Sink gate moved by the burst
+--------------------------------
+
+With the gates and the pin floating, the output still drifted 1.0 mV at tt,
+8 us after blank fell. The burst swings the sink's drain by about 0.5 V and
+its Cgd rectifies onto vsink, which left vsink 0.25 mV high, and vsink
+relaxes through 300 kOhm and 27 pF with 8 us (recovery bench, schematic, tt,
+trial run before commit d072dbd). MK2 now ties vsink to the replica while
+blank is high. With all 27 pF on vsink, the replica's 16 kOhm settles too
+slowly, so 22 pF of it (MC3) is switched off at its ground side while blank
+is high and keeps its charge. MK2 at 1 um still left 1.3 mV at slow_cold, so
+it is 2 um with a 1 um dummy (MKD).
+
+25. Supply ripple through a switch gate
+---------------------------------------
+
+MC3's switch was first placed between MC3 and vsink, with its gate on the
+inverted blank, which sits at vdd while receiving. The gate's channel
+capacitance coupled the supply ripple onto vsink, and the supply rejection on
+the worst of 30 samples at tt fell to 59.9 dB referred to the input (psrr
+bench, schematic, commit d072dbd). Moving the switch to MC3's ground side,
+where its channel is held at vss, gave 61.3 dB (psrr bench, schematic, commit
+32bc550). The remaining dummy MKD on vsink has its gate at vdd too, but it is
+1 um wide.
