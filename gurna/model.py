@@ -10,8 +10,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+# One BLAS thread, so that the harmonic fits beside the ngspice runs stay within
+# the cores that the run was given.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
 import numpy as np
-from scipy.optimize import curve_fit
+from scipy.optimize import curve_fit, minimize_scalar
 
 from gurna import hd2, levels
 
@@ -26,23 +30,43 @@ OUTPUT_BAND = (1e6, 50e6)
 PIN_BAND    = (1e6, 10e6)
 PIN_DC      = 1e3
 TONE        = 5e6
-TONE_PEAK   = 0.03
 HD2_PERIODS = 10
 BENCH_PERIODS = 2       # as the hd2 bench's post fits its shorter record
 CLOCK_HARMONICS = 40
 
+# second-order fit: a tone at each range's full input, at frequencies that
+# divide the 40 MHz sampler clock. At 8 MHz the clock folds the third harmonic
+# onto the second, which the model has no term for.
+FULL_PEAK   = {"high": 0.03, "low": 0.05}
+FREQUENCIES = (1e6, 2e6, 4e6, 5e6, 10e6)
+STEP        = 0.2e-9
+SETTLE      = 1.9e-6
+LAG_GRID    = np.logspace(5, 8.5, 71)
+
+# blank ramp: a tone at the pin while blank ramps through its threshold
+BLANK_TONE  = 5e6
+BLANK_RISE  = 2e-6
+BLANK_STOP  = 32e-6
+BLANK_STEP  = 0.5e-9
+
 # model parameters, in the order of the card
-PARAMETERS = ("cin", "rin", "vin_bias", "fc", "fp", "gm_high", "gm_low", "k2", "rcore_high", "rcore_low",
-              "ravg", "cload_high", "cload_low",
+PARAMETERS = ("cin", "cin2_high", "cin2_low", "rin", "vin_bias", "fc", "fp", "gm_high", "gm_low",
+              "k2_high", "k2_low", "k2m_high", "k2m_low", "fm_high", "fm_low",
+              "rcore_high", "rcore_low", "ravg", "cload_high", "cload_low",
               "vocm_high", "vocm_low", "rshunt", "roff", "vswitch", "vwidth",
+              "ghold", "vblank", "vblank_width",
               "noise_white", "noise_flicker", "idd", "ribias")
 
-LOADED_CORE = """\
-xcore     vdd 0 in outp outn vload inb vgate vsinkb junction 0  gurna_core
-xcmfb     vdd 0 outp outn vcm junction vload vload itail         gurna_cmfb
-xbias     vdd 0 ibias inb vgate vsinkb vcm itail low_range       gurna_bias"""
-MODEL_INSTANCE = "ndut      vdd 0 in outp outn low_range ibias    gurna_model"
+# fitted by the HD2 run alone; they leave the small-signal runs unchanged
+SECOND_ORDER = {"cin2_high": 0.0, "cin2_low": 0.0, "k2_high": 0.0, "k2_low": 0.0,
+                "k2m_high": 0.0, "k2m_low": 0.0, "fm_high": 1e6, "fm_low": 1e6}
 
+LOADED_CORE = """\
+xcore     vdd 0 in outp outn vload inb vgate vsinkb junction blank  gurna_core
+xcmfb     vdd 0 outp outn vcm junction vload vload itail             gurna_cmfb
+xbias     vdd 0 ibias inb vgate vsinkb vcm itail low_range           gurna_bias"""
+LOADED_RANGE = "xrange    vdd 0 outp outn low_range                          gurna_range"
+MODEL_INSTANCE = "ndut      vdd 0 in outp outn low_range blank ibias  gurna_model"
 
 
 class ModelError(Exception):
@@ -181,7 +205,7 @@ def fit_turn_on(level, conductance):
     level, conductance = level[order], conductance[order]
     on, off = conductance[-1], conductance[0]
     if not on > 10 * abs(off):
-        raise ModelError(f"the shunt does not turn on ({off:.3g} S to {on:.3g} S)")
+        raise ModelError(f"does not turn on ({off:.3g} to {on:.3g})")
     centre = level[np.argmin(np.abs(conductance - (on + off) / 2))]
     width = max((level[-1] - level[0]) / 100, 1e-3)
     (on_fit, off_fit, centre, width), _ = curve_fit(logistic, level, conductance / on,
@@ -189,8 +213,57 @@ def fit_turn_on(level, conductance):
     return on_fit * on, off_fit * on, centre, abs(width)
 
 
-def second_harmonic(t, pin, output, f0=TONE, periods=HD2_PERIODS, count=CLOCK_HARMONICS):
-    """V2 / (V1 X1) of an output against the tone X at the pin, as a complex number in 1/V."""
+def hold_conductance(frequency, fc, ratio):
+    """Gate hold of the model, relative to its gate network, that cuts the
+    transconductance at one frequency by |ratio|: |1 + jx| / |1 + g + jx|, x = f / fc."""
+    ratio = np.abs(np.asarray(ratio, dtype=complex))
+    if not fc > 0 or not frequency > 0:
+        raise ModelError(f"frequency {frequency:g} Hz and corner {fc:g} Hz must be positive")
+    if np.any(ratio == 0) or not np.all(np.isfinite(ratio)):
+        raise ModelError("the blanked transconductance is zero or not a number")
+    x = frequency / fc
+    return np.sqrt(np.maximum((1 + x * x) / ratio ** 2 - x * x, 0)) - 1
+
+
+def tone_windows(t, signals, f0):
+    """Centre time and complex amplitude at f0 of each signal over every whole
+    period of the record."""
+    t = np.asarray(t, dtype=float)
+    periods = int(math.floor((t[-1] - t[0]) * f0 + 1e-9))
+    if periods < 2:
+        raise ModelError("record holds fewer than 2 periods")
+    index = np.minimum(np.floor((t - t[0]) * f0 + 1e-9).astype(int), periods)
+    times, found = [], [[] for _ in signals]
+    for period in range(periods):
+        inside = index == period
+        if inside.sum() < 8:
+            raise ModelError(f"period {period} holds fewer than 8 points")
+        phase = 2 * np.pi * f0 * t[inside]
+        basis = np.column_stack([np.ones_like(phase), np.cos(phase), np.sin(phase)])
+        times.append(t[0] + (period + 0.5) / f0)
+        for column, signal in enumerate(signals):
+            coefficients, *_ = np.linalg.lstsq(basis, np.asarray(signal, dtype=float)[inside], rcond=None)
+            found[column].append(coefficients[1] - 1j * coefficients[2])
+    return np.array(times), [np.array(values) for values in found]
+
+
+def blank_turn(t, pin, current, level, f0, fc, rise):
+    """blank levels and the model's gate hold at each, from a tone at the pin
+    while blank ramps; the periods before rise give the open transconductance."""
+    times, (tone, flow) = tone_windows(t, (pin, current), f0)
+    levels = np.interp(times, t, level)
+    gm = flow / tone
+    before = times + 0.5 / f0 <= rise * (1 + 1e-9)
+    after = times - 0.5 / f0 >= rise * (1 - 1e-9)
+    if before.sum() < 2 or after.sum() < 3:
+        raise ModelError(f"the blank record needs two periods before {rise:g} s and three after it")
+    ratio = gm[after] / np.mean(gm[before])
+    return levels[after], hold_conductance(f0, fc, ratio)
+
+
+def tone_phasors(t, signals, f0, periods, count):
+    """Complex amplitudes of the first count harmonics of each signal over the
+    last periods of the record."""
     t = np.asarray(t, dtype=float)
     start = t[-1] - periods / f0
     if start < t[0]:
@@ -201,16 +274,71 @@ def second_harmonic(t, pin, output, f0=TONE, periods=HD2_PERIODS, count=CLOCK_HA
     for k in range(1, count + 1):
         columns += [np.cos(k * phase), np.sin(k * phase)]
     basis = np.column_stack(columns)
-
-    def phasors(signal):
+    found = []
+    for signal in signals:
         coefficients, *_ = np.linalg.lstsq(basis, np.asarray(signal, dtype=float)[inside], rcond=None)
-        return coefficients[1::2] - 1j * coefficients[2::2]
+        found.append(coefficients[1::2] - 1j * coefficients[2::2])
+    return found
+
+
+def second_harmonic(t, pin, output, f0=TONE, periods=HD2_PERIODS, count=CLOCK_HARMONICS):
+    """V2 / (V1 X1) of an output against the tone X at the pin, as a complex number in 1/V."""
+    tone, response = tone_phasors(t, (pin, output), f0, periods, count)
 
     # the HD2 measure's own checks: enough points, a clean tone
     hd2.harmonics(t, output, f0, periods, count)
-    tone = phasors(pin)[0]
-    response = phasors(output)
-    return response[1] / (response[0] * tone)
+    return response[1] / (response[0] * tone[0])
+
+
+def pin_second_order(t, pin, current, f0=TONE, periods=HD2_PERIODS, count=CLOCK_HARMONICS):
+    """cin2 in F/V of a pin charge cin v + cin2 v^2, from the second harmonic of
+    the current into the pin under a tone X: I2 = j 2 w cin2 X^2 / 2."""
+    tone, flow = tone_phasors(t, (pin, current), f0, periods, count)
+    hd2.harmonics(t, pin, f0, periods, count)
+    charge = flow[1] / (2j * np.pi * 2 * f0)
+    return float((charge / (tone[0] ** 2 / 2)).real)
+
+
+def lagged(frequency, k2, k2m, fm):
+    """Second-order term at a tone: k2 + k2m / (1 + j f / fm)."""
+    return k2 + k2m / (1 + 1j * np.asarray(frequency, dtype=float) / fm)
+
+
+def fit_second_order(frequency, block, background, direct, image=None):
+    """k2, k2m and fm that bring the model's V2 / (V1 X1) to the block's over
+    frequency, by least relative error. The model's is background + direct k +
+    image conj(k) for a term k(f) = k2 + k2m / (1 + j f / fm), where image is
+    the part that the clocked samplers fold back onto the second harmonic."""
+    frequency = np.asarray(frequency, dtype=float)
+    block, background, direct = (np.asarray(values, dtype=complex) for values in (block, background, direct))
+    image = np.zeros_like(direct) if image is None else np.asarray(image, dtype=complex)
+    if not len(frequency) == len(block) == len(background) == len(direct) == len(image):
+        raise ModelError("second-order fit needs one block, background and unit value a frequency")
+    if len(set(frequency.tolist())) < 2:
+        raise ModelError("second-order fit needs at least two frequencies")
+    for values in (block, background, direct, image):
+        if not np.all(np.isfinite(values)):
+            raise ModelError("second-order fit got NaN or an infinite value")
+    if np.any(block == 0) or np.any(direct + image == 0):
+        raise ModelError("a block run or the model's unit run shows no second harmonic")
+
+    def solve(log_fm):
+        lag = lagged(frequency, 0, 1, math.exp(log_fm))
+        columns = np.column_stack([direct + image, direct * lag + image * np.conj(lag)]) / block[:, None]
+        wanted = (block - background) / block
+        stacked = np.concatenate([columns.real, columns.imag])
+        (k2, k2m), *_ = np.linalg.lstsq(stacked, np.concatenate([wanted.real, wanted.imag]), rcond=None)
+        return float(np.sum(np.abs(columns @ np.array([k2, k2m]) - wanted) ** 2)), k2, k2m
+
+    # coarse grid, then the best cell refined
+    grid = np.log(LAG_GRID)
+    errors = [solve(value)[0] for value in grid]
+    best = int(np.argmin(errors))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    refined = minimize_scalar(lambda value: solve(value)[0], bounds=(low, high), method="bounded")
+    log_fm = refined.x if refined.fun <= errors[best] else grid[best]
+    _, k2, k2m = solve(log_fm)
+    return float(k2), float(k2m), math.exp(log_fm)
 
 
 # ------------------------------------------------------------------------------
@@ -305,6 +433,12 @@ def blocks(folder, header, netlist, vdd):
     measured.update(figures(text, ("i_cmfb",)))
     cmfb = table(folder / "cmfb_output.txt", ("side_re", "side_im"))
 
+    # core under blank, in a transient
+    run(folder, "blank", deck(BLOCKS / "blank.sp", header, netlist,
+                              {"vpin": measured["vin_bias"], "frequency": BLANK_TONE, "rise": BLANK_RISE,
+                               "stop": BLANK_STOP, "step": BLANK_STEP}))
+    blank = table(folder / "core_blank.txt", ("pin", "level", "current"))
+
     # shunt at the low range's own vcm
     text = run(folder, "range", deck(BLOCKS / "range.sp", header, netlist,
                                      {"vdd": vdd, "common": measured["vcm_low"]}))
@@ -313,10 +447,12 @@ def blocks(folder, header, netlist, vdd):
     shunt_off = table(folder / "range_off.txt", ("side_re", "side_im"))
     turn = table(folder / "range_turn.txt", ("level", "conductance"))
 
-    return measured, fit(measured, core, core_low, output, output_low, noise, cmfb, shunt_on, shunt_off, turn)
+    return measured, fit(measured, core, core_low, output, output_low, noise, cmfb, shunt_on, shunt_off, turn,
+                         blank)
 
 
-def fit(measured, core, core_low, output, output_low, noise, cmfb, shunt_on, shunt_off, turn, wires=None):
+def fit(measured, core, core_low, output, output_low, noise, cmfb, shunt_on, shunt_off, turn, blank,
+        wires=None):
     wires = wires or wire_load()
     parameters = {}
 
@@ -334,7 +470,7 @@ def fit(measured, core, core_low, output, output_low, noise, cmfb, shunt_on, shu
     # transconductance
     gm, fc, fp = fit_transconductance(frequency, core["gm_re"] + 1j * core["gm_im"])
     gm_low, _, _ = fit_transconductance(core_low["scale"], core_low["gm_re"] + 1j * core_low["gm_im"])
-    parameters.update(gm_high=gm, gm_low=gm_low, fc=fc, fp=fp, k2=measured.get("k2", 0.0))
+    parameters.update(gm_high=gm, gm_low=gm_low, fc=fc, fp=fp)
 
     # loads per side
     core_g, core_c = fit_admittance(output["scale"], output["side_re"] + 1j * output["side_im"])
@@ -358,9 +494,21 @@ def fit(measured, core, core_low, output, output_low, noise, cmfb, shunt_on, shu
     parameters["vocm_low"] = measured["vcm_low"]
 
     # turn-on of the shunt
-    _, _, centre, width = fit_turn_on(turn["level"], turn["conductance"])
+    try:
+        _, _, centre, width = fit_turn_on(turn["level"], turn["conductance"])
+    except ModelError as error:
+        raise ModelError(f"range shunt: {error}") from None
     parameters["vswitch"] = centre
     parameters["vwidth"] = width
+
+    # gate hold under blank
+    try:
+        levels, hold = blank_turn(blank["scale"], blank["pin"], blank["current"], blank["level"], BLANK_TONE, fc,
+                                  BLANK_RISE)
+        ghold, _, vblank, vblank_width = fit_turn_on(levels, hold)
+    except ModelError as error:
+        raise ModelError(f"blank: {error}") from None
+    parameters.update(ghold=ghold, vblank=vblank, vblank_width=vblank_width)
 
     # noise
     white, flicker = fit_noise(noise["scale"], noise["referred"])
@@ -403,29 +551,79 @@ def errors(found):
     return result
 
 
-def core_second_order(folder, header, netlist, parameters, osdi=OSDI, amplitude=TONE_PEAK):
-    """k2 from the core's HD2 into its loads, matched by the model in the same testbench."""
-    folder = Path(folder)
-    values = {"vpin": parameters["vin_bias"], "amplitude": amplitude}
-    trial = dict(parameters, k2=1.0)
-    runs = {"block": deck(BLOCKS / "core_loaded.sp", header, netlist,
-                          dict(values, dut=LOADED_CORE, osdi="")),
-            "trial": deck(BLOCKS / "core_loaded.sp", header, None,
-                          dict(values, dut=model_card(trial) + MODEL_INSTANCE,
-                               osdi=f"pre_osdi {Path(osdi).resolve()}"))}
-    ratios = {}
-    for name, text in runs.items():
-        run(folder / name, "core_loaded", text)
-        record = table(folder / name / "core_loaded.txt", ("pin", "output"))
-        try:
-            ratios[name] = second_harmonic(record["scale"], record["pin"], record["output"])
-        except hd2.Hd2Error as error:
-            raise ModelError(f"{name}/core_loaded.txt: {error}") from None
+def tone_deck(side, frequency, header, vin_bias, netlist=None, parameters=None, osdi=OSDI, clocked=True):
+    """The loaded-core block at one range's full input: the transistors, or the
+    model with the given parameters."""
+    values = {"vpin": vin_bias, "amplitude": FULL_PEAK[side], "frequency": frequency,
+              "lowsel": 1 if side == "low" else 0, "clocked": 1 if clocked else 0, "step": STEP, "start": SETTLE,
+              "stop": SETTLE + HD2_PERIODS / frequency + 0.1e-6}
+    if netlist is not None:
+        cells = LOADED_CORE + ("\n" + LOADED_RANGE if side == "low" else "")
+        return deck(BLOCKS / "core_loaded.sp", header, netlist, dict(values, dut=cells, osdi=""))
+    return deck(BLOCKS / "core_loaded.sp", header, None,
+                dict(values, dut=model_card(parameters) + MODEL_INSTANCE, osdi=f"pre_osdi {Path(osdi).resolve()}"))
 
-    # The second harmonic grows linearly with k2 and leaves the first alone.
-    ratio = ratios["block"] / ratios["trial"]
-    block_dbc = 20 * math.log10(abs(ratios["block"]) * amplitude)
-    return math.copysign(abs(ratio), ratio.real), block_dbc
+
+def tone_run(folder, text, frequency, pin=False):
+    """V2 / (V1 X1) at the outputs, or cin2 of the pin."""
+    run(folder, "core_loaded", text)
+    record = table(Path(folder) / "core_loaded.txt", ("pin", "output", "current"))
+    try:
+        if pin:
+            return pin_second_order(record["scale"], record["pin"], record["current"], f0=frequency)
+        return second_harmonic(record["scale"], record["pin"], record["output"], f0=frequency)
+    except hd2.Hd2Error as error:
+        raise ModelError(f"{folder}/core_loaded.txt: {error}") from None
+
+
+def core_second_order(folder, header, netlist, parameters, osdi=OSDI, frequencies=FREQUENCIES):
+    """Second-order parameters of both ranges from the loaded core at several
+    frequencies, and the figures of the fit."""
+    folder = Path(folder)
+    frequencies = tuple(frequencies)
+    neutral = dict(parameters, **SECOND_ORDER)
+    bias = parameters["vin_bias"]
+    fitted, found, blocks = {}, {}, {}
+    for side, peak in FULL_PEAK.items():
+        fitted[f"cin2_{side}"] = tone_run(folder / f"pin_{side}",
+                                          tone_deck(side, TONE, header, bias, netlist, clocked=False), TONE, pin=True)
+        block, background, direct, image = [], [], [], []
+        for frequency in frequencies:
+            name = f"{side}_{frequency / 1e6:g}"
+            block.append(tone_run(folder / f"block_{name}", tone_deck(side, frequency, header, bias, netlist),
+                                  frequency))
+
+            # The model's second harmonic is linear in the term k, but the clocked
+            # samplers add a part in conj(k), so a real k (k2 = 1) and a turned
+            # one (k2m = 2 at fm = f, k = 1 - j) are both run.
+            trials = {"background": {}, "real": {f"k2_{side}": 1.0},
+                      "turned": {f"k2m_{side}": 2.0, f"fm_{side}": frequency}}
+            response = {kind: tone_run(folder / f"{kind}_{name}",
+                                       tone_deck(side, frequency, header, bias, parameters=dict(neutral, **change),
+                                                 osdi=osdi), frequency)
+                        for kind, change in trials.items()}
+            real = response["real"] - response["background"]
+            turned = -1j * (real - (response["turned"] - response["background"]))
+            background.append(response["background"])
+            direct.append((real + turned) / 2)
+            image.append((real - turned) / 2)
+
+        k2, k2m, fm = fit_second_order(frequencies, block, background, direct, image)
+        fitted.update({f"k2_{side}": k2, f"k2m_{side}": k2m, f"fm_{side}": fm})
+        blocks[side] = block
+        nearest = int(np.argmin(np.abs(np.array(frequencies) - TONE)))
+        found[f"block_hd2_{side}_dbc"] = 20 * math.log10(abs(block[nearest]) * peak)
+
+    # the fitted model in the same block, against the transistors
+    model = dict(parameters, **fitted)
+    for side in FULL_PEAK:
+        misses = []
+        for frequency, ratio in zip(frequencies, blocks[side]):
+            check = tone_run(folder / f"check_{side}_{frequency / 1e6:g}",
+                             tone_deck(side, frequency, header, bias, parameters=model, osdi=osdi), frequency)
+            misses.append(abs(20 * math.log10(abs(check) / abs(ratio))))
+        found[f"fit_error_{side}_db"] = max(misses)
+    return fitted, found
 
 
 def compare_hd2(folder, header, netlist, parameters, osdi=OSDI):
@@ -474,14 +672,12 @@ def main(argv=None):
         folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ".")
         measured, (parameters, extra) = blocks(folder, header, netlist, vdd)
         if args.hd2:
-            parameters["k2"], block_dbc = core_second_order(folder, header, netlist, parameters, args.osdi)
-            found = compare_hd2(folder, header, netlist, parameters, args.osdi)
-            found["block_hd2_high_dbc"] = block_dbc
+            fitted, fit_figures = core_second_order(folder, header, netlist, parameters, args.osdi)
+            parameters.update(fitted)
+            found = {**compare_hd2(folder, header, netlist, parameters, args.osdi), **fit_figures}
         else:
-            found = compare(folder, header, netlist, parameters, args.osdi)
+            found = compare(folder, header, netlist, dict(parameters, **SECOND_ORDER), args.osdi)
             found = {**errors(found), **found}
-            # k2 is left at zero here and fitted by the hd2 comparison alone
-            parameters = {name: value for name, value in parameters.items() if name != "k2"}
     except (ModelError, RuntimeError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

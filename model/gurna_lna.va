@@ -5,13 +5,13 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module gurna_lna(vdd, vss, in, outp, outn, low_range, ibias);
-    inout vdd, vss, in, outp, outn, low_range, ibias;
-    electrical vdd, vss, in, outp, outn, low_range, ibias;
+module gurna_lna(vdd, vss, in, outp, outn, low_range, blank, ibias);
+    inout vdd, vss, in, outp, outn, low_range, blank, ibias;
+    electrical vdd, vss, in, outp, outn, low_range, blank, ibias;
 
     // Internal nodes, each on a 1 S conductance to vss, so that its voltage
     // equals the current forced into it
-    electrical gate, drive;
+    electrical gate, drive, lag;
 
     // --------------------------------------------------------------------------
     // Parameters
@@ -19,6 +19,8 @@ module gurna_lna(vdd, vss, in, outp, outn, low_range, ibias);
 
     // input pin
     parameter real cin           = 1.0e-12 from [0:inf);   // F    pin capacitance to vss
+    parameter real cin2_high     = 0.0;                    // F/V  second-order pin charge, high range
+    parameter real cin2_low      = 0.0;                    // F/V  the same in the low range
     parameter real rin           = 1.1e6   from (0:inf);   // Ohm  bias resistor from the pin to its bias level
     parameter real vin_bias      = 0.9;                    // V    bias level of the pin above vss
 
@@ -27,7 +29,14 @@ module gurna_lna(vdd, vss, in, outp, outn, low_range, ibias);
     parameter real fp            = 300e6   from (0:inf);   // Hz   pole of the transconductance
     parameter real gm_high       = 0.74e-3;                // S    short-circuit transconductance, (ip - in) / 2 per pin volt, high range
     parameter real gm_low        = 0.74e-3;                // S    the same at the low range's output common mode
-    parameter real k2            = 0.0;                    // 1/V  second-order term, relative to the first
+
+    // second-order term, a direct part and a part through the lag
+    parameter real k2_high       = 0.0;                    // 1/V  direct part, relative to the first order, high range
+    parameter real k2_low        = 0.0;                    // 1/V  the same in the low range
+    parameter real k2m_high      = 0.0;                    // 1/V  lagged part, high range
+    parameter real k2m_low       = 0.0;                    // 1/V  the same in the low range
+    parameter real fm_high       = 5e6     from (0:inf);   // Hz   corner of the lag, high range
+    parameter real fm_low        = 5e6     from (0:inf);   // Hz   the same in the low range
 
     // load per side
     parameter real rcore_high    = 33e3    from (0:inf);   // Ohm  core output resistance per side, noiseless here, high range
@@ -44,6 +53,11 @@ module gurna_lna(vdd, vss, in, outp, outn, low_range, ibias);
     parameter real vswitch       = 0.9;                    // V    low_range level at which the shunt is half on
     parameter real vwidth        = 0.05    from (0:inf);   // V    width of the shunt's logistic turn-on
 
+    // blanking
+    parameter real ghold         = 0.0     from [0:inf);   // 1    gate hold while blanked, relative to the gate network
+    parameter real vblank        = 0.9;                    // V    blank level at which the hold is half on
+    parameter real vblank_width  = 0.05    from (0:inf);   // V    width of the hold's logistic turn-on
+
     // noise, referred to the pin
     parameter real noise_white   = 50e-18  from [0:inf);   // V2/Hz  white density
     parameter real noise_flicker = 0.0     from [0:inf);   // V2     flicker density times frequency
@@ -52,36 +66,49 @@ module gurna_lna(vdd, vss, in, outp, outn, low_range, ibias);
     parameter real idd           = 300e-6  from [0:inf);   // A    supply current, reference current excluded
     parameter real ribias        = 70e3    from (0:inf);   // Ohm  ibias pin to vss (mirror diode at its current)
 
-    real on, gm, gload, gshunt, cload, vocm, tauc, taup, signal, current;
+    real on, held, gm, k2, k2m, taum, cin2, gload, gshunt, cload, vocm, tauc, taup, swing, signal, current;
 
     analog begin
         tauc = 1.0 / (`M_TWO_PI * fc);
         taup = 1.0 / (`M_TWO_PI * fp);
 
+        // range select
+        on     = 1.0 / (1.0 + limexp(-(V(low_range, vss) - vswitch) / vwidth));
+        gshunt = 2.0 * (on / rshunt + (1.0 - on) / roff);
+        gm     = gm_high + on * (gm_low - gm_high);
+        k2     = k2_high + on * (k2_low - k2_high);
+        k2m    = k2m_high + on * (k2m_low - k2m_high);
+        taum   = 1.0 / (`M_TWO_PI * (fm_high + on * (fm_low - fm_high)));
+        cin2   = cin2_high + on * (cin2_low - cin2_high);
+        gload  = 1.0 / rcore_high + on * (1.0 / rcore_low - 1.0 / rcore_high) + 1.0 / ravg + gshunt;
+        cload  = cload_high + on * (cload_low - cload_high);
+        vocm   = vocm_high + on * (vocm_low - vocm_high);
+
         // input pin
-        I(in, vss) <+ ddt(cin * V(in, vss));
-        I(in, vss) <+ (V(in, vss) - vin_bias) / rin;
+        swing = V(in, vss) - vin_bias;
+        I(in, vss) <+ ddt(cin * V(in, vss) + cin2 * swing * swing);
+        I(in, vss) <+ swing / rin;
         I(in, vss) <+ white_noise(4.0 * `P_K * $temperature / rin, "rin");
 
-        // coupling high pass: gate * (1 + s tauc) = s tauc in
+        // coupling high pass, gate * (1 + s tauc) = s tauc in, whose gate is
+        // held towards zero through ghold while blank is high
+        held = 1.0 / (1.0 + limexp(-(V(blank, vss) - vblank) / vblank_width));
         I(gate, vss) <+ V(gate, vss) - tauc * ddt(V(in, vss) - V(gate, vss));
+        I(gate, vss) <+ ghold * held * V(gate, vss);
 
         // transconductance pole, with the input-referred noise added before it
         I(drive, vss) <+ V(drive, vss) - V(gate, vss) + taup * ddt(V(drive, vss));
         I(drive, vss) <+ white_noise(noise_white, "white");
         I(drive, vss) <+ flicker_noise(noise_flicker, 1.0, "flicker");
 
-        // range select
-        on     = 1.0 / (1.0 + limexp(-(V(low_range, vss) - vswitch) / vwidth));
-        gshunt = 2.0 * (on / rshunt + (1.0 - on) / roff);
-        gm     = gm_high + on * (gm_low - gm_high);
-        gload  = 1.0 / rcore_high + on * (1.0 / rcore_low - 1.0 / rcore_high) + 1.0 / ravg + gshunt;
-        cload  = cload_high + on * (cload_low - cload_high);
-        vocm   = vocm_high + on * (vocm_low - vocm_high);
+        // lag of the drive, lag * (1 + s taum) = drive
+        I(lag, vss) <+ V(lag, vss) - V(drive, vss) + taum * ddt(V(lag, vss));
 
         // differential current out of outp, and into outn
+        // At a tone the second harmonic is k2 + k2m / (1 + j f / fm) times that
+        // of drive squared, so the term turns with frequency.
         signal  = V(drive, vss);
-        current = gm * (signal + k2 * signal * signal);
+        current = gm * (signal + k2 * signal * signal + k2m * signal * V(lag, vss));
 
         // outputs
         I(outp, vss) <+ -current + gload * (V(outp, vss) - vocm) + ddt(cload * V(outp, vss));

@@ -24,6 +24,8 @@ vclock_in  clock_in 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
 
 vrange    range_drive 0 {lowsel*vdd}
 rrange    range_drive low_range 1k
+vblank    blank_drive 0 0
+rblank    blank_drive blank 1k
 
 .control
 @osdi@
