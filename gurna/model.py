@@ -41,7 +41,9 @@ FULL_PEAK   = {"high": 0.03, "low": 0.05}
 FREQUENCIES = (1e6, 2e6, 4e6, 5e6, 10e6)
 STEP        = 0.2e-9
 SETTLE      = 1.9e-6
-LAG_GRID    = np.logspace(5, 8.5, 71)
+# fm stops at 50 MHz, five times the highest tone. Above it the lag adds only
+# a phase that grows with frequency, and k2 and k2m grow apart without bound.
+LAG_GRID    = np.logspace(5, math.log10(50e6), 55)
 
 # blank ramp: a tone at the pin while blank ramps through its threshold
 BLANK_TONE  = 5e6

@@ -7,6 +7,7 @@ import math
 import os
 import subprocess
 import sys
+import textwrap
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -191,6 +192,21 @@ def document(results, commit, corner_names, command="make sweeps (python3 -m gur
         "the extracted core, CMFB and range shunt with the bias schematic"
     channel = "the schematic channel" if schematic else "the extracted channel"
     frequencies = ", ".join(f"{frequency / 1e6:g}" for frequency in model.FREQUENCIES)
+    method = [
+        "The Verilog-A model carries the HD2 sweeps. At each corner its parameters come from a fresh run of the "
+        f"model bench (block runs of {cells}). Its second-order terms come from the core, CMFB and bias (with the "
+        "range shunt in the low range) driven at the pin by an ideal source at each range's full input, at "
+        f"{frequencies} MHz, with the samplers on their 40 MHz clock. The output term k2 + k2m / (1 + j f / fm) is "
+        "fitted to the block's second harmonic over those frequencies, and the pin's second-order charge cin2 to "
+        "the second harmonic of the pin current at 5 MHz with the samplers tracking. Each point places the model "
+        "in the hd2 testbench (transducer, samplers on the 40 MHz clock) with the tone set at the pin, and "
+        "measures ten periods after 1.9 us.",
+        "A second-order term has no compression, so the model stops at the amplitude where a stacked device "
+        "leaves saturation. That mark comes from the levels testbench (schematic netlists) at 1.0 to 2.0 times "
+        "the full input, interpolated to where the least VDS - VDSsat of MK, MF, M1 and M2 at the signal peaks "
+        "crosses zero. Past it only transistor points are given, and one transistor point a range at tt lies "
+        "past the mark (beyond the grid where the mark is). The transistor points run the same testbench with "
+        f"{channel}." + ("" if minutes is None else f" This run took {minutes:.0f} minutes of wall time.")]
     lines = [".. " + "=" * 78,
              ".. sweeps.rst   model HD2 over amplitude and frequency",
              ".. " + "=" * 78,
@@ -201,29 +217,10 @@ def document(results, commit, corner_names, command="make sweeps (python3 -m gur
              "",
              "1. Method",
              "---------",
-             "",
-             "The Verilog-A model carries the HD2 sweeps. At each corner its parameters come",
-             f"from a fresh run of the model bench (block runs of {cells}).",
-             "Its second-order terms come from the core, CMFB and bias (with the range shunt",
-             "in the low range) driven at the pin by an ideal source at each range's full",
-             f"input, at {frequencies} MHz, with the samplers on their 40 MHz clock. The",
-             "output term k2 + k2m / (1 + j f / fm) is fitted to the block's second harmonic",
-             "over those frequencies, and the pin's second-order charge cin2 to the second",
-             "harmonic of the pin current at 5 MHz with the samplers tracking. Each point",
-             "places the model in the hd2 testbench (transducer, samplers on the 40 MHz",
-             "clock) with the tone set at the pin, and measures ten periods after 1.9 us.",
-             "",
-             "A second-order term has no compression, so the model stops at the amplitude",
-             "where a stacked device leaves saturation. That mark comes from the levels",
-             "testbench (schematic netlists) at 1.0 to 2.0 times the full input, interpolated",
-             "to where the least VDS - VDSsat of MK, MF, M1 and M2 at the signal peaks",
-             "crosses zero. Past it only transistor points are given, and one transistor",
-             "point a range at tt lies past the mark (beyond the grid where the mark is).",
-             f"The transistor points run the same testbench with {channel}."]
-    if minutes is not None:
-        lines += [f"This run took {minutes:.0f} minutes of wall time."]
-    lines += ["",
-              "2. Saturation marks",
+             ""]
+    for paragraph in method:
+        lines += [textwrap.fill(paragraph, 80), ""]
+    lines += ["2. Saturation marks",
               "-------------------",
               ""]
     rows = []
