@@ -303,3 +303,67 @@ settle by vector operations, cmloop checks that the loop's phase at 1 kHz
 lies within -135 to +45 degrees (a correct loop reads -63 to -78 degrees at
 every corner), and each prints a failing figure (a margin of 0, a settling
 time of 1000 us past the 200 us record) in place of a failed measure.
+
+21. Model ports after the blank pin
+-----------------------------------
+
+The blank pin moved ibias to the eighth port of gurna_lna, while the model
+kept seven. The channel's decks place the model on the instance line of the
+channel, so every model run of the model bench failed in ngspice with an
+incomplete netlist, and the sweep decks kept an instance line of their own
+without blank. The model now has the channel's port order, the sweep decks
+tie blank low through 1 kOhm as every channel bench does, and a test compares
+the model's ports with the top cell's.
+
+22. Gate hold read from an operating point
+------------------------------------------
+
+The first fit of the blank hold swept blank in DC steps with a 1 MHz ac run at
+each, which gave a hold of about 1000 times the gate network's conductance at
+tt. Under blank the gate resistors open, so that operating point leaves the
+pair's gates floating and their level is set by leakage, which no transient
+ever reaches. The hold is now read in a transient (the blank block run), with
+a 5 MHz tone at the pin while blank ramps from 35 % to 65 % of the supply. It
+gives a hold of 237 and a half-on level of 0.92 V at tt, and the model then
+reads the blanked 5 MHz gain of the channel as 16.1 dB against 15.9 dB from
+the transistors (transient at 60 mVpp, samplers tracking, schematic, commit
+799a38d).
+
+23. Second harmonic of the pin
+------------------------------
+
+The output term is fitted from block runs whose pin is driven by an ideal
+source, and no form of that term followed the checkpoints. Replacing the
+transducer by an ideal source in the sweep testbench moved the transistors'
+HD2 by 0.4 to 2.4 dB in the high range and by up to 11.6 dB in the low range
+(10 MHz, tt, schematic). The follower's input charge has a second-order part
+(486 fF/V in the high range and 326 fF/V in the low range at tt), and through
+the transducer's 5 pF it puts a second harmonic of -55 to -60 dBc on the pin,
+which adds to the amplifier's own with a phase that turns with frequency. The
+model's pin now carries that charge (cin2), fitted from the second harmonic of
+the source current in the block run. The pin's second harmonic of the model
+then agrees with the transistors within 0.4 dB and 7 degrees at 2, 5 and
+10 MHz (sweep testbench, schematic, tt).
+
+24. Samplers in the second-order fit
+------------------------------------
+
+The block runs first held the samplers tracking. Against the clocked samplers
+of the hd2 testbench that turned the block's second harmonic by 30 degrees at
+5 MHz and 80 degrees at 10 MHz in the high range, while the range shunt and
+the wire loads moved it by 2 degrees or less. The block runs now clock the
+samplers at 40 MHz, at tone frequencies that divide the clock. The clock then
+folds products back onto the second harmonic: at 8 MHz the third harmonic
+(40 - 24 = 16 MHz), which the model has no term for, so 8 MHz is left out of
+the fit, and at 10 MHz the second harmonic onto itself (40 - 20 = 20 MHz),
+which the model shares. The fit therefore runs the model with a real and a
+turned trial term at each frequency and takes the folded part into account.
+
+25. Pin charge under the clock
+------------------------------
+
+Read from the clocked block runs, the pin's second-order charge scattered from
+-257 to 1628 fF/V over frequency in the high range, because the clock's kicks
+reach the pin through the follower and swamp a second-harmonic current of
+about 14 nA. It is read from one more run of the same block at 5 MHz with the
+samplers tracking, which gives 486 fF/V at tt.
