@@ -471,70 +471,314 @@ layers hidden).
 --------
 
 The Verilog-A model (model/gurna_lna.va, compiled by OpenVAF with
-``make model``) has the ports of gurna_lna and drops into every testbench in
-place of the transistors. It is continuous-time only. The signal path is a
-pin load, a coupling high-pass, a transconductor with one pole and a
-second-order term, and an R || C load per side to the output common mode.
+``make model``) has the ports of gurna_lna in their order (vdd, vss, in, outp,
+outn, low_range, blank, ibias) and drops into every testbench in place of the
+transistors. It is continuous-time only. low_range and blank act through
+logistic functions of their pin voltages, with no event operators. The signal
+path is a pin with a second-order charge, a coupling high-pass whose output is
+held while blank is high, a transconductor with one pole and a second-order
+term, and an R || C load per side to the output common mode.
 
 7.1 Equations
 ~~~~~~~~~~~~~
 
-The model's equations, with sigma the smooth range select, are given below.
+The model's equations, with sigma the smooth range select and eta the smooth
+blank, are given below (v = V(in) - vin_bias).
 
 .. code-block:: text
 
-   pin          I(in) = cin dV(in)/dt + (V(in) - vin_bias) / rin
-   coupling     Vg = V(in) s tc / (1 + s tc),        tc = 1 / (2 pi fc)
-   pole         Vd = (Vg + vn) / (1 + s tp),         tp = 1 / (2 pi fp)
-   noise        vn^2 = noise_white + noise_flicker / f
-   gm           i = gm (Vd + k2 Vd^2), out of outp and into outn
    select       sigma = 1 / (1 + exp(-(V(low_range) - vswitch) / vwidth))
+   blank        eta   = 1 / (1 + exp(-(V(blank) - vblank) / vblank_width))
+   pin          I(in) = d/dt (cin V(in) + cin2 v^2) + v / rin
+   coupling     Vg (1 + ghold eta + s tc) = s tc V(in),    tc = 1 / (2 pi fc)
+   pole         Vd = (Vg + vn) / (1 + s tp),               tp = 1 / (2 pi fp)
+   lag          Vl = Vd / (1 + s tm),                      tm = 1 / (2 pi fm)
+   noise        vn^2 = noise_white + noise_flicker / f
+   gm           i = gm (Vd + k2 Vd^2 + k2m Vd Vl), out of outp and into outn
    load         G = 1/rcore + 1/ravg + 2 sigma/rshunt + 2 (1 - sigma)/roff
    per side     I(out) = -/+ i + G (V(out) - vocm) + cload dV(out)/dt
    supply       I(vdd) = idd,   I(ibias) = V(ibias) / ribias
 
-gm, rcore, cload and vocm move from their high-range to their low-range
-values with sigma. The load resistors carry their thermal noise, and the
-core's output resistance is noiseless because its noise is part of vn.
+gm, rcore, cload, vocm, cin2, k2, k2m and fm move from their high-range to
+their low-range values with sigma. At a tone of frequency f the second
+harmonic of the output current is that of gm Vd^2 times
+k2 + k2m / (1 + j f / fm), so the term turns in phase with frequency. The pin's
+second-order charge puts a second harmonic on the pin through the source
+impedance of the transducer, which the channel then amplifies with its own.
+While blank is high the coupling's corner rises from fc to (1 + ghold) fc,
+which stands for the gate switch joining g1 and g2 while the gate resistors
+are open. The load resistors carry their thermal noise, and the core's output
+resistance is noiseless because its noise is part of vn.
 
 7.2 Fit
 ~~~~~~~
 
-The model bench (``model`` in signoff/gurna.toml) fits every parameter at
-each corner from block runs of the cells as they are signed off (core, CMFB
-and range shunt extracted, bias cell as a schematic) and never from a run of
-the whole channel, whose 5 MHz gain is only compared. The block runs are the
-core with its outputs held at vcm (transconductance against frequency, output
-admittance, short-circuit output noise, pin admittance, in both ranges'
-common mode), the CMFB's averaging resistors and output capacitance, and the
-range shunt at the low range's own common mode. The second-order term is
-fitted in the modelhd2 bench from a transient of the core, the CMFB and the
-bias cell driving the tracking samplers at 60 mVpp. The fitted parameters at
-each corner are given in the following table.
+The model bench (``model`` in signoff/gurna.toml) fits every parameter but the
+second-order ones at each corner from block runs of the cells and never from a
+run of the whole channel, whose 5 MHz gain and noise are only compared. The
+block runs are the core with its outputs held at vcm (transconductance against
+frequency, output admittance, short-circuit output noise, pin admittance, in
+both ranges' common mode), the CMFB's averaging resistors and output
+capacitance, the range shunt at the low range's own common mode, and a
+transient of the core with a 5 MHz tone at the pin while blank ramps from 35 %
+to 65 % of the supply. At each blank level the hold is the one that cuts the
+model's transconductance by the same ratio as the transistors', and a logistic
+fit gives ghold, vblank and vblank_width. The hold is read in a transient
+because the gate resistors open under blank, so an operating point would
+leave the pair's gates floating.
+
+The modelhd2 bench fits the second-order parameters of each range from the
+core, the CMFB and the bias cell (with the range shunt in the low range),
+whose pin is driven by an ideal source at the range's full input (60 or
+100 mVpp) and whose outputs drive the samplers on their 40 MHz clock. The tone
+is set in turn to 1, 2, 4, 5 and 10 MHz, which divide the clock. At each
+frequency the model runs in the same block with no term, with k2 = 1 and with
+a term turned by -45 degrees, so that the part of the second harmonic that the
+clocked samplers fold back onto itself (at 10 MHz) is taken into account. k2,
+k2m and fm give the least relative error of the complex second harmonic over
+the five frequencies, with fm at most 50 MHz. cin2 is fitted from the second
+harmonic of the source current in one more run at 5 MHz with the samplers
+tracking, because the clock's kicks swamp that current. The channel's hd2
+runs are only compared.
+
+The small-signal parameters at each corner from the clean-clone CI run of
+commit c116dbf (core, CMFB and range shunt extracted, before the blank pin)
+are given in the following table.
 
 .. include:: datasheet_model.rst
+
+The blank and second-order parameters at each corner, from the model bench
+(``signoff sim signoff/gurna.toml model --schematic`` at commit 0cf3279) and
+the second-order runs of the HD2 sweeps (``python3 -m gurna.sweeps
+--schematic`` at commit a1f559f, the same model code), all on the schematics,
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - ghold
+     - 1
+     - 236.7
+     - 234.6
+     - 264.5
+     - 222.7
+   * - vblank
+     - V
+     - 0.921
+     - 0.824
+     - 0.870
+     - 1.022
+   * - vblank_width
+     - mV
+     - 32.6
+     - 32.3
+     - 28.7
+     - 40.3
+   * - cin2_high
+     - fF/V
+     - 486
+     - 513
+     - 479
+     - 477
+   * - cin2_low
+     - fF/V
+     - 326
+     - 347
+     - 328
+     - 315
+   * - k2_high
+     - 1/V
+     - -0.1228
+     - -0.00507
+     - 0.2197
+     - -0.4447
+   * - k2m_high
+     - 1/V
+     - 0.2968
+     - 0.1718
+     - -0.1501
+     - 0.5336
+   * - fm_high
+     - MHz
+     - 9.54
+     - 50
+     - 7.59
+     - 12.1
+   * - k2_low
+     - 1/V
+     - 0.03504
+     - 0.3959
+     - 0.05681
+     - -0.3235
+   * - k2m_low
+     - 1/V
+     - 0.171
+     - -0.1646
+     - 0.1573
+     - 0.4425
+   * - fm_low
+     - MHz
+     - 4.89
+     - 50
+     - 3.57
+     - 11.9
+   * - worst fit miss, high
+     - dB
+     - 3.6
+     - 5.2
+     - 10.3
+     - 2.2
+   * - worst fit miss, low
+     - dB
+     - 2.4
+     - 2.6
+     - 3.6
+     - 1.1
+
+The worst fit miss is the model's largest HD2 error against the block itself
+over the five frequencies. At slow_cold fm lies at its 50 MHz bound, where
+the lag only adds a phase that grows with frequency.
 
 7.3 Agreement
 ~~~~~~~~~~~~~
 
 The model against the transistors in the channel's own ac and noise
-testbenches at each corner is given in the following table. The rows
-model_gain_high and model_gain_low hold the 5 MHz gain within 0.5 dB, and
-the project's row model_noise holds the noise within 1 dB.
+testbenches at each corner, from the clean-clone CI run of commit c116dbf
+(extracted, before the blank pin), is given in the following table. The rows
+model_gain_high and model_gain_low hold the 5 MHz gain within 0.5 dB, and the
+project's row model_noise holds the noise within 1 dB.
 
 .. include:: datasheet_agreement.rst
 
-At tt the model's HD2 is -57.08 dBc in the high range and -51.91 dBc in the
-low range against -58.53 and -51.51 dBc from the transistors (modelhd2 bench
-in the CI run of section 3), within the 3 dB of the rows model_hd2_high and
-model_hd2_low. Away from that point it is not a good predictor. Over amplitude and frequency it misses the
-transistor checkpoints by 3 to 21 dB at most points (doc/sweeps.rst),
-because the channel's HD2 is a partial cancellation that depends on the
-common-mode loop's response at the tone and its harmonic, which a static
-second-order term cannot carry, and the fitted term even changes sign at
-slow_hot and fast_hot. The high range's agreement at tt is also a weak test,
-because the block that fits k2 differs from the channel only by the range
-shunt and the source at the pin, and the low range is the independent check.
+The same rows with the blank pin, from
+``signoff sim signoff/gurna.toml model --schematic`` at commit 0cf3279, are
+given in the following table. Until the core's layout carries the blanking
+devices, the model bench runs on the schematics only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Difference, model against transistors
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - 5 MHz gain, high range (dB)
+     - 0.023
+     - 0.042
+     - 0.085
+     - 0.048
+   * - 5 MHz gain, low range (dB)
+     - 0.029
+     - 0.033
+     - 0.006
+     - 0.008
+   * - input noise, 1 to 10 MHz (dB)
+     - 0.35
+     - 0.48
+     - 0.24
+     - 0.23
+
+At tt the model's HD2 in the hd2 testbench is -55.76 dBc in the high range and
+-52.35 dBc in the low range against -57.88 and -51.04 dBc from the transistors
+(``signoff sim signoff/gurna.toml modelhd2 --schematic`` at commit 0cf3279),
+within the 3 dB of the rows model_hd2_high and model_hd2_low. In a transient
+at tt with 60 mVpp at 5 MHz and the samplers tracking, the model reads the
+high range's gain while blanked as 16.1 dB against 15.9 dB from the
+transistors (schematic, with the model bench's parameters at tt, commit
+799a38d). After blank falls the transistors' gain stays 0.3 to 0.4 dB low for
+more than 3 us while the gate networks settle, and the model's returns at
+once.
+
+7.4 Range of use
+~~~~~~~~~~~~~~~~
+
+The HD2 sweeps (``python3 -m gurna.sweeps --schematic`` at commit a1f559f,
+model against the schematic channel in the hd2 testbench) bound where the
+model's HD2 can be used. The checkpoints below the saturation marks are given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - mVpp
+     - MHz
+     - Model (dBc)
+     - Transistors (dBc)
+     - Difference (dB)
+   * - tt
+     - high
+     - 60
+     - 2 / 5 / 10
+     - -54.5 / -55.7 / -52.9
+     - -55.2 / -57.9 / -52.1
+     - 0.7 / 2.2 / 0.7
+   * - tt
+     - high
+     - 20
+     - 5
+     - -65.2
+     - -72.2
+     - 7.0
+   * - tt
+     - low
+     - 100
+     - 2 / 5 / 10
+     - -48.1 / -52.3 / -57.1
+     - -46.5 / -51.0 / -68.2
+     - 1.6 / 1.3 / 11.1
+   * - tt
+     - low
+     - 25
+     - 5
+     - -64.2
+     - -63.1
+     - 1.1
+   * - slow_cold
+     - high / low
+     - 60 / 100
+     - 10
+     - -62.1 / -47.2
+     - -62.7 / -47.1
+     - 0.6 / 0.1
+   * - slow_hot
+     - high / low
+     - 60 / 100
+     - 10
+     - -56.6 / -60.0
+     - -44.8 / -70.3
+     - 11.8 / 10.3
+   * - fast_hot
+     - high / low
+     - 60 / 100
+     - 10
+     - -46.2 / -44.5
+     - -44.5 / -44.2
+     - 1.7 / 0.3
+
+At each range's full input the model lies within 2.2 dB of the transistors at
+tt from 2 to 10 MHz, and within 1.7 dB at slow_cold and fast_hot at 10 MHz,
+the only checkpoint below the mark there. It misses the low range's
+cancellation notch at 10 MHz at tt and slow_hot, where the transistors read
+-68 and -70 dBc and the model about 11 dB more, so the model is pessimistic
+there. At slow_hot it reads the high range's HD2 at 10 MHz 11.8 dB low, and
+its fit to the block already misses by up to 10.3 dB, so its HD2 at slow_hot
+is not to be used. 1 MHz is fitted but has no checkpoint. Below the full input
+the low range holds (1.1 dB at 25 mVpp), while the high range's second
+harmonic turns with amplitude, which a second-order term cannot follow, and
+the model reads 7 dB high at 20 mVpp. Above the saturation marks (86 to
+94 mVpp in the high range and 135 to 157 mVpp in the low range) the model has
+no compression and is not used. The gain, bandwidth and noise hold at every
+corner with blank low (section 7.3). With blank high only the tt transient of
+section 7.3 was compared.
 
 8. Known limits
 ---------------
