@@ -429,3 +429,27 @@ Read from the clocked block runs, the pin's second-order charge scattered from
 reach the pin through the follower and swamp a second-harmonic current of
 about 14 nA. It is read from one more run of the same block at 5 MHz with the
 samplers tracking, which gives 486 fF/V at tt.
+
+31. Supply rejection on mismatch
+--------------------------------
+
+The row psrr_mismatch asks for 60 dB of supply rejection at 5 MHz, referred
+to the pin, on the worst of 30 samples at tt. With the deep n-well tied to
+vdd the worst sample gave 56.1 dB (make psrr, extracted, commit 00a8380).
+The well is now fed through MW, a 0.42/20 um triode pfet, with MCW (1 pF) to
+vss, and the worst sample gives 59.23 dB (psrr bench, extracted core, commit
+1065a85), while the schematic's worst is 61.27 dB. Moving the core's supply
+alone to a quiet source lifts the worst schematic sample to 77.7 dB, and the
+loads' sources and n-well alone to 79.7 dB, so the ripple enters through the
+loads. Their own mismatch is not what turns it differential (third attempt
+below). Three attempts were run on the schematic's worst sample:
+
+- a capacitor from the load gates to vdd (0.5, 1 and 2 pF), meant to hold the
+  loads' gate-source voltage: 61.18, 61.09 and 60.90 dB, and to vss (1 and
+  3 pF): 56.9 and 51.6 dB;
+- the deep n-well filter above, which is kept;
+- loads of 120/2 um, four times the area: 61.28 dB on that sample, with the
+  common-mode phase margin down from 72.6 to 67.3 degrees and HD2 at tt
+  2.4 dB worse, so not kept.
+
+The row stays pending at its best figure.
