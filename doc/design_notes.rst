@@ -438,10 +438,11 @@ to the pin, on the worst of 30 samples at tt. With the deep n-well tied to
 vdd the worst sample gave 56.1 dB (make psrr, extracted, commit 00a8380).
 The well is now fed through MW, a 0.42/20 um triode pfet, with MCW (1 pF) to
 vss, and the worst sample gives 59.23 dB (psrr bench, extracted core, commit
-1065a85), while the schematic's worst is 61.27 dB. Moving the core's supply
-alone to a quiet source lifts the worst schematic sample to 77.7 dB, and the
-loads' sources and n-well alone to 79.7 dB, so the ripple enters through the
-loads. Their own mismatch is not what turns it differential (third attempt
+1065a85), while the schematic's worst is 61.27 dB. On the worst schematic
+sample of commit d072dbd, a quiet supply for the core alone lifted 59.9 to
+77.7 dB, and on that of commit 32bc550 a quiet supply for the loads' sources
+and n-well alone lifted 61.27 to 79.7 dB, so the ripple enters through the
+loads (psrr bench, schematic, trial runs of those commits). Their own mismatch is not what turns it differential (third attempt
 below). Three attempts were run on the schematic's worst sample:
 
 - a capacitor from the load gates to vdd (0.5, 1 and 2 pF), meant to hold the
