@@ -35,7 +35,7 @@ rblank    blank_drive blank 1k
 * The gates and the pin float while blanked, so their charge must survive
 * 1 Vpp of swing. At the default reltol the integration loses about 0.05 %
 * of it, which moved the pin by 0.25 mV and the output by 0.6 mV at tt.
-.options reltol=1e-5
+.options reltol=1e-4
 
 .control
 * The drive starts from the element's transfer at 5 MHz. The overloaded
@@ -47,21 +47,24 @@ set drive = $&drive
 alterparam amplitude = $drive
 reset
 
+* The probe only scales the drive, so it runs at the default reltol.
+option reltol=1e-3
 save in
-tran 1n 3.2u 0 2n
+tran 1n 3u 0 2n
 meas tran probe_top max v(in) from=2u to=3u
 meas tran probe_bottom min v(in) from=2u to=3u
 let drive = $drive / (probe_top - probe_bottom)
 alterparam amplitude = $&drive
 reset
+option reltol=1e-4
 
-* Burst under blank, then 16 us after blank falls, which covers the gate
+* Burst under blank, then 10 us after blank falls, more than the gate
 * networks' 8.6 us time constant
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save outp outn in
-tran 1n 20.5u 0 2n
+tran 1n 14.5u 0 2n
 meas tran pin_top max v(in) from=2u to=3u
 meas tran pin_bottom min v(in) from=2u to=3u
 let pin_vpp = pin_top - pin_bottom
@@ -74,7 +77,7 @@ wrdata recovery.txt vout vin
 alterparam burst = 0
 reset
 save outp outn in
-tran 1n 8u 0 2n
+tran 1n 6.2u 0 2n
 let vout = v(outp) - v(outn)
 let vin = v(in)
 wrdata pedestal.txt vout vin

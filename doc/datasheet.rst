@@ -60,6 +60,10 @@ The pins of gurna_lna are listed in the following table.
      - input
      - CMOS level from the same supply; high selects the 10 dB range, low the
        18 dB range
+   * - blank
+     - input
+     - CMOS level from the same supply; high during transmit and the element's
+       ring-down, low to receive (section 5.5)
    * - ibias
      - input
      - reference current into the pin, 10 uA at 27 C from a PTAT source (section
@@ -85,8 +89,9 @@ The channel and its cells are shown below.
                                   MK sink ◄── vsink (filtered)
     vss ──────────────────────────────┴──────────────────────────
 
-The cells are gurna_core (MK, MF, M1, M2, M5, M6, Cc, the gate networks and
-the vsink filter), gurna_cmfb (Ravg, the OTA, Cm and the reference from vcm
+The cells are gurna_core (MK, MF, M1, M2, M5, M6, Cc, the gate networks,
+the vsink filter, the blanking switches with their buffer and the deep
+n-well's supply filter), gurna_cmfb (Ravg, the OTA, Cm and the reference from vcm
 and the junction), gurna_range (the shunt halves, the transmission gate and
 its buffer) and gurna_bias (the mirror from ibias and the replicas for in,
 vgate, vsink and vcm).

@@ -312,8 +312,11 @@ capacitance alone, through a 1 Vpp burst at the pin. At ngspice's default
 reltol of 1e-3 the integration lost about 0.05 % of that swing's charge, which
 moved the pin by 0.25 mV and left the output 0.6 to 0.75 mV off after blank
 fell (recovery bench, schematic, tt, trial runs before commit d072dbd). At a
-reltol of 1e-5 the same run held the pin within 0.01 mV. The recovery and
-overload testbenches set reltol to 1e-5.
+reltol of 1e-5 the same run held the pin within 0.01 mV. On the extracted
+core at commit 5ab2378, reltol 1e-4 left 0.021 mV on the pin and 3e-5 left
+0.015 mV, with the output's largest error after blank 0.50 and 0.48 mV, so
+the recovery testbench sets reltol to 1e-4, which costs a sixth less than
+1e-5, and the overload testbench to 1e-5.
 
 22. Charge pumped through the bias resistors
 --------------------------------------------
