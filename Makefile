@@ -138,6 +138,7 @@ PSRR_RUN       := $(SIM_RUNS).psrr/spec/psrr
 PSRR_SAMPLES   := $(SIM_RUNS).psrr_mismatch/spec/psrr
 RECOVERY_RUN   := $(SIM_RUNS).overload/spec/overload
 ECHO3_RUN      := $(SIM_RUNS).overload_echo/spec/overload
+ECHO3_CORNERS  := tt_target_0.18,slow_cold_target_0.18,slow_hot_target_0.18,fast_hot_target_0.18
 CURVES_RUN     := $(SIM_RUNS).curves/spec/curves
 OFFSET_RUN     := $(SIM_RUNS).offset/spec/offset
 CMLOOP_RUN     := $(SIM_RUNS).cmloop/spec/cmloop/tt
@@ -158,7 +159,7 @@ recovery: netlists layout $(PACKAGES)
 	  --out $(SIM_RUNS).overload_echo
 	$(PYTHON) -m gurna.runs $(RECOVERY_RUN) --corners $(LOCKED_CORNERS) \
 	  --worst recover_5mv_us=max --worst recover_1mv_us=max
-	$(PYTHON) -m gurna.runs $(ECHO3_RUN) --corners $(LOCKED_CORNERS) \
+	$(PYTHON) -m gurna.runs $(ECHO3_RUN) --corners $(ECHO3_CORNERS) \
 	  --worst recover_5mv_us=max --worst recover_1mv_us=max
 
 # Typical curves into doc/datasheet_*.png
