@@ -140,6 +140,7 @@ RECOVERY_RUN   := $(SIM_RUNS).overload/spec/overload
 ECHO3_RUN      := $(SIM_RUNS).overload_echo/spec/overload
 ECHO3_CORNERS  := tt_target_0.18,slow_cold_target_0.18,slow_hot_target_0.18,fast_hot_target_0.18
 CURVES_RUN     := $(SIM_RUNS).curves/spec/curves
+BLANK_RUN      := $(SIM_RUNS).recovery/spec/recovery
 OFFSET_RUN     := $(SIM_RUNS).offset/spec/offset
 CMLOOP_RUN     := $(SIM_RUNS).cmloop/spec/cmloop/tt
 
@@ -167,10 +168,11 @@ recovery: netlists layout $(PACKAGES)
 # Typical curves into doc/datasheet_*.png
 datasheet: psrr recovery echo
 	$(DATASHEET_SIM) curves --corner $(LOCKED_CORNERS) --samples 0
+	$(DATASHEET_SIM) recovery --corner $(LOCKED_CORNERS) --samples 0
 	$(DATASHEET_SIM) offset --corner tt
 	$(DATASHEET_SIM) cmloop --corner tt --samples 0
 	$(PYTHON) -m gurna.figures --out doc --commit $$(git describe --always --dirty --abbrev=7) \
-	  --curves $(CURVES_RUN) --psrr $(PSRR_RUN) --recovery $(RECOVERY_RUN) \
+	  --curves $(CURVES_RUN) --psrr $(PSRR_RUN) --recovery $(RECOVERY_RUN) --blank $(BLANK_RUN) \
 	  --offset $(OFFSET_RUN) --echo $(BUILD)/echo_tt.png $(ECHO_RUN) --cmloop $(CMLOOP_RUN)
 
 # ------------------------------------------------------------------------------

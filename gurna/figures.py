@@ -30,6 +30,8 @@ GENERATOR  = "gurna/figures.py (make datasheet)"
 LOOPS      = ("high_track", "high_hold", "low_track", "low_hold")
 BURST      = (2e-6, 3e-6)
 BASELINE   = (1e-6, 2e-6)
+BLANK      = (1.8e-6, 4.5e-6)
+QUIET      = (1e-6, 1.7e-6)
 FLOOR      = 0.01
 CELL_LINE  = re.compile(r"\* (\w+), extracted by Magic")
 SUBCKT     = re.compile(r"\.subckt\s+(\w+)", re.IGNORECASE)
@@ -255,6 +257,40 @@ def recovery_figure(bench, out, commit):
     return save(figure, out, note(bench, commit, source(folders["tt"])))
 
 
+def blank_figure(bench, out, commit):
+    folders = corner_runs(bench)
+    figure, axes = new_figure(2)
+    burst, settle = axes[0]
+    for corner, folder in folders.items():
+        data = waveform.read(folder / "recovery.txt")
+        figures = recovery.blanked(data, waveform.read(folder / "pedestal.txt"), QUIET, BLANK[1])
+        level = figures["baseline_mv"] / 1e3
+        t = data["time"]
+        if corner == "tt":
+            near = (t >= 1.5e-6) & (t <= 6e-6)
+            burst.axvspan(BLANK[0] * 1e6, BLANK[1] * 1e6, color="0.92", label="blank high")
+            burst.plot(t[near] * 1e6, data["vin"][near], color="0.5", linewidth=0.6, label="pin (V)")
+            burst.plot(t[near] * 1e6, data["vout"][near] - level, color=COLOURS[corner], linewidth=0.6,
+                       label="output, tt (V)")
+        after = t > BLANK[1]
+        deviation = np.maximum(np.abs(data["vout"][after] - level) * 1e3, FLOOR)
+        label = (f"{corner}, {figures['blank_us']:.2f} us, "
+                 f"pedestal {figures['pedestal_mv']:.2f} mV")
+        settle.semilogy((t[after] - BLANK[1]) * 1e6, deviation, color=COLOURS[corner], linewidth=0.8,
+                        label=label)
+    settle.axhline(1, color="0.5", linewidth=0.8, linestyle=":")
+    burst.set_xlabel("time (us)")
+    burst.set_title("1 Vpp burst at the pin under blank, high range", fontsize=9)
+    burst.legend(fontsize=7)
+    settle.set_ylim(FLOOR, None)
+    settle.set_xlabel("time after blank falls (us)")
+    settle.set_ylabel("|output - baseline| (mV)")
+    settle.set_title("Recovery after blank, samplers tracking (within 1 mV)", fontsize=9)
+    settle.grid(True, which="both", color="0.9")
+    settle.legend(fontsize=7)
+    return save(figure, out, note(bench, commit, source(folders["tt"])))
+
+
 def offset_figure(bench, out, commit, corner="tt"):
     numbers, values = runs.sample_figures(bench, corner, "gate_mv")
     if len(values) < 2:
@@ -306,7 +342,8 @@ def main(argv=None):
     parser.add_argument("--commit", required=True, help="commit of the runs, for the figures' notes")
     parser.add_argument("--curves", type=Path, help="run folder of the curves bench (spec/curves)")
     parser.add_argument("--psrr", type=Path, help="run folder of the psrr bench")
-    parser.add_argument("--recovery", type=Path, help="run folder of the recovery bench")
+    parser.add_argument("--recovery", type=Path, help="run folder of the overload bench, blank low")
+    parser.add_argument("--blank", type=Path, help="run folder of the recovery bench, under blank")
     parser.add_argument("--offset", type=Path, help="run folder of the offset bench, mismatch samples")
     parser.add_argument("--cmloop", type=Path, help="one cmloop run folder with the loop_*.txt files")
     parser.add_argument("--echo", type=Path, nargs=2, metavar=("PNG", "RUN"),
@@ -320,6 +357,8 @@ def main(argv=None):
         jobs.append(("psrr", psrr_figure, args.psrr))
     if args.recovery:
         jobs.append(("recovery", recovery_figure, args.recovery))
+    if args.blank:
+        jobs.append(("blank", blank_figure, args.blank))
     if args.offset:
         jobs.append(("offset", offset_figure, args.offset))
     if args.cmloop:

@@ -124,7 +124,8 @@ def test_note_on_a_file_that_is_not_png(tmp_path):
 
 def test_every_figure_is_written(tmp_path):
     frequency = np.logspace(5, 8, 31)
-    curves, psrr, rec, offset = (tmp_path / name for name in ("curves", "psrr", "recovery", "offset"))
+    curves, psrr, rec, blank, offset = (tmp_path / name
+                                        for name in ("curves", "psrr", "recovery", "blank", "offset"))
     for corner in CORNERS:
         corner_folder(curves, corner, {
             "gain_high.txt": {"frequency": frequency, "gain_db": 18 - frequency / 1e7, "phase_deg": 0 * frequency},
@@ -136,6 +137,10 @@ def test_every_figure_is_written(tmp_path):
         t = np.linspace(0, 63e-6, 6301)
         vout = np.where(t < 3e-6, 0.0, 0.03 * np.exp(-(t - 3e-6) / 8e-6))
         corner_folder(rec, corner, {"recovery.txt": {"time": t, "vout": vout, "vin": 0.9 + 0 * t}})
+        t = np.linspace(0, 14.5e-6, 14501)
+        vout = np.where(t < 4.5e-6, 0.0, 2e-3 * np.exp(-(t - 4.5e-6) / 0.3e-6))
+        corner_folder(blank, corner, {"recovery.txt": {"time": t, "vout": vout, "vin": 0.9 + 0 * t},
+                                      "pedestal.txt": {"time": t, "vout": 0 * t, "vin": 0.9 + 0 * t}})
     for number in range(1, 7):
         folder = corner_folder(offset, f"tt_sample_{number}", {})
         (folder / "run.log").write_text(f"gate_mv = {number * 0.25 - 1}\n")
@@ -145,10 +150,10 @@ def test_every_figure_is_written(tmp_path):
 
     out = tmp_path / "doc"
     status = main(["--out", str(out), "--commit", "abc1234", "--curves", str(curves), "--psrr", str(psrr),
-                   "--recovery", str(rec), "--offset", str(offset), "--cmloop", str(cmloop),
+                   "--recovery", str(rec), "--blank", str(blank), "--offset", str(offset), "--cmloop", str(cmloop),
                    "--echo", str(echo), str(curves / "tt")])
     assert status == 0
-    for name in ("gain", "noise", "psrr", "recovery", "offset", "cmloop", "echo_tt"):
+    for name in ("gain", "noise", "psrr", "recovery", "blank", "offset", "cmloop", "echo_tt"):
         png = out / f"datasheet_{name}.png"
         assert png.stat().st_size < 300_000
         assert b"figures.py" in png.read_bytes()

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from gurna.recovery import NEVER, RecoveryError, measure, recovery_time
+from gurna.recovery import NEVER, RecoveryError, blanked, measure, recovery_time
 
 END   = 3e-6
 TAU   = 8e-6
@@ -124,3 +124,69 @@ def test_command_fails_on_garbled_file(tmp_path, command):
                      signoff_dir=tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# ------------------------------------------------------------------------------
+# Blanked recovery
+# ------------------------------------------------------------------------------
+
+FALL = 4.5e-6
+
+
+def blanked_record(step=3e-3, tau=1e-6, pin_step=0.2e-3, level=0.01, stop=14.5e-6, points=29001):
+    t = np.linspace(0, stop, points)
+    vout = level + np.where(t < FALL, 0.0, step * np.exp(-(t - FALL) / tau))
+    ring = pin_step * np.cos(2 * np.pi * 5e6 * (t - FALL))
+    vin = 0.9 + np.where((t > 3e-6) & (t <= FALL), ring, 0.0)
+    return {"time": t, "vout": vout, "vin": vin}
+
+
+def toggle(pedestal=0.4e-3, level=-0.02, stop=6.2e-6, points=6201):
+    t = np.linspace(0, stop, points)
+    return {"time": t, "vout": level + np.where(t < FALL, 0.0, pedestal), "vin": 0.9 + 0 * t}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_blanked_known_answers(sign):
+    figures = blanked(blanked_record(step=sign * 3e-3, pin_step=sign * 0.2e-3), toggle(pedestal=sign * 0.4e-3),
+                      (1e-6, 1.7e-6), FALL)
+    assert figures["baseline_mv"] == pytest.approx(10, abs=1e-6)
+    assert figures["blank_us"] == pytest.approx(np.log(3), rel=2e-3)
+    assert figures["pin_residual_mv"] == pytest.approx(sign * 0.2, rel=1e-3)
+    assert figures["pedestal_mv"] == pytest.approx(sign * 0.4, rel=1e-6)
+
+
+def test_blanked_longer_decay_takes_longer():
+    short = blanked(blanked_record(tau=1e-6), toggle(), (1e-6, 1.7e-6), FALL)["blank_us"]
+    long = blanked(blanked_record(tau=2e-6), toggle(), (1e-6, 1.7e-6), FALL)["blank_us"]
+    assert long / short == pytest.approx(2, rel=5e-3)
+
+
+def test_blanked_within_band_reads_zero():
+    assert blanked(blanked_record(step=0.5e-3), toggle(), (1e-6, 1.7e-6), FALL)["blank_us"] == 0.0
+
+
+def test_blanked_never_within_reads_never():
+    figures = blanked(blanked_record(tau=1e-3), toggle(), (1e-6, 1.7e-6), FALL)
+    assert figures["blank_us"] == NEVER * 1e6
+
+
+def test_blanked_missing_vector_fails():
+    record = blanked_record()
+    del record["vin"]
+    with pytest.raises(RecoveryError):
+        blanked(record, toggle(), (1e-6, 1.7e-6), FALL)
+    pedestal = toggle()
+    del pedestal["vout"]
+    with pytest.raises(RecoveryError):
+        blanked(blanked_record(), pedestal, (1e-6, 1.7e-6), FALL)
+
+
+def test_blanked_baseline_after_fall_fails():
+    with pytest.raises(RecoveryError):
+        blanked(blanked_record(), toggle(), (1e-6, 5e-6), FALL)
+
+
+def test_blanked_short_pedestal_record_fails():
+    with pytest.raises(RecoveryError):
+        blanked(blanked_record(), toggle(stop=5e-6, points=5001), (1e-6, 1.7e-6), FALL)
