@@ -252,63 +252,128 @@ After a 1 us supply ramp both outputs come within 10 mV of their operating
 point within 100 us at every corner (row startup). The gate networks of in,
 g1 and g2 (1.2 MOhm each) and the vsink filter (300 kOhm) set the time. The
 startup bench prints a settling time past its 200 us record where the outputs
-never settle, so a latched common-mode loop shows as a failing figure.
+never settle, and it also holds the settled output common mode within 50 mV
+of vcm (row startup_level), because a loop with its sense inverted can
+settle to a latched state that op also finds. With the CMFB's sense
+inverted, that figure reads 790 to 1,130 mV over the corners (startup
+bench, schematic, commit 22568e9).
 
 5.4 Input coupling
 ~~~~~~~~~~~~~~~~~~
 
 The element connects straight to in. The pin is biased inside at about 0.9 V
-through 1.2 MOhm from a follower replica, so the element must carry no DC
-path of its own. The input capacitance is set by the follower's gate
+through 1.2 MOhm from a follower replica, which MI opens while blank is high,
+so the element must carry no DC path of its own. The input capacitance is set by the follower's gate
 (200/1 um) and is part of the model (section 7). The follower drives g1
 through 7.2 pF (Cc), and g2 is held at the same DC level through its own
 1.2 MOhm and a 7.3 pF MOS capacitor, so the coupling corner lies near 20 kHz.
 
-5.5 Overload recovery
+5.5 Transmit blanking
 ~~~~~~~~~~~~~~~~~~~~~
 
-A transmit pulse that leaks to the pin drives the channel far past its
-linear range. After a 1 Vpp, 1 us, 5 MHz burst at the pin the differential
-output returns to within 5 mV of its baseline in 13.2 to 16.0 us and within
-1 mV in 22.7 to 30.9 us over the locked corners (recovery bench, samplers
-tracking, ``make datasheet`` at commit a19564f, extracted). The figures at
-each corner are given in the following table.
+After every transmit pulse the T/R switch lets about 1 Vpp of the pulse
+reach the pin. blank must be high from before the pulse reaches the element
+until its ring-down has died away, and the channel receives again within
+2 us after blank falls (row recovery_blank). The timing is given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Interval
+     - Value
+     - Note
+   * - blank high before the pulse
+     - at least 0.2 us
+     - the switches settle within a few ns
+   * - blank high after the pulse ends
+     - at least 1.5 us
+     - the element rings down with 2 Lm / Rm = 0.162 us, so the pin's
+       residual is about 0.13 mV by then
+   * - recovery after blank falls, to within 1 mV
+     - at most 2 us
+     - 0 us at every corner and on every mismatch sample in the CI run
+       (section 3); only the edge of blank itself, for under 1 ns, may
+       exceed 1 mV
+
+The blind time after a pulse is therefore the pulse, the 1.5 us of
+ring-down and the recovery. While blank is high the core does four things,
+each through a switch drawn in the core with a half-size dummy that takes
+its charge when it opens:
+
+- MG joins g1 to g2, and MR1 and MR2 open the gate networks from vgate, so
+  the two gates float on Cc and MC2 and the burst leaves no net charge on Cc;
+- MI opens the pin's 1.2 MOhm from its bias, because the burst's asymmetric
+  swing would otherwise pump charge through it (design notes, note 22);
+- MK2 ties vsink to its replica, and MS lifts MC3 (22 of the 27 pF on vsink)
+  off vss, so the charge that the burst couples onto the sink's gate settles
+  before blank falls (note 24);
+- the buffer inside the core makes both phases of blank for these switches.
+
+Receive power is unchanged, since every switch is static while blank is low.
+The deep n-well's supply filter (section 5.6) is not switched.
+
+A 1 Vpp, 1 us, 5 MHz burst at the pin under blank is shown below (recovery
+bench, ``make datasheet`` at commit 5da24c1, extracted core, CMFB and range
+shunt, bias cell schematic). During blank the output still swings, because
+MG joins the gates with kOhms against 7 pF, so the samples taken then must
+be discarded. The pedestal, which a toggle of blank alone leaves at the
+output, is 0.06 to 0.22 mV over the corners in the same runs.
+
+.. image:: datasheet_blank.png
+
+Without blank the same burst leaves a net charge on Cc, which g1 returns
+through its 1.2 MOhm with about 8.6 us, and an echo at three times the full
+input (0.18 Vpp in the high range) overloads the channel briefly. Both
+recoveries are given in the following table (overload bench, ``make
+recovery`` at commit 4a6e94b, extracted, samplers tracking).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Within 5 mV (us)
-     - Within 1 mV (us)
+     - 1 Vpp burst, within 5 mV (us)
+     - 1 Vpp burst, within 1 mV (us)
+     - 0.18 Vpp echo, within 5 mV (us)
+     - 0.18 Vpp echo, within 1 mV (us)
    * - tt
-     - 14.59
-     - 25.78
+     - 15.02
+     - 26.89
+     - 0.83
+     - 1.22
    * - slow_cold
-     - 13.60
-     - 25.66
+     - 14.05
+     - 27.39
+     - 0.83
+     - 1.20
    * - slow_hot
-     - 15.97
-     - 30.90
+     - 16.46
+     - 31.90
+     - 0.82
+     - 1.20
    * - fast_hot
-     - 13.18
-     - 22.66
+     - 13.45
+     - 23.59
+     - 0.82
+     - 1.75
 
-The burst drives the follower and the pair out of their linear range, which
-leaves a net charge on Cc, and g1 returns through its gate network with a time
-constant of about 8.6 us (1.2 MOhm into Cc and the gate capacitance). At 1540 m/s, 25 us is a blind depth of about 19 mm below
-the transducer. A clocked run at tt reached 5 mV in 15.2 us, but the extracted
-outputs carry about 2.6 mVpp of differential clock ripple, so the 1 mV band is
-given with the samplers tracking only. The recovery transient is shown below.
+At 1540 m/s, 27 us is a blind depth of about 21 mm, against about 2.3 mm for
+the 3 us of blank and recovery. The unblanked burst is shown below.
 
 .. image:: datasheet_recovery.png
 
 5.6 Supply rejection
 ~~~~~~~~~~~~~~~~~~~~
 
-The transfer from vdd to the differential output at 5 MHz, with the
-samplers tracking, is given in the following table (psrr bench,
-``make datasheet`` at commit a19564f, extracted). Referred to the input it
-is the 5 MHz gain minus that transfer.
+The follower's deep n-well is fed from vdd through MW, a triode pfet of
+0.42/20 um (1.2 to 2.4 MOhm over the corners), with MCW (1 pF) to vss, a
+corner of 70 to 140 kHz. The well draws only leakage. Before the filter,
+the 50 fF that Magic extracts from the follower's source to the deep n-well
+put the supply ripple on g1. The transfer from vdd to the differential
+output at 5 MHz, with the samplers tracking, is given in the following table
+(psrr bench, ``make psrr`` at commit 1922a72, extracted). Referred to the
+input it is the 5 MHz gain minus that transfer.
 
 .. list-table::
    :header-rows: 1
@@ -319,41 +384,35 @@ is the 5 MHz gain minus that transfer.
      - Low range (dB)
      - Referred to the input (dB)
    * - tt
-     - -43.5
-     - 61.6
-     - -50.4
-     - 60.5
-   * - slow_cold
-     - -49.3
-     - 67.6
-     - -55.7
-     - 66.0
-   * - slow_hot
      - -51.6
-     - 69.8
-     - -57.1
-     - 67.5
+     - 69.7
+     - -56.9
+     - 66.9
+   * - slow_cold
+     - -58.1
+     - 76.4
+     - -63.3
+     - 73.6
+   * - slow_hot
+     - -53.9
+     - 72.1
+     - -61.0
+     - 71.4
    * - fast_hot
-     - -41.4
-     - 58.9
-     - -47.9
-     - 57.3
+     - -46.0
+     - 63.5
+     - -51.5
+     - 60.9
    * - tt, worst of 30 samples
-     - -38.1
-     - 56.1
-     - -46.6
-     - 56.4
+     - -41.2
+     - 59.2
+     - -49.6
+     - 59.5
 
-The extraction sets most of it. The follower's p-well sits in a deep n-well
-tied to vdd, and Magic extracts 50 fF from the follower's source to vdd
-across that junction. The source drives g1 through Cc, so supply ripple
-reaches the pair as a differential input. The schematic gives -51.8 dB at
-tt, and the extracted netlist with that one capacitor removed gives the same
--51.8 dB (a run of the extracted tt deck with that capacitor taken out, at
-commit 00a8380). Below 1 MHz the rejection falls to about -34 dB at 100 kHz (tt,
-high range) and -18 dB at slow_hot. The supply should be filtered for the channel, and a later revision
-can feed the deep n-well through an RC filter from vdd (section 8). Both
-views are shown below.
+The row psrr_mismatch asks for 60 dB on the worst sample and is missed by
+0.8 dB on one sample of 30 (design notes, note 31). The remaining ripple
+enters through the loads' supply and is turned differential by mismatch.
+Both views are shown below.
 
 .. image:: datasheet_psrr.png
 
@@ -377,10 +436,12 @@ and what sets each area are given in the following table.
    * - gurna_core
      - 131.3 x 106.2 um
      - 13,943 um2
-     - MC1 on vsink (27 pF of nfet_01v8_lvt gate, 3,200 um2), kept for HD2;
-       the four bias resistors of the gate networks and the vsink filter
-       (about 3,200 um2), held by their noise; MC2 on g2 (900 um2). The Cc MIMs
-       (3,600 um2) lie over MC1.
+     - MC1 and MC3 on vsink (27 pF of nfet_01v8_lvt gate, 3,200 um2), kept
+       for HD2; the four bias resistors of the gate networks and the vsink
+       filter (about 3,200 um2), held by their noise; MC2 on g2 (900 um2).
+       The Cc MIMs (3,600 um2) lie over MC1 and MC3. The blanking switches,
+       their buffer and the deep n-well filter fit in free space, so the
+       cell kept its size.
    * - gurna_cmfb
      - 83.9 x 40.6 um
      - 3,403 um2
@@ -395,7 +456,10 @@ The matching that each cell carries is listed below.
 
 - gurna_core: the pair and the loads in common centroid, ABBA over BAAB in
   units of two fingers, with a dummy at each end of every row; the follower
-  in its own deep n-well with its body on its source; Cc as a 2 x 2 MIM array.
+  in its own deep n-well with its body on its source, the well tied to the
+  filtered net well; Cc as a 2 x 2 MIM array; MG's two dummies side by side
+  and mirrored about MG, and MR1 and MR2 with their dummies as two identical
+  units side by side.
 - gurna_cmfb: the input pair ABBA with a dummy finger at each end, the
   averaging resistors interleaved ABBA, and the tail row with M6 in the
   middle and a dummy at each end.
@@ -423,20 +487,20 @@ the lower left corner of the cell, each as a label on metal.
      - 68.7, 70.3
      - 25.2, 52.2
    * - gurna_core
-     - inb, vsinkb
+     - vsinkb, blank
      - metal1
-     - 11.0, 9.9
-     - 67.1
+     - 9.9, 66.5
+     - 67.1, 18.6
    * - gurna_core
      - in, vload
      - metal2
      - 66.7, 67.6
      - 39.5, 94.5
    * - gurna_core
-     - vgate
-     - metal3
-     - 38.9
-     - 72.1
+     - inb, vgate
+     - metal2
+     - 74.0, 73.8
+     - 93.0, 97.9
    * - gurna_cmfb
      - vdd, outp, outn, vload, itail, vss
      - metal2
@@ -792,19 +856,15 @@ The limits below are known and are not hidden by any row.
 
 - Stretch rows. HD2 at typical without mismatch meets -50 dBc in both
   ranges. The noise stretch of 9 nV/rtHz at typical is missed
-  (10.98 nV/rtHz); three sizing attempts reached 9.96 nV/rtHz at best,
+  (about 11 nV/rtHz); three sizing attempts reached 9.96 nV/rtHz at best,
   and the 9 nV/rtHz would need the pair's gm nearly doubled, which the power
   row does not allow (design notes, note 12).
-- Thinnest margins. HD2 on mismatch has 1.2 dB of margin
-  (-41.22 dBc, high range, fast_hot). At the crossings the high
-  range's echo gain with fast transistors at 85 C and 1.62 V with low
-  resistors keeps 0.58 dB over its 16 dB floor, and is a CI row.
-- Supply rejection is -43.5 dB at 5 MHz at tt and -38.1 dB on the worst
-  mismatch sample, set by the deep n-well's coupling to vdd (section 5.6).
-  Feeding the deep n-well through an RC filter from vdd, which draws only
-  leakage, would remove most of it; it is not built.
-- Overload recovery takes up to 31 us to 1 mV (section 5.5), a blind depth
-  of up to 24 mm after a transmit pulse at the pin.
+- Supply rejection on mismatch. The row psrr_mismatch misses its 60 dB on
+  one of 30 samples at tt (59.2 dB) after three recorded attempts and stays
+  pending (section 5.6, design notes, note 31).
+- Blanking. Samples taken while blank is high are not valid, and the edge
+  of blank itself can put about 1 mV on the output for under 1 ns
+  (section 5.5).
 - Area. The three drawn cells take 17,597 um2 against the
   10,000 um2 aimed at (section 6). Halving MC1 would cost 3 to 4 dB of
   low-range HD2 (design notes, note 11).
@@ -813,6 +873,9 @@ The limits below are known and are not hidden by any row.
   a schematic. Noise with the samplers clocked is estimated from .noise with
   them tracking, because ngspice has no periodic noise analysis and its
   devices are silent in transient.
-- The model's HD2 holds only at its fitted point (section 7.3), and it has
-  no compression, so the HD2 curves past the saturation marks are
+- The model's HD2 holds only within the range given in section 7, and it
+  has no compression, so the HD2 curves past the saturation marks are
   transistor points.
+- The next release draws the bias cell and the whole channel as one tile of
+  150 um, and the release after it places four channels as a 2 x 2
+  subarray with one shared bias.
