@@ -9,7 +9,9 @@ drain is the tail of an NMOS differential pair, and pfet_01v8 current sources
 load the pair. A five-transistor OTA holds the output common mode, sensing
 through res_high_po averaging resistors that also set the high-range gain.
 A res_high_po shunt split by a transmission gate selects the low range from
-one pin. The channel gives 18 dB for weak deep echoes and 10 dB for near-field
+one pin, and a second pin (blank) holds the input and the pair's gates while
+a transmit pulse and its ring-down reach the element, so the channel receives
+again within 2 us after blank falls. The channel gives 18 dB for weak deep echoes and 10 dB for near-field
 returns within 0.65 mW, and it is judged above all on second harmonic and
 offset.
 
@@ -35,7 +37,8 @@ through Cc, and g2 is held at the same DC level).
                                MK sink ◄── vsink (filtered)
  vss ──────────────────────────────┴──────────────────────────
 
- gurna_core    MK, MF, M1, M2, M5, M6, Cc, gate networks, vsink filter
+ gurna_core    MK, MF, M1, M2, M5, M6, Cc, gate networks, vsink filter,
+               blanking switches and buffer, deep n-well supply filter
  gurna_cmfb    Ravg, OTA, Cm, reference from vcm and the junction
  gurna_range   shunt halves, transmission gate, range buffer
  gurna_bias    mirror from ibias, replicas for in, vgate, vsink and vcm
@@ -170,8 +173,8 @@ The following targets run outside CI.
 | `make model` | compiles the Verilog-A model into `build/model` |
 | `make sweeps` | the model's HD2 over amplitude and frequency at every corner, with transistor checkpoints (doc/sweeps.rst, doc/hd2_sweeps.png) |
 | `make psrr` | supply rejection at every corner and on 30 samples at typical |
-| `make recovery` | recovery after a 1 Vpp burst at the pin, at every corner |
-| `make datasheet` | psrr, recovery, echo and the curves, offset and cmloop runs, then the datasheet's plots (doc/datasheet_*.png) |
+| `make recovery` | recovery with blank held low, after a 1 Vpp burst and after an echo at three times the full input, at every corner |
+| `make datasheet` | psrr, recovery, echo, the recovery under blank and the curves, offset and cmloop runs, then the datasheet's plots (doc/datasheet_*.png) |
 | `make levels` | thresholds, node levels and the stack's margins at every corner (doc/levels.rst) |
 | `make crossings` | levels and each block's shortest bench at the five crossings, writing doc/crossings_table.rst |
 | `make review` | noise split by device group, single-device noise, the gain with a fixed reference, and the common-mode loop over the vcm window |
@@ -209,7 +212,7 @@ The source files are listed in the following table.
 | `spice/gurna_lna.spice` | top level with the estimated routes between cells |
 | `model/gurna_lna.va` | Verilog-A model of the channel |
 | `layout/*.tcl`, `plot.py` | Magic scripts of the drawn cells, and their pictures |
-| `benches/*.sp` | ngspice testbenches, block benches (core, cmfb, range) and `parts.spice` with the transducer, samplers, clock driver and reference |
+| `benches/*.sp` | ngspice testbenches, block benches (core, cmfb, range) and `parts.spice` with the transducer, samplers, clock driver and reference; `recovery.sp` is the burst under blank, `overload.sp` the same without blank |
 | `benches/model/` | block and model decks of the model benches |
 | `benches/review/` | benches of `make review` |
 | `gurna/` | HD2, echo-gain, recovery, levels, crossing, review and mismatch measures, the model's fit and sweeps, the plots and the results and datasheet tables |
@@ -217,4 +220,4 @@ The source files are listed in the following table.
 | `signoff/` | sign-off configurations (channel, three drawn cells, crossings), the locked limits, shared cell views in `parts/` and `pending` |
 | `characterization/` | the datasheet's configuration, outside CI |
 | `crossings/` | the crossing corners, run by `make crossings` |
-| `doc/` | datasheet, levels, crossings, sweeps, mismatch split, design review and design notes |
+| `doc/` | datasheet, levels, crossings, sweeps, mismatch split, design review and design notes; `doc/attempts/` holds the records of the three supply rejection attempts |
