@@ -32,6 +32,7 @@ PIN_DC      = 1e3
 TONE        = 5e6
 HD2_PERIODS = 10
 BENCH_PERIODS = 2       # as the hd2 bench's post fits its shorter record
+BENCH_END   = 2.2e-6    # where the hd2 bench's record ends
 CLOCK_HARMONICS = 40
 
 # second-order fit: a tone at each range's full input, at frequencies that
@@ -40,10 +41,12 @@ CLOCK_HARMONICS = 40
 FULL_PEAK   = {"high": 0.03, "low": 0.05}
 FREQUENCIES = (1e6, 2e6, 4e6, 5e6, 10e6)
 STEP        = 0.2e-9
-SETTLE      = 1.9e-6
 # fm stops at 50 MHz, five times the highest tone. Above it the lag adds only
 # a phase that grows with frequency, and k2 and k2m grow apart without bound.
 LAG_GRID    = np.logspace(5, math.log10(50e6), 55)
+# tone at which the derivative part of the second-order term reads k2d, as fd
+# in the model's source
+DERIVATIVE  = 10e6
 
 # blank ramp: a tone at the pin while blank ramps through its threshold
 BLANK_TONE  = 5e6
@@ -53,7 +56,7 @@ BLANK_STEP  = 0.5e-9
 
 # model parameters, in the order of the card
 PARAMETERS = ("cin", "cin2_high", "cin2_low", "rin", "vin_bias", "fc", "fp", "gm_high", "gm_low",
-              "k2_high", "k2_low", "k2m_high", "k2m_low", "fm_high", "fm_low",
+              "k2_high", "k2_low", "k2m_high", "k2m_low", "k2d_high", "k2d_low", "fm_high", "fm_low",
               "rcore_high", "rcore_low", "ravg", "cload_high", "cload_low",
               "vocm_high", "vocm_low", "rshunt", "roff", "vswitch", "vwidth",
               "ghold", "vblank", "vblank_width",
@@ -61,7 +64,7 @@ PARAMETERS = ("cin", "cin2_high", "cin2_low", "rin", "vin_bias", "fc", "fp", "gm
 
 # fitted by the HD2 run alone; they leave the small-signal runs unchanged
 SECOND_ORDER = {"cin2_high": 0.0, "cin2_low": 0.0, "k2_high": 0.0, "k2_low": 0.0,
-                "k2m_high": 0.0, "k2m_low": 0.0, "fm_high": 1e6, "fm_low": 1e6}
+                "k2m_high": 0.0, "k2m_low": 0.0, "k2d_high": 0.0, "k2d_low": 0.0, "fm_high": 1e6, "fm_low": 1e6}
 
 LOADED_CORE = """\
 xcore     vdd 0 in outp outn vload inb vgate vsinkb junction blank  gurna_core
@@ -301,16 +304,18 @@ def pin_second_order(t, pin, current, f0=TONE, periods=HD2_PERIODS, count=CLOCK_
     return float((charge / (tone[0] ** 2 / 2)).real)
 
 
-def lagged(frequency, k2, k2m, fm):
-    """Second-order term at a tone: k2 + k2m / (1 + j f / fm)."""
-    return k2 + k2m / (1 + 1j * np.asarray(frequency, dtype=float) / fm)
+def lagged(frequency, k2, k2m, fm, k2d=0.0):
+    """Second-order term at a tone: k2 + k2m / (1 + j f / fm) + j k2d f / fd."""
+    frequency = np.asarray(frequency, dtype=float)
+    return k2 + k2m / (1 + 1j * frequency / fm) + 1j * k2d * frequency / DERIVATIVE
 
 
 def fit_second_order(frequency, block, background, direct, image=None):
-    """k2, k2m and fm that bring the model's V2 / (V1 X1) to the block's over
-    frequency, by least relative error. The model's is background + direct k +
-    image conj(k) for a term k(f) = k2 + k2m / (1 + j f / fm), where image is
-    the part that the clocked samplers fold back onto the second harmonic."""
+    """k2, k2m, k2d and fm that bring the model's V2 / (V1 X1) to the block's
+    over frequency, by least relative error. The model's is background +
+    direct k + image conj(k) for a term k(f) = k2 + k2m / (1 + j f / fm) +
+    j k2d f / fd, where image is the part that the clocked samplers fold back
+    onto the second harmonic."""
     frequency = np.asarray(frequency, dtype=float)
     block, background, direct = (np.asarray(values, dtype=complex) for values in (block, background, direct))
     image = np.zeros_like(direct) if image is None else np.asarray(image, dtype=complex)
@@ -324,13 +329,16 @@ def fit_second_order(frequency, block, background, direct, image=None):
     if np.any(block == 0) or np.any(direct + image == 0):
         raise ModelError("a block run or the model's unit run shows no second harmonic")
 
+    slope = lagged(frequency, 0, 0, 1, 1)
+
     def solve(log_fm):
         lag = lagged(frequency, 0, 1, math.exp(log_fm))
-        columns = np.column_stack([direct + image, direct * lag + image * np.conj(lag)]) / block[:, None]
+        columns = np.column_stack([direct + image, direct * lag + image * np.conj(lag),
+                                   direct * slope + image * np.conj(slope)]) / block[:, None]
         wanted = (block - background) / block
         stacked = np.concatenate([columns.real, columns.imag])
-        (k2, k2m), *_ = np.linalg.lstsq(stacked, np.concatenate([wanted.real, wanted.imag]), rcond=None)
-        return float(np.sum(np.abs(columns @ np.array([k2, k2m]) - wanted) ** 2)), k2, k2m
+        terms, *_ = np.linalg.lstsq(stacked, np.concatenate([wanted.real, wanted.imag]), rcond=None)
+        return float(np.sum(np.abs(columns @ terms - wanted) ** 2)), *terms
 
     # coarse grid, then the best cell refined
     grid = np.log(LAG_GRID)
@@ -339,8 +347,8 @@ def fit_second_order(frequency, block, background, direct, image=None):
     low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
     refined = minimize_scalar(lambda value: solve(value)[0], bounds=(low, high), method="bounded")
     log_fm = refined.x if refined.fun <= errors[best] else grid[best]
-    _, k2, k2m = solve(log_fm)
-    return float(k2), float(k2m), math.exp(log_fm)
+    _, k2, k2m, k2d = solve(log_fm)
+    return float(k2), float(k2m), float(k2d), math.exp(log_fm)
 
 
 # ------------------------------------------------------------------------------
@@ -555,10 +563,12 @@ def errors(found):
 
 def tone_deck(side, frequency, header, vin_bias, netlist=None, parameters=None, osdi=OSDI, clocked=True):
     """The loaded-core block at one range's full input: the transistors, or the
-    model with the given parameters."""
+    model with the given parameters. Its record holds the last two periods
+    before 2.2 us, where the hd2 bench reads the channel, because the gate
+    networks still drift then, and 0.1 us more as the hd2 bench's does."""
     values = {"vpin": vin_bias, "amplitude": FULL_PEAK[side], "frequency": frequency,
-              "lowsel": 1 if side == "low" else 0, "clocked": 1 if clocked else 0, "step": STEP, "start": SETTLE,
-              "stop": SETTLE + HD2_PERIODS / frequency + 0.1e-6}
+              "lowsel": 1 if side == "low" else 0, "clocked": 1 if clocked else 0, "step": STEP,
+              "start": BENCH_END - BENCH_PERIODS / frequency - 0.1e-6, "stop": BENCH_END}
     if netlist is not None:
         cells = LOADED_CORE + ("\n" + LOADED_RANGE if side == "low" else "")
         return deck(BLOCKS / "core_loaded.sp", header, netlist, dict(values, dut=cells, osdi=""))
@@ -572,8 +582,10 @@ def tone_run(folder, text, frequency, pin=False):
     record = table(Path(folder) / "core_loaded.txt", ("pin", "output", "current"))
     try:
         if pin:
-            return pin_second_order(record["scale"], record["pin"], record["current"], f0=frequency)
-        return second_harmonic(record["scale"], record["pin"], record["output"], f0=frequency)
+            return pin_second_order(record["scale"], record["pin"], record["current"], f0=frequency,
+                                    periods=BENCH_PERIODS)
+        return second_harmonic(record["scale"], record["pin"], record["output"], f0=frequency,
+                               periods=BENCH_PERIODS)
     except hd2.Hd2Error as error:
         raise ModelError(f"{folder}/core_loaded.txt: {error}") from None
 
@@ -610,8 +622,8 @@ def core_second_order(folder, header, netlist, parameters, osdi=OSDI, frequencie
             direct.append((real + turned) / 2)
             image.append((real - turned) / 2)
 
-        k2, k2m, fm = fit_second_order(frequencies, block, background, direct, image)
-        fitted.update({f"k2_{side}": k2, f"k2m_{side}": k2m, f"fm_{side}": fm})
+        k2, k2m, k2d, fm = fit_second_order(frequencies, block, background, direct, image)
+        fitted.update({f"k2_{side}": k2, f"k2m_{side}": k2m, f"k2d_{side}": k2d, f"fm_{side}": fm})
         blocks[side] = block
         nearest = int(np.argmin(np.abs(np.array(frequencies) - TONE)))
         found[f"block_hd2_{side}_dbc"] = 20 * math.log10(abs(block[nearest]) * peak)

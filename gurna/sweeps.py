@@ -196,9 +196,11 @@ def document(results, commit, corner_names, command="make sweeps (python3 -m gur
         "The Verilog-A model carries the HD2 sweeps. At each corner its parameters come from a fresh run of the "
         f"model bench (block runs of {cells}). Its second-order terms come from the core, CMFB and bias (with the "
         "range shunt in the low range) driven at the pin by an ideal source at each range's full input, at "
-        f"{frequencies} MHz, with the samplers on their 40 MHz clock. The output term k2 + k2m / (1 + j f / fm) is "
-        "fitted to the block's second harmonic over those frequencies, and the pin's second-order charge cin2 to "
-        "the second harmonic of the pin current at 5 MHz with the samplers tracking. Each point places the model "
+        f"{frequencies} MHz, with the samplers on their 40 MHz clock, each read over its last two periods before "
+        "2.2 us as the hd2 testbench reads the channel. The output term k2 + k2m / (1 + j f / fm) + j k2d f / fd, "
+        "with fd = 10 MHz, is fitted to the block's second harmonic over those frequencies, and the pin's "
+        "second-order charge cin2 to the second harmonic of the pin current at 5 MHz with the samplers "
+        "tracking. Each point places the model "
         "in the hd2 testbench (transducer, samplers on the 40 MHz clock) with the tone set at the pin, and "
         "measures ten periods after 1.9 us.",
         "A second-order term has no compression, so the model stops at the amplitude where a stacked device "
@@ -242,11 +244,11 @@ def document(results, commit, corner_names, command="make sweeps (python3 -m gur
         for side in FULL:
             terms = result["terms"]
             rows.append([name, side, f"{terms[f'k2_{side}']:.4g}", f"{terms[f'k2m_{side}']:.4g}",
-                         f"{terms[f'fm_{side}'] / 1e6:.3g}", f"{terms[f'cin2_{side}'] * 1e15:.0f}",
+                         f"{terms[f'fm_{side}'] / 1e6:.3g}", f"{terms[f'k2d_{side}']:.4g}", f"{terms[f'cin2_{side}'] * 1e15:.0f}",
                          f"{result['fit'][f'fit_error_{side}_db']:.1f}"])
     lines.append(rst_table("The fitted terms at each corner, and the model's worst miss against the block "
                            "over the fit's frequencies, are given in the following table.",
-                           ["Corner", "Range", "k2 (1/V)", "k2m (1/V)", "fm (MHz)", "cin2 (fF/V)",
+                           ["Corner", "Range", "k2 (1/V)", "k2m (1/V)", "fm (MHz)", "k2d (1/V)", "cin2 (fF/V)",
                             "Fit miss (dB)"], rows))
 
     lines += ["4. Model HD2", "------------", "",

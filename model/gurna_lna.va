@@ -30,13 +30,17 @@ module gurna_lna(vdd, vss, in, outp, outn, low_range, blank, ibias);
     parameter real gm_high       = 0.74e-3;                // S    short-circuit transconductance, (ip - in) / 2 per pin volt, high range
     parameter real gm_low        = 0.74e-3;                // S    the same at the low range's output common mode
 
-    // second-order term, a direct part and a part through the lag
+    // second-order term: a direct part, a part through the lag and a
+    // derivative part, which reads k2d at a tone of fd
     parameter real k2_high       = 0.0;                    // 1/V  direct part, relative to the first order, high range
     parameter real k2_low        = 0.0;                    // 1/V  the same in the low range
     parameter real k2m_high      = 0.0;                    // 1/V  lagged part, high range
     parameter real k2m_low       = 0.0;                    // 1/V  the same in the low range
+    parameter real k2d_high      = 0.0;                    // 1/V  derivative part at fd, high range
+    parameter real k2d_low       = 0.0;                    // 1/V  the same in the low range
     parameter real fm_high       = 5e6     from (0:inf);   // Hz   corner of the lag, high range
     parameter real fm_low        = 5e6     from (0:inf);   // Hz   the same in the low range
+    localparam real fd           = 10e6;                   // Hz   tone at which the derivative part reads k2d
 
     // load per side
     parameter real rcore_high    = 33e3    from (0:inf);   // Ohm  core output resistance per side, noiseless here, high range
@@ -66,7 +70,7 @@ module gurna_lna(vdd, vss, in, outp, outn, low_range, blank, ibias);
     parameter real idd           = 300e-6  from [0:inf);   // A    supply current, reference current excluded
     parameter real ribias        = 70e3    from (0:inf);   // Ohm  ibias pin to vss (mirror diode at its current)
 
-    real on, held, gm, k2, k2m, taum, cin2, gload, gshunt, cload, vocm, tauc, taup, swing, signal, current;
+    real on, held, gm, k2, k2m, k2d, taum, cin2, gload, gshunt, cload, vocm, tauc, taup, swing, signal, current;
 
     analog begin
         tauc = 1.0 / (`M_TWO_PI * fc);
@@ -78,6 +82,7 @@ module gurna_lna(vdd, vss, in, outp, outn, low_range, blank, ibias);
         gm     = gm_high + on * (gm_low - gm_high);
         k2     = k2_high + on * (k2_low - k2_high);
         k2m    = k2m_high + on * (k2m_low - k2m_high);
+        k2d    = k2d_high + on * (k2d_low - k2d_high);
         taum   = 1.0 / (`M_TWO_PI * (fm_high + on * (fm_low - fm_high)));
         cin2   = cin2_high + on * (cin2_low - cin2_high);
         gload  = 1.0 / rcore_high + on * (1.0 / rcore_low - 1.0 / rcore_high) + 1.0 / ravg + gshunt;
@@ -105,10 +110,12 @@ module gurna_lna(vdd, vss, in, outp, outn, low_range, blank, ibias);
         I(lag, vss) <+ V(lag, vss) - V(drive, vss) + taum * ddt(V(lag, vss));
 
         // differential current out of outp, and into outn
-        // At a tone the second harmonic is k2 + k2m / (1 + j f / fm) times that
-        // of drive squared, so the term turns with frequency.
+        // At a tone the second harmonic is k2 + k2m / (1 + j f / fm) + j k2d f / fd
+        // times that of drive squared, so the term turns with frequency: the
+        // derivative of drive squared over 2 has j w times its second harmonic.
         signal  = V(drive, vss);
-        current = gm * (signal + k2 * signal * signal + k2m * signal * V(lag, vss));
+        current = gm * (signal + k2 * signal * signal + k2m * signal * V(lag, vss)
+                        + k2d / (`M_TWO_PI * fd) * ddt(0.5 * signal * signal));
 
         // outputs
         I(outp, vss) <+ -current + gload * (V(outp, vss) - vocm) + ddt(cload * V(outp, vss));

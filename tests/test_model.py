@@ -195,31 +195,50 @@ def test_lagged():
     assert abs(lagged(1e9, -0.12, 0.3, 9e6) - (-0.12)) < 0.003
 
 
+def test_lagged_derivative():
+    # the derivative part is j k2d f / fd: imaginary, positive for a positive
+    # k2d, and k2d itself at fd
+    assert model.DERIVATIVE == 10e6
+    assert lagged(10e6, 0.0, 0.0, 5e6, 0.25) == pytest.approx(0.25j)
+    assert lagged(5e6, 0.1, 0.0, 5e6, -0.4) == pytest.approx(0.1 - 0.2j)
+    assert lagged(0.0, 0.1, 0.2, 5e6, 0.4) == pytest.approx(0.3)
+
+
+def test_derivative_reference_follows_source():
+    source = (ROOT / "model" / "gurna_lna.va").read_text()
+    found = re.findall(r"^\s*localparam real fd\s*=\s*(\S+);", source, re.M)
+    assert [float(value) for value in found] == [model.DERIVATIVE]
+
+
 FIT_FREQUENCIES = np.array([1e6, 2e6, 4e6, 5e6, 10e6])
 
 
-def synthetic(k2, k2m, fm, image_share=0.0):
+def synthetic(k2, k2m, fm, k2d=0.0, image_share=0.0):
     direct = 0.5 * np.exp(-1j * np.radians(np.linspace(1, 15, 5)))
     image = image_share * direct * np.exp(1j * 1.9)
     background = 1e-4 * np.exp(-1j * np.linspace(1.5, 2.5, 5))
-    term = lagged(FIT_FREQUENCIES, k2, k2m, fm)
+    term = lagged(FIT_FREQUENCIES, k2, k2m, fm, k2d)
     return background + direct * term + image * np.conj(term), background, direct, image
 
 
-@pytest.mark.parametrize("k2, k2m, fm", [(-0.12, 0.30, 9.5e6), (0.035, 0.17, 4.9e6), (0.05, -0.2, 3e6)])
-def test_fit_second_order(k2, k2m, fm):
-    block, background, direct, image = synthetic(k2, k2m, fm)
+# k2, k2m, k2d, fm; the last two are a low range's notch near 10 MHz, with
+# the derivative part in both signs
+@pytest.mark.parametrize("k2, k2m, k2d, fm", [(-0.12, 0.30, 0.0, 9.5e6), (0.035, 0.17, 0.0, 4.9e6),
+                                              (0.05, -0.2, 0.0, 3e6), (-0.30, 0.52, 0.26, 13.9e6),
+                                              (-0.30, 0.52, -0.26, 13.9e6)])
+def test_fit_second_order(k2, k2m, k2d, fm):
+    block, background, direct, image = synthetic(k2, k2m, fm, k2d)
     fitted = fit_second_order(FIT_FREQUENCIES, block, background, direct, image)
-    assert fitted == pytest.approx((k2, k2m, fm), rel=1e-3)
+    assert fitted == pytest.approx((k2, k2m, k2d, fm), rel=1e-3, abs=1e-6)
 
 
 def test_fit_second_order_image():
     # at 10 MHz the clocked samplers fold the second harmonic onto itself
-    block, background, direct, image = synthetic(-0.12, 0.30, 9.5e6, image_share=0.3)
+    block, background, direct, image = synthetic(-0.12, 0.30, 9.5e6, 0.1, image_share=0.3)
     fitted = fit_second_order(FIT_FREQUENCIES, block, background, direct, image)
-    assert fitted == pytest.approx((-0.12, 0.30, 9.5e6), rel=1e-3)
+    assert fitted == pytest.approx((-0.12, 0.30, 0.1, 9.5e6), rel=1e-3)
     ignored = fit_second_order(FIT_FREQUENCIES, block, background, direct)
-    assert ignored != pytest.approx((-0.12, 0.30, 9.5e6), rel=0.05)
+    assert ignored != pytest.approx((-0.12, 0.30, 0.1, 9.5e6), rel=0.05)
 
 
 def test_fit_second_order_bad_input():
@@ -237,8 +256,9 @@ def test_fit_second_order_bad_input():
 def test_core_second_order(monkeypatch, tmp_path, misses):
     # tone_run stands in for ngspice: the block follows a known term, and the
     # check runs miss the block by the given factors at 1 and 5 MHz
-    terms = {"high": (-0.12, 0.30, 9.5e6), "low": (0.035, 0.17, 4.9e6)}
+    terms = {"high": (-0.12, 0.30, 9.5e6, 0.0), "low": (-0.30, 0.52, 13.9e6, 0.26)}
     frequencies = (1e6, 5e6)
+    fitted_frequencies = (1e6, 2e6, 5e6)
     scale = dict(zip(frequencies, (10 ** (misses[0] / 20), 10 ** (misses[1] / 20))))
 
     def fake_deck(side, frequency, header, vin_bias, netlist=None, parameters=None, osdi=None, clocked=True):
@@ -252,15 +272,18 @@ def test_core_second_order(monkeypatch, tmp_path, misses):
         if kind == "block":
             return unit * lagged(frequency, *terms[side])
         parameters = text["parameters"]
-        term = lagged(frequency, parameters[f"k2_{side}"], parameters[f"k2m_{side}"], parameters[f"fm_{side}"])
-        return unit * term * (scale[frequency] if kind == "check" else 1.0)
+        term = lagged(frequency, parameters[f"k2_{side}"], parameters[f"k2m_{side}"], parameters[f"fm_{side}"],
+                      parameters[f"k2d_{side}"])
+        return unit * term * (scale.get(frequency, 1.0) if kind == "check" else 1.0)
 
     monkeypatch.setattr(model, "tone_deck", fake_deck)
     monkeypatch.setattr(model, "tone_run", fake_run)
     parameters = dict({name: 1.0 for name in PARAMETERS}, vin_bias=0.9)
-    fitted, found = model.core_second_order(tmp_path, "header", "cells", parameters, frequencies=frequencies)
-    assert (fitted["k2_high"], fitted["k2m_high"], fitted["fm_high"]) == pytest.approx(terms["high"], rel=1e-3)
-    assert (fitted["k2_low"], fitted["k2m_low"], fitted["fm_low"]) == pytest.approx(terms["low"], rel=1e-3)
+    fitted, found = model.core_second_order(tmp_path, "header", "cells", parameters,
+                                            frequencies=fitted_frequencies)
+    for side in ("high", "low"):
+        assert (fitted[f"k2_{side}"], fitted[f"k2m_{side}"], fitted[f"fm_{side}"],
+                fitted[f"k2d_{side}"]) == pytest.approx(terms[side], rel=1e-3, abs=1e-6)
     assert fitted["cin2_high"] == pytest.approx(4.8e-13)
     assert found["fit_error_high_db"] == pytest.approx(3.5, abs=1e-4)
     assert found["fit_error_low_db"] == pytest.approx(3.5, abs=1e-4)
@@ -363,7 +386,8 @@ def test_tone_deck(tmp_path):
     assert LOADED_RANGE not in high and LOADED_RANGE in low
     assert f"amplitude={FULL_PEAK['low']:.6g}" in low and "lowsel=1" in low and "clocked=0" in low
     assert "vpin=0.898" in high and "clocked=1" in high and "frequency=5e+06" in high
-    assert "tran 2e-10 4e-06 1.9e-06" in high
+    # the last two periods before 2.2 us, where the hd2 bench reads the channel
+    assert "tran 2e-10 2.2e-06 1.7e-06" in high and "tran 2e-10 2.2e-06 1.1e-06" in low
     card = dict({name: 1.0 for name in PARAMETERS}, vin_bias=0.898)
     trial = tone_deck("high", 5e6, header, 0.898, parameters=card, osdi=tmp_path / "gurna_lna.osdi")
     assert MODEL_INSTANCE in trial and "pre_osdi" in trial and "gurna_core" not in trial

@@ -127,7 +127,8 @@ def result(k2_high, difference):
     grid = {(side, amplitude, frequency): -60.0 for side in FULL for amplitude in AMPLITUDES[side]
             for frequency in FREQUENCIES}
     terms = {"k2_high": k2_high, "k2_low": 0.035, "k2m_high": 0.30, "k2m_low": 0.17,
-             "fm_high": 9.5e6, "fm_low": 4.9e6, "cin2_high": 4.86e-13, "cin2_low": 3.26e-13}
+             "fm_high": 9.5e6, "fm_low": 4.9e6, "k2d_high": 0.0, "k2d_low": -0.2558,
+             "cin2_high": 4.86e-13, "cin2_low": 3.26e-13}
     return {"terms": terms, "fit": {"fit_error_high_db": 3.6, "fit_error_low_db": 2.4},
             "margins": {side: [0.04, 0.02, 0.0, -0.02, -0.04] for side in FULL},
             "marks": {"high": 90.0, "low": 150.0}, "model": grid,
@@ -146,7 +147,7 @@ def test_document():
     method = text.split("1. Method")[1].split("2. Saturation marks")[0]
     assert max(len(line) for line in method.splitlines()) <= 80
     assert "     - -0.1228\n" in text and "     - 0.0512\n" in text and "     - 9.5\n" in text
-    assert "     - 486\n" in text
+    assert "     - 486\n" in text and "     - -0.2558\n" in text
     rows = text.split("5. Transistor checkpoints")[1].split("   * - ")[2:]
     assert [row.strip().splitlines()[-1].strip() for row in rows] == [
         "- within 3 dB", "- past the mark", "- missed", "- past the mark"]
