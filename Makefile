@@ -133,6 +133,8 @@ DATASHEET_JOBS ?= 1
 DATASHEET_SIM   = signoff sim $(DATASHEET) -j $(DATASHEET_JOBS)
 LOCKED_CORNERS := tt,slow_cold,slow_hot,fast_hot
 SIM_RUNS       := $(BUILD)/signoff/datasheet.sim
+COMMIT          = $$(git describe --always --dirty --abbrev=7)
+VIEWS          := extracted core, CMFB and range shunt, bias cell schematic
 
 PSRR_RUN       := $(SIM_RUNS).psrr/spec/psrr
 PSRR_SAMPLES   := $(SIM_RUNS).psrr_mismatch/spec/psrr
@@ -152,7 +154,8 @@ psrr: netlists layout $(PACKAGES)
 	-$(DATASHEET_SIM) psrr --corner tt --samples 30 --out $(SIM_RUNS).psrr_mismatch
 	$(PYTHON) -m gurna.runs $(PSRR_RUN) $(PSRR_SAMPLES) --corners $(LOCKED_CORNERS) \
 	  --worst psrr_high_db=max --worst psrr_high_input_db=min \
-	  --worst psrr_low_db=max --worst psrr_low_input_db=min
+	  --worst psrr_low_db=max --worst psrr_low_input_db=min \
+	  --rst doc/datasheet_psrr.rst --source "make psrr at commit $(COMMIT), $(VIEWS)"
 
 # Recovery with blank held low, from a 1 Vpp burst and from an echo at three
 # times the full input (0.18 Vpp in the high range), at the locked corners
@@ -161,9 +164,12 @@ recovery: netlists layout $(PACKAGES)
 	$(DATASHEET_SIM) overload --corner $(LOCKED_CORNERS) --samples 0 --at target=0.18 \
 	  --out $(SIM_RUNS).overload_echo
 	$(PYTHON) -m gurna.runs $(RECOVERY_RUN) --corners $(LOCKED_CORNERS) \
-	  --worst recover_5mv_us=max --worst recover_1mv_us=max
+	  --worst recover_5mv_us=max --worst recover_1mv_us=max \
+	  --rst doc/datasheet_overload.rst --source "make recovery at commit $(COMMIT), 1 Vpp burst, $(VIEWS)"
 	$(PYTHON) -m gurna.runs $(ECHO3_RUN) --corners $(ECHO3_CORNERS) \
-	  --worst recover_5mv_us=max --worst recover_1mv_us=max
+	  --worst recover_5mv_us=max --worst recover_1mv_us=max \
+	  --rst doc/datasheet_overload_echo.rst \
+	  --source "make recovery at commit $(COMMIT), 0.18 Vpp echo, $(VIEWS)"
 
 # Typical curves into doc/datasheet_*.png
 datasheet: psrr recovery echo
@@ -174,6 +180,18 @@ datasheet: psrr recovery echo
 	$(PYTHON) -m gurna.figures --out doc --commit $$(git describe --always --dirty --abbrev=7) \
 	  --curves $(CURVES_RUN) --psrr $(PSRR_RUN) --recovery $(RECOVERY_RUN) --blank $(BLANK_RUN) \
 	  --offset $(OFFSET_RUN) --echo $(BUILD)/echo_tt.png $(ECHO_RUN) --cmloop $(CMLOOP_RUN)
+
+# Tables of the datasheet from a finished sign-off run (make test or .ci/run)
+# and make crossings; RUN names the run as the tables cite it.
+.PHONY: tables
+SIGNOFF_RUN ?= $(BUILD)/signoff/gurna/spec
+
+tables: $(PACKAGES)
+	@test -n "$(RUN)" || { echo "make tables needs RUN, the name of the sign-off run" >&2; exit 1; }
+	$(PYTHON) -m gurna.datasheet --runs $(SIGNOFF_RUN) --run "$(RUN)"
+	$(PYTHON) -m gurna.runs $(SIGNOFF_RUN)/recovery --corners $(LOCKED_CORNERS) \
+	  --worst blank_us=max --worst pin_residual_mv=abs --worst pedestal_mv=abs \
+	  --rst doc/datasheet_blank.rst --source "$(RUN)"
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

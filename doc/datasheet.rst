@@ -165,13 +165,14 @@ rolls off first because its outputs see the larger resistance.
 
 HD2 against the input amplitude at 5 MHz and against frequency at the
 specification's amplitudes is shown below (model lines and extracted
-transistor checkpoints, ``make sweeps`` at commit a0b0163, table in
+transistor checkpoints, ``make sweeps`` at commit 9d99fa1, table in
 doc/sweeps.rst). The dotted lines mark the amplitude at which the levels
 bench shows a stacked device leaving saturation (86 to 94 mVpp in the high
-range and 135 to 156 mVpp in the low range), past which only transistor
-points are given. The model matches the transistors at tt and 5 MHz, where
-its second-order term is fitted, and misses them by 3 to 21 dB elsewhere
-(section 7.3), so the transistor points are the figures to use.
+range and 135 to 157 mVpp in the low range), past which only transistor
+points are given. The model agrees with 9 of the 14 checkpoints below the
+marks within 3 dB and misses 5 by 3.4 to 12.4 dB, near HD2 notches and below
+the high range's full input (section 7.4), so where they differ the
+transistor points are the figures to use.
 
 .. image:: hd2_sweeps.png
 
@@ -563,15 +564,18 @@ blank, are given below (v = V(in) - vin_bias).
    pole         Vd = (Vg + vn) / (1 + s tp),               tp = 1 / (2 pi fp)
    lag          Vl = Vd / (1 + s tm),                      tm = 1 / (2 pi fm)
    noise        vn^2 = noise_white + noise_flicker / f
-   gm           i = gm (Vd + k2 Vd^2 + k2m Vd Vl), out of outp and into outn
+   gm           i = gm (Vd + k2 Vd^2 + k2m Vd Vl + k2d td d/dt(Vd^2 / 2)),
+                out of outp and into outn,                 td = 1 / (2 pi fd)
    load         G = 1/rcore + 1/ravg + 2 sigma/rshunt + 2 (1 - sigma)/roff
    per side     I(out) = -/+ i + G (V(out) - vocm) + cload dV(out)/dt
    supply       I(vdd) = idd,   I(ibias) = V(ibias) / ribias
 
-gm, rcore, cload, vocm, cin2, k2, k2m and fm move from their high-range to
-their low-range values with sigma. At a tone of frequency f the second
+gm, rcore, cload, vocm, cin2, k2, k2m, k2d and fm move from their high-range
+to their low-range values with sigma. At a tone of frequency f the second
 harmonic of the output current is that of gm Vd^2 times
-k2 + k2m / (1 + j f / fm), so the term turns in phase with frequency. The pin's
+k2 + k2m / (1 + j f / fm) + j k2d f / fd, with fd fixed at 10 MHz, so the
+term turns in phase with frequency and its derivative part can place a
+notch, as the low range's block shows near 10 MHz (design notes, note 32). The pin's
 second-order charge puts a second harmonic on the pin through the source
 impedance of the transducer, which the channel then amplifies with its own.
 While blank is high the coupling's corner rises from fc to (1 + ghold) fc,
@@ -600,164 +604,50 @@ The modelhd2 bench fits the second-order parameters of each range from the
 core, the CMFB and the bias cell (with the range shunt in the low range),
 whose pin is driven by an ideal source at the range's full input (60 or
 100 mVpp) and whose outputs drive the samplers on their 40 MHz clock. The tone
-is set in turn to 1, 2, 4, 5 and 10 MHz, which divide the clock. At each
-frequency the model runs in the same block with no term, with k2 = 1 and with
-a term turned by -45 degrees, so that the part of the second harmonic that the
-clocked samplers fold back onto itself (at 10 MHz) is taken into account. k2,
-k2m and fm give the least relative error of the complex second harmonic over
-the five frequencies, with fm at most 50 MHz. cin2 is fitted from the second
+is set in turn to 1, 2, 4, 5 and 10 MHz, which divide the clock, and each
+record is read over its last two periods before 2.2 us, where the hd2
+testbench reads the channel. At each frequency the model runs in the same
+block with no term, with k2 = 1 and with a term turned by -45 degrees, so
+that the part of the second harmonic that the clocked samplers fold back onto
+itself (at 10 MHz) is taken into account. k2, k2m, k2d and fm give the least
+relative error of the complex second harmonic over the five frequencies, with
+fm at most 50 MHz; the term is linear in k2, k2m and k2d. cin2 is fitted from the second
 harmonic of the source current in one more run at 5 MHz with the samplers
 tracking, because the clock's kicks swamp that current. The channel's hd2
 runs are only compared.
 
-The small-signal parameters at each corner from the clean-clone CI run of
-commit c116dbf (core, CMFB and range shunt extracted, before the blank pin)
-are given in the following table.
+The parameters of the model bench at each corner are given in the following
+table, written by ``python3 -m gurna.datasheet`` from the closing CI run
+named in section 3 (extracted core, CMFB and range shunt, bias cell
+schematic).
 
 .. include:: datasheet_model.rst
 
-The blank and second-order parameters at each corner, from the model bench
-(``signoff sim signoff/gurna.toml model --schematic`` at commit 0cf3279) and
-the second-order runs of the HD2 sweeps (``python3 -m gurna.sweeps
---schematic`` at commit a1f559f, the same model code), all on the schematics,
-are given in the following table.
+The second-order parameters from the modelhd2 bench at tt in the same run,
+with the fit's worst miss against the block over the five frequencies, are
+given in the following table.
 
-.. list-table::
-   :header-rows: 1
+.. include:: datasheet_model_hd2.rst
 
-   * - Parameter
-     - Unit
-     - tt
-     - slow_cold
-     - slow_hot
-     - fast_hot
-   * - ghold
-     - 1
-     - 236.7
-     - 234.6
-     - 264.5
-     - 222.7
-   * - vblank
-     - V
-     - 0.921
-     - 0.824
-     - 0.870
-     - 1.022
-   * - vblank_width
-     - mV
-     - 32.6
-     - 32.3
-     - 28.7
-     - 40.3
-   * - cin2_high
-     - fF/V
-     - 486
-     - 513
-     - 479
-     - 477
-   * - cin2_low
-     - fF/V
-     - 326
-     - 347
-     - 328
-     - 315
-   * - k2_high
-     - 1/V
-     - -0.1228
-     - -0.00507
-     - 0.2197
-     - -0.4447
-   * - k2m_high
-     - 1/V
-     - 0.2968
-     - 0.1718
-     - -0.1501
-     - 0.5336
-   * - fm_high
-     - MHz
-     - 9.54
-     - 50
-     - 7.59
-     - 12.1
-   * - k2_low
-     - 1/V
-     - 0.03504
-     - 0.3959
-     - 0.05681
-     - -0.3235
-   * - k2m_low
-     - 1/V
-     - 0.171
-     - -0.1646
-     - 0.1573
-     - 0.4425
-   * - fm_low
-     - MHz
-     - 4.89
-     - 50
-     - 3.57
-     - 11.9
-   * - worst fit miss, high
-     - dB
-     - 3.6
-     - 5.2
-     - 10.3
-     - 2.2
-   * - worst fit miss, low
-     - dB
-     - 2.4
-     - 2.6
-     - 3.6
-     - 1.1
-
-The worst fit miss is the model's largest HD2 error against the block itself
-over the five frequencies. At slow_cold fm lies at its 50 MHz bound, where
-the lag only adds a phase that grows with frequency.
+The second-order parameters at the other corners come from the HD2 sweeps
+(doc/sweeps.rst, section 3, written by ``make sweeps``).
 
 7.3 Agreement
 ~~~~~~~~~~~~~
 
 The model against the transistors in the channel's own ac and noise
-testbenches at each corner, from the clean-clone CI run of commit c116dbf
-(extracted, before the blank pin), is given in the following table. The rows
-model_gain_high and model_gain_low hold the 5 MHz gain within 0.5 dB, and the
-project's row model_noise holds the noise within 1 dB.
+testbenches at each corner, from the closing CI run named in section 3
+(extracted core, CMFB and range shunt, bias cell schematic), is given in the
+following table. The rows model_gain_high and model_gain_low hold the 5 MHz
+gain within 0.5 dB, and the project's row model_noise holds the noise within
+1 dB.
 
 .. include:: datasheet_agreement.rst
 
-The same rows with the blank pin, from
-``signoff sim signoff/gurna.toml model --schematic`` at commit 0cf3279, are
-given in the following table. Until the core's layout carries the blanking
-devices, the model bench runs on the schematics only.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Difference, model against transistors
-     - tt
-     - slow_cold
-     - slow_hot
-     - fast_hot
-   * - 5 MHz gain, high range (dB)
-     - 0.023
-     - 0.042
-     - 0.085
-     - 0.048
-   * - 5 MHz gain, low range (dB)
-     - 0.029
-     - 0.033
-     - 0.006
-     - 0.008
-   * - input noise, 1 to 10 MHz (dB)
-     - 0.35
-     - 0.48
-     - 0.24
-     - 0.23
-
-At tt the model's HD2 in the hd2 testbench is -55.76 dBc in the high range and
--52.35 dBc in the low range against -57.88 and -51.04 dBc from the transistors
-(``signoff sim signoff/gurna.toml modelhd2 --schematic`` at commit 0cf3279),
-within the 3 dB of the rows model_hd2_high and model_hd2_low. In a transient
+At tt the model's HD2 in the hd2 testbench is TODO_CI dBc in the high range
+and TODO_CI dBc in the low range against TODO_CI and TODO_CI dBc from the
+transistors (modelhd2 bench in the same run), within the 3 dB of the rows
+model_hd2_high and model_hd2_low. In a transient
 at tt with 60 mVpp at 5 MHz and the samplers tracking, the model reads the
 high range's gain while blanked as 16.1 dB against 15.9 dB from the
 transistors (schematic, with the model bench's parameters at tt, commit
@@ -768,86 +658,38 @@ once.
 7.4 Range of use
 ~~~~~~~~~~~~~~~~
 
-The HD2 sweeps (``python3 -m gurna.sweeps --schematic`` at commit a1f559f,
-model against the schematic channel in the hd2 testbench) bound where the
-model's HD2 can be used. The checkpoints below the saturation marks are given
-in the following table.
+The HD2 sweeps (``make sweeps`` at commit 9d99fa1, doc/sweeps.rst and the
+plot below) place the model, with each corner's parameters from a fresh model
+bench, in the hd2 testbench over amplitude and frequency, and run the
+extracted channel (bias cell schematic) at checkpoints. Their section 5 lists
+every checkpoint with its figures. Of the 14 checkpoints below the saturation
+marks, 9 agree within 3 dB and 5 miss; the figures below are from that table.
 
-.. list-table::
-   :header-rows: 1
+- Within 3 dB: at each range's full input at tt from 2 to 10 MHz in the high
+  range (0.4 to 2.1 dB) and at 2 and 5 MHz in the low range (0.4 dB), the low
+  range at 25 mVpp (0.0 dB), and at 10 MHz the high range at slow_hot and
+  fast_hot (0.2 and 0.9 dB) and the low range at fast_hot (1.2 dB).
+- Missed, the model reading better than the transistors: the low range at
+  10 MHz at tt (-68.4 against -60.1 dBc, 8.3 dB) and at slow_cold (-51.0
+  against -47.6 dBc, 3.4 dB).
+- Missed, the model reading worse: the high range at 20 mVpp at tt (-67.6
+  against -76.3 dBc), the high range at 10 MHz at slow_cold (-56.6 against
+  -69.0 dBc) and the low range at 10 MHz at slow_hot (-58.2 against
+  -64.9 dBc).
 
-   * - Corner
-     - Range
-     - mVpp
-     - MHz
-     - Model (dBc)
-     - Transistors (dBc)
-     - Difference (dB)
-   * - tt
-     - high
-     - 60
-     - 2 / 5 / 10
-     - -54.5 / -55.7 / -52.9
-     - -55.2 / -57.9 / -52.1
-     - 0.7 / 2.2 / 0.7
-   * - tt
-     - high
-     - 20
-     - 5
-     - -65.2
-     - -72.2
-     - 7.0
-   * - tt
-     - low
-     - 100
-     - 2 / 5 / 10
-     - -48.1 / -52.3 / -57.1
-     - -46.5 / -51.0 / -68.2
-     - 1.6 / 1.3 / 11.1
-   * - tt
-     - low
-     - 25
-     - 5
-     - -64.2
-     - -63.1
-     - 1.1
-   * - slow_cold
-     - high / low
-     - 60 / 100
-     - 10
-     - -62.1 / -47.2
-     - -62.7 / -47.1
-     - 0.6 / 0.1
-   * - slow_hot
-     - high / low
-     - 60 / 100
-     - 10
-     - -56.6 / -60.0
-     - -44.8 / -70.3
-     - 11.8 / 10.3
-   * - fast_hot
-     - high / low
-     - 60 / 100
-     - 10
-     - -46.2 / -44.5
-     - -44.5 / -44.2
-     - 1.7 / 0.3
-
-At each range's full input the model lies within 2.2 dB of the transistors at
-tt from 2 to 10 MHz, and within 1.7 dB at slow_cold and fast_hot at 10 MHz,
-the only checkpoint below the mark there. It misses the low range's
-cancellation notch at 10 MHz at tt and slow_hot, where the transistors read
--68 and -70 dBc and the model about 11 dB more, so the model is pessimistic
-there. At slow_hot it reads the high range's HD2 at 10 MHz 11.8 dB low, and
-its fit to the block already misses by up to 10.3 dB, so its HD2 at slow_hot
-is not to be used. 1 MHz is fitted but has no checkpoint. Below the full input
-the low range holds (1.1 dB at 25 mVpp), while the high range's second
-harmonic turns with amplitude, which a second-order term cannot follow, and
-the model reads 7 dB high at 20 mVpp. Above the saturation marks (86 to
-94 mVpp in the high range and 135 to 157 mVpp in the low range) the model has
-no compression and is not used. The gain, bandwidth and noise hold at every
-corner with blank low (section 7.3). With blank high only the tt transient of
-section 7.3 was compared.
+The model can therefore be used for HD2 at the full input from 2 to 5 MHz at
+tt in both ranges, and at 10 MHz in the high range. It is not to be used near
+the notches where the transistors' HD2 falls below about -60 dBc, because a
+few degrees of phase there move the notch's depth by many dB, nor below the
+full input in the high range, whose second harmonic turns with amplitude
+beyond what a second-order term can follow. At slow_hot the fit misses its
+own high-range block by 8.9 dB (sweeps, section 3), so the model's high-range
+HD2 there is not to be used away from 10 MHz. Above the saturation marks (86
+to 94 mVpp in the high range and 135 to 157 mVpp in the low range) the model
+has no compression and is not used. The gain, bandwidth and noise hold at
+every corner with blank low (section 7.3). With blank high only the tt
+transient of section 7.3 was compared. The misses stay listed in
+signoff/pending (design notes, note 32).
 
 8. Known limits
 ---------------

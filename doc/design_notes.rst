@@ -445,8 +445,9 @@ vss, and the worst sample gives 59.23 dB (psrr bench, extracted core, commit
 sample of commit d072dbd, a quiet supply for the core alone lifted 59.9 to
 77.7 dB, and on that of commit 32bc550 a quiet supply for the loads' sources
 and n-well alone lifted 61.27 to 79.7 dB, so the ripple enters through the
-loads (psrr bench, schematic, trial runs of those commits). Their own mismatch is not what turns it differential (third attempt
-below). Three attempts were run on the schematic's worst sample:
+loads (psrr bench, schematic, trial runs of those commits). Their own mismatch is
+not what turns it differential (third attempt below). Three attempts were run
+on the schematic's worst sample:
 
 - a capacitor from the load gates to vdd (0.5, 1 and 2 pF), meant to hold the
   loads' gate-source voltage: 61.18, 61.09 and 60.90 dB, and to vss (1 and
@@ -457,3 +458,28 @@ below). Three attempts were run on the schematic's worst sample:
   2.4 dB worse, so not kept.
 
 The row stays pending at its best figure.
+
+32. Model HD2 of the extracted low range
+----------------------------------------
+
+With the core's blanking devices drawn, the modelhd2 bench on the extracted
+cells gave the model's low-range HD2 in the hd2 testbench as -58.83 dBc
+against -51.83 dBc from the transistors at tt, 6.99 dB off against the 3 dB
+of the row model_hd2_low (clean-clone CI of commit a0b5718). The block's
+second harmonic in the low range falls from -44.4 dBc at 1 MHz to -47.8 dBc
+at 5 MHz and then to -59.1 dBc at 10 MHz, where its phase turns back by about
+25 degrees: a notch near 10 MHz. A direct part with one lagged part cannot
+drop that steeply and turn back, so the least-error fit traded the 1 to
+5 MHz points, 3.2 to 4.6 dB low, against 10 MHz, 3.5 dB high. The term gained a
+derivative part, j k2d f / fd with fd = 10 MHz, the second harmonic of
+drive squared taken through a time derivative. It is linear in k2d, so the
+fit needs no further trial runs. The block tones are now read over the same
+last two periods before 2.2 us as the hd2 testbench reads the channel, in
+place of ten periods after 1.9 us; the 1 MHz record then ends at 2.2 us
+instead of 12 us. At tt the fit's worst miss against the block fell from
+4.68 to 0.66 dB in the low range (3.38 dB in the high range, at 1 MHz), and
+the rows read 0.34 dB (low) and 2.03 dB (high) against 6.99 and 2.27 dB.
+The bench's CPU time fell from 578 s to 278 s (``signoff sim
+signoff/gurna.toml modelhd2 --corner tt``, extracted core, CMFB and range
+shunt, bias schematic, before and after commit 9d99fa1).
+

@@ -247,3 +247,68 @@ the extracted core, CMFB and range shunt with the bias cell as a schematic.
      - high
      - cmloop and startup find the crossing and the settle by vector operations with no measure that can fail; cmloop checks the loop's phase at 1 kHz and prints a margin of 0 for a wrong sign or no crossing, and startup prints 1000 us for outputs that never settle. The planted fault cmfb_drains_swapped inverts the CMFB's sense in both its schematic and its layout script.
      - cmloop on the good channel, extracted, in the CI run of commit c116dbf: 72.45 and 72.29 degrees at tt and 70.34 degrees least, unchanged by the new measure; startup 64.1 us at tt. On a patched copy (LVS still matches): cmloop 0 and 0 degrees with no voided run, startup 25.8 us, which passes, so cmloop is the row that catches it. The same CI run caught cmfb_drains_swapped with 0 degrees at all four corners.
+
+
+6. Findings on the release 1.1 plan
+-----------------------------------
+
+One reviewer read the plan of release 1.1 (architecture, section 10) and
+found F1 to F5 (design review, section 5); X6 to X9 were found while building
+it. Each is listed with the same columns. Figures are from the closing
+clean-clone CI run named in the README (extracted core, CMFB and range shunt,
+bias cell schematic) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test and figure
+   * - X1
+     - F1: with blank falling 0.3 us after the burst the element still rings (2 Lm / Rm = 0.162 us), about 79 mV is at the pin, and the charge that Cc then takes fails the output at 2 us.
+     - high
+     - blank holds until 1.5 us after the burst, and the recovery is counted from blank's fall. The recovery bench prints the pin's residual when blank falls.
+     - recovery bench, row recovery_blank at the four locked corners: TODO_CI.
+   * - X2
+     - F2: vgate is a replica at about 110 kOhm and cannot clamp the 113 uA that Cc carries during the burst; g1 (MIM) and g2 (MOS) relax differently, so a 6 mV common-mode step fails 1 mV.
+     - high
+     - Built otherwise than the plan's fix: while blank is high MG joins g1 to g2 and MR1 and MR2 open both gate networks from vgate, so the two gates float together on Cc and MC2 and the burst leaves no net charge on Cc; MI opens the pin's bias resistor and MK2 with MS hold the sink. A low-impedance copy of vgate was tried first: a 5T OTA copy sat 4.5 to 6 mV off vgate at the slow corners, and a direct clamp to vgate left a 1 to 2.6 mV common-mode step when blank fell (design notes, note 23). The switches are pfet_01v8_lvt (MG, MR1, MR2, MI) and nfet_01v8 (MK2, MS), each with a half-size dummy on the opposite phase, drawn side by side in the core. The planted fault sink_hold_phase swaps MK2's phase with its dummy's in the schematic and the layout.
+     - recovery bench: pedestal of a toggle of blank with no burst at the locked corners and row recovery_blank_mismatch on 30 samples at tt: TODO_CI. sink_hold_phase in the same run: TODO_CI.
+   * - X3
+     - F3: a flat tile merges vload_ota and vload_core, so cmloop loses its probe point, and listing a parent cell may hide the leaves' layouts from the model bench.
+     - medium
+     - Open: it concerns the tile, which is the next issue (release 1.1, part 2). Until then the channel is the leaf cells with estimated routes, and cmloop breaks the loop in gurna_lna_open's SPICE.
+     - None yet; listed in signoff/pending under the tile.
+   * - X4
+     - F4: the 150 um tile does not close with the drawn cells, the bias resistors, the well filter, the switches and the pad.
+     - medium
+     - Partly built: the deep n-well filter's resistor is MW, a 0.42/20 um triode pfet (1.2 to 2.4 MOhm), with MCW a 1 pF MOS capacitor, in place of a 1 MOhm res_high_po of about 880 um2; the blanking devices and the filter fit inside the core's earlier outline. The floorplan, the resistors under the MIMs and the tile are open with the tile (release 1.1, part 2).
+     - signoff area of gurna_core in the same run: TODO_CI. The tile's area: not yet drawn.
+   * - X5
+     - F5: the new recovery, pedestal and psrr runs add 34 or more long transients to a CI run that took 65 minutes at two jobs.
+     - high
+     - signoff runs with as many jobs as the machine has cores (SIGNOFF_JOBS, from nproc). Each new run was counted before it was added (design notes, note 33), and the recovery bench runs its burst at the default tolerance only up to the burst and at reltol 1e-4 after it. The modelhd2 bench reads each block tone over two periods before 2.2 us (note 32).
+     - Clean-clone .ci/run: TODO_CI.
+   * - X6
+     - CI ran at two jobs on a machine of eight cores, so its wall time was three times what the cores allow for the same CPU time.
+     - medium
+     - As X5: the jobs follow the machine's cores.
+     - Clean-clone .ci/run of commit f91c463 at two jobs: 65 minutes of wall time and 7,189 s of CPU on 8 cores; the closing run at eight jobs: TODO_CI.
+   * - X7
+     - With the CMFB's sense inverted, startup settled to the latched state that op also finds, and passed at 25.8 us.
+     - high
+     - startup also prints cm_error_mv, the distance of the settled output common mode from vcm in the same run, and the row startup_level holds it within 50 mV at every corner.
+     - startup in the same run: TODO_CI. On a copy with the CMFB's drains swapped (the planted fault cmfb_drains_swapped, schematic, commit 22568e9) cm_error_mv read 790 to 1,130 mV over the locked corners.
+   * - X8
+     - The model's HD2 missed its own transistor checkpoints by 3 to 21 dB away from 5 MHz and the full input, and on the extracted low range the row model_hd2_low read 6.99 dB against its 3 dB.
+     - high
+     - The second-order term gained a lagged part and a derivative part, k2 + k2m / (1 + j f / fm) + j k2d f / fd, fitted from block runs at 1, 2, 4, 5 and 10 MHz and never from the channel's hd2 runs (design notes, notes 28, 29 and 32). The datasheet (section 7.4) says where the model can be trusted.
+     - modelhd2 in the same run: TODO_CI. make sweeps: TODO_SWEEPS.
+   * - X9
+     - Cells of the datasheet's tables were set by hand from runs.
+     - medium
+     - The tables are written by their generators from the runs that they name: python3 -m gurna.datasheet from the closing CI run (characteristics, power, model and agreement), python3 -m gurna.runs from the CI run (blanking) and from make psrr and make recovery, and python3 -m gurna.sweeps for the HD2 sweeps. The hand tables of the model section were removed.
+     - The generated tables in doc/ name their generator and run in their first line; TODO_TABLES.

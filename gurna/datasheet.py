@@ -55,9 +55,16 @@ def parameters(source):
     return found
 
 
-def fitted(folder, names, corners=results.CORNERS):
+# fitted by the modelhd2 bench at tt alone, with the figures of its fit
+SECOND_ORDER = ("cin2_high", "cin2_low", "k2_high", "k2_low", "k2m_high", "k2m_low", "k2d_high", "k2d_low",
+                "fm_high", "fm_low")
+FIT_FIGURES = (("fit_error_high_db", "dB", "worst miss of the fitted model against the block, high range"),
+               ("fit_error_low_db", "dB", "the same in the low range"))
+
+
+def fitted(folder, names, corners=results.CORNERS, bench="model"):
     try:
-        return {corner: {name: runs.figure(Path(folder) / "model" / corner, name, ("command.log",))
+        return {corner: {name: runs.figure(Path(folder) / bench / corner, name, ("command.log",))
                          for name in names}
                 for corner in corners}
     except runs.RunError as error:
@@ -104,9 +111,6 @@ def model_table(described, values, run):
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Parameter", "     - Unit"] + [f"     - {corner}" for corner in corners] + ["     - Meaning"]
     for name, unit, meaning in described:
-        # k2 is fitted by the HD2 comparison alone, so the gain run leaves it out
-        if name not in values[corners[0]]:
-            continue
         lines += [f"   * - {name}", f"     - {unit}"] + [f"     - {values[corner][name]:.4g}" for corner in corners] \
             + [f"     - {meaning}"]
     return "\n".join(lines) + "\n"
@@ -152,8 +156,14 @@ def main(argv=None):
                 crossed.setdefault(row, {}).update(by_corner)
         table = characteristics(specs, found, crossed, extracted, args.run)
         powers = power_table(power(args.runs), args.run)
-        described = [entry for entry in parameters(args.model) if entry[0] != "k2"]
+        every = parameters(args.model)
+        described = [entry for entry in every if entry[0] not in SECOND_ORDER]
+        second = [entry for entry in every if entry[0] in SECOND_ORDER] + list(FIT_FIGURES)
+        if len(second) != len(SECOND_ORDER) + len(FIT_FIGURES):
+            raise DatasheetError(f"{args.model}: second-order parameters {', '.join(SECOND_ORDER)} are not all declared")
         model = model_table(described, fitted(args.runs, [name for name, _, _ in described]), args.run)
+        second_order = model_table(second, fitted(args.runs, [name for name, _, _ in second], ("tt",), "modelhd2"),
+                                   args.run)
         compared = agreement_table(fitted(args.runs, [f"{side}_{name}" for name, _ in AGREEMENT
                                                       for side in ("channel", "model")]), args.run)
     except (DatasheetError, results.ResultsError, OSError, tomllib.TOMLDecodeError) as error:
@@ -162,6 +172,7 @@ def main(argv=None):
     Path(args.out, "datasheet_characteristics.rst").write_text(table)
     Path(args.out, "datasheet_power.rst").write_text(powers)
     Path(args.out, "datasheet_model.rst").write_text(model)
+    Path(args.out, "datasheet_model_hd2.rst").write_text(second_order)
     Path(args.out, "datasheet_agreement.rst").write_text(compared)
     print(f"datasheet: tables written to {args.out}")
     return 0

@@ -90,6 +90,18 @@ def test_fitted_parameters_per_corner(tmp_path):
         fitted(tmp_path, ["rin"], ("tt",))
 
 
+def test_fitted_second_order_from_its_bench(tmp_path):
+    (tmp_path / "modelhd2" / "tt").mkdir(parents=True)
+    (tmp_path / "modelhd2" / "tt" / "command.log").write_text("k2d_low = 0.25533\nfit_error_low_db = 0.6582\n")
+    values = fitted(tmp_path, ["k2d_low", "fit_error_low_db"], ("tt",), "modelhd2")
+    assert values == {"tt": {"k2d_low": 0.25533, "fit_error_low_db": 0.6582}}
+    table = model_table([("k2d_low", "1/V", "derivative part")], values, "run B")
+    assert "   * - k2d_low\n     - 1/V\n     - 0.2553\n     - derivative part" in table
+    # the model bench's folder does not stand in for the modelhd2 bench's
+    with pytest.raises(DatasheetError):
+        fitted(tmp_path, ["k2d_low"], ("tt",))
+
+
 def test_agreement_table():
     values = {"tt": {f"{side}_{name}": number for side, number in (("channel", 18.15), ("model", 18.19))
                      for name, _ in AGREEMENT}}
