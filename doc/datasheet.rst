@@ -298,6 +298,15 @@ following table.
        (section 3); only the edge of blank itself, for under 1 ns, may
        exceed 1 mV
 
+The recovery bench's figures in the closing CI run named in section 3 are
+given in the following table, at the locked corners and on the worst of the
+30 samples at tt: blank_us is the time from blank's fall until the
+differential output stays within 1 mV of its level before the burst,
+pin_residual_mv the pin's residual when blank falls, and pedestal_mv the
+output step that a toggle of blank with no burst leaves.
+
+.. include:: datasheet_blank.rst
+
 The blind time after a pulse is therefore the pulse, the 1.5 us of
 ring-down and the recovery. While blank is high the core does four things,
 each through a switch drawn in the core with a half-size dummy that takes
@@ -319,45 +328,21 @@ A 1 Vpp, 1 us, 5 MHz burst at the pin under blank is shown below (recovery
 bench, ``make datasheet`` at commit 5da24c1, extracted core, CMFB and range
 shunt, bias cell schematic). During blank the output still swings, because
 MG joins the gates with kOhms against 7 pF, so the samples taken then must
-be discarded. The pedestal, which a toggle of blank alone leaves at the
-output, is 0.06 to 0.22 mV over the corners in the same runs.
+be discarded.
 
 .. image:: datasheet_blank.png
 
 Without blank the same burst leaves a net charge on Cc, which g1 returns
 through its 1.2 MOhm with about 8.6 us, and an echo at three times the full
 input (0.18 Vpp in the high range) overloads the channel briefly. Both
-recoveries are given in the following table (overload bench, ``make
-recovery`` at commit 4a6e94b, extracted, samplers tracking).
+recoveries, as the time after the burst until the differential output stays
+within 5 mV and within 1 mV of its level before it, are given in the
+following two tables (overload bench, ``make recovery``, samplers tracking;
+each table names its run), the 1 Vpp burst first.
 
-.. list-table::
-   :header-rows: 1
+.. include:: datasheet_overload.rst
 
-   * - Corner
-     - 1 Vpp burst, within 5 mV (us)
-     - 1 Vpp burst, within 1 mV (us)
-     - 0.18 Vpp echo, within 5 mV (us)
-     - 0.18 Vpp echo, within 1 mV (us)
-   * - tt
-     - 15.02
-     - 26.89
-     - 0.83
-     - 1.22
-   * - slow_cold
-     - 14.05
-     - 27.39
-     - 0.83
-     - 1.20
-   * - slow_hot
-     - 16.46
-     - 31.90
-     - 0.82
-     - 1.20
-   * - fast_hot
-     - 13.45
-     - 23.59
-     - 0.82
-     - 1.75
+.. include:: datasheet_overload_echo.rst
 
 At 1540 m/s, 27 us is a blind depth of about 21 mm, against about 2.3 mm for
 the 3 us of blank and recovery. The unblanked burst is shown below.
@@ -373,42 +358,12 @@ corner of 70 to 140 kHz. The well draws only leakage. Before the filter,
 the 50 fF that Magic extracts from the follower's source to the deep n-well
 put the supply ripple on g1. The transfer from vdd to the differential
 output at 5 MHz, with the samplers tracking, is given in the following table
-(psrr bench, ``make psrr`` at commit 1922a72, extracted). Referred to the
-input it is the 5 MHz gain minus that transfer.
+(psrr bench, ``make psrr``, which names its run in the table). psrr_high_db
+and psrr_low_db are the transfer in each range, and psrr_high_input_db and
+psrr_low_input_db the rejection referred to the input, the 5 MHz gain minus
+that transfer.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - High range (dB)
-     - Referred to the input (dB)
-     - Low range (dB)
-     - Referred to the input (dB)
-   * - tt
-     - -51.6
-     - 69.7
-     - -56.9
-     - 66.9
-   * - slow_cold
-     - -58.1
-     - 76.4
-     - -63.3
-     - 73.6
-   * - slow_hot
-     - -53.9
-     - 72.1
-     - -61.0
-     - 71.4
-   * - fast_hot
-     - -46.0
-     - 63.5
-     - -51.5
-     - 60.9
-   * - tt, worst of 30 samples
-     - -41.2
-     - 59.2
-     - -49.6
-     - 59.5
+.. include:: datasheet_psrr.rst
 
 The row psrr_mismatch asks for 60 dB on the worst sample and is missed by
 0.8 dB on one sample of 30 (design notes, note 31). The remaining ripple

@@ -156,15 +156,16 @@ The tests run the Python measures' unit tests and then the whole sign-off:
 
 Both install the Python packages that they use (`requirements.txt`) and build
 the netlists, layouts and the compiled model first. `make test` runs signoff
-on every configuration in `signoff/`, at most two runs at once
-(`SIGNOFF_JOBS`). CI runs `.ci/run`, which installs make, checks for the
-tools, runs `make test` and prints `signoff/pending`. On this machine the clean-clone `.ci/run` of commit f91c463, with at most
-two signoff runs at once, took 7,189 s of user plus system CPU time
-(1.997 CPU-hours, /usr/bin/time -v) and 65 min of wall time, only 11 s under
-two hours. With four runs at once (commit c116dbf) it took 7,365 s. About
-four fifths of it is the 154 hd2 runs, and the 60 us hd2long record, the five
-echo runs and the modelhd2 bench take most of the rest. Both runs gave the
-same figures and ended SIGNOFF PASS on every configuration.
+on every configuration in `signoff/`, with as many runs at once as the
+machine has cores (`SIGNOFF_JOBS`, from `nproc`). CI runs `.ci/run`, which
+installs make, checks for the tools, runs `make test` and prints
+`signoff/pending`. On this machine, with 8 cores, the clean-clone `.ci/run` of
+commit TODO_CI took TODO_WALL of wall time and TODO_CPU s of user plus system
+CPU time (TODO_HOURS CPU-hours, /usr/bin/time -v). The hd2 runs take about
+TODO_HD2 of it, and the recovery bench, the modelhd2 bench, the crossings'
+hd2 samples, the 60 us hd2long record and the echo runs most of the rest. The
+earlier run at two jobs (commit f91c463, before the blank pin) took 65
+minutes for 7,189 s of CPU.
 
 The following targets run outside CI.
 
@@ -177,6 +178,7 @@ The following targets run outside CI.
 | `make datasheet` | psrr, recovery, echo, the recovery under blank and the curves, offset and cmloop runs, then the datasheet's plots (doc/datasheet_*.png) |
 | `make levels` | thresholds, node levels and the stack's margins at every corner (doc/levels.rst) |
 | `make crossings` | levels and each block's shortest bench at the five crossings, writing doc/crossings_table.rst |
+| `make tables RUN=NAME` | the datasheet's tables from a finished sign-off run (`build/signoff/gurna/spec`) and make crossings, naming the run NAME |
 | `make review` | noise split by device group, single-device noise, the gain with a fixed reference, and the common-mode loop over the vcm window |
 | `make plots` | the layout pictures in doc/ |
 | `make symbols` | the xschem symbols from the schematics; the committed `.sym` files are its output and say so |
