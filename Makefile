@@ -184,11 +184,14 @@ datasheet: psrr recovery echo
 # Tables of the datasheet from a finished sign-off run (make test or .ci/run)
 # and make crossings; RUN names the run as the tables cite it.
 .PHONY: tables
-SIGNOFF_RUN ?= $(BUILD)/signoff/gurna/spec
+# SIGNOFF_BUILD may name the build/signoff folder of another checkout, such
+# as a clean clone that ran .ci/run.
+SIGNOFF_BUILD ?= $(BUILD)/signoff
+SIGNOFF_RUN   := $(SIGNOFF_BUILD)/gurna/spec
 
 tables: $(PACKAGES)
 	@test -n "$(RUN)" || { echo "make tables needs RUN, the name of the sign-off run" >&2; exit 1; }
-	$(PYTHON) -m gurna.datasheet --runs $(SIGNOFF_RUN) --run "$(RUN)"
+	$(PYTHON) -m gurna.datasheet --runs $(SIGNOFF_RUN) --reports $(SIGNOFF_BUILD) --run "$(RUN)"
 	$(PYTHON) -m gurna.runs $(SIGNOFF_RUN)/recovery --corners $(LOCKED_CORNERS) \
 	  --worst blank_us=max --worst pin_residual_mv=abs --worst pedestal_mv=abs \
 	  --rst doc/datasheet_blank.rst --source "$(RUN)"

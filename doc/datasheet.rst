@@ -110,11 +110,12 @@ has them), Typ is tt (the median of its samples for a mismatch row), and
 Crossings is the worst over the crossings of section 3.2. The column From
 says which view gave each figure.
 
-The table is written by ``python3 -m gurna.datasheet`` from the clean-clone
-CI run of commit c116dbf (``.ci/run``, whose sign-off of every configuration
-ended SIGNOFF PASS) and from ``make crossings`` at commit fb3c8fa. Every
-transistor figure is from the extracted core, CMFB and range shunt with the
-bias cell as a schematic, and the model rows compare the model with them.
+The table is written by ``python3 -m gurna.datasheet`` (``make tables``)
+from the clean-clone CI run of commit 84d52c1 (``.ci/run``, in which gurna
+ended SIGNOFF OPEN on the pending row psrr_mismatch alone and every other
+configuration SIGNOFF PASS) and from ``make crossings`` at commit 47f259b. Every transistor figure is from
+the extracted core, CMFB and range shunt with the bias cell as a schematic,
+and the model rows compare the model with them.
 
 .. include:: datasheet_characteristics.rst
 
@@ -154,7 +155,7 @@ section 3.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The differential gain from the pin in both ranges at the four locked corners
-(curves bench, ``make datasheet`` at commit a19564f) is shown below.
+(curves bench, ``make datasheet`` at commit 1922a72) is shown below.
 The gain falls by less than 0.3 dB from 100 kHz to 5 MHz, and the high range
 rolls off first because its outputs see the larger resistance.
 
@@ -181,7 +182,7 @@ transistor points are the figures to use.
 
 The input-referred noise density in the high range from 100 kHz to 100 MHz,
 from .noise with the samplers held tracking (``make datasheet`` at commit
-a19564f), is shown below. ngspice has no periodic noise
+1922a72), is shown below. ngspice has no periodic noise
 analysis, so with the samplers clocked these curves are an estimate. The
 flicker noise of the pair and the follower lifts the density to about
 60 nV/rtHz at 100 kHz, while from 3 to 100 MHz it stays between 10 and
@@ -195,7 +196,7 @@ flicker noise of the pair and the follower lifts the density to about
 The loop gain and phase of the common-mode loop at tt, read by the Tian probe
 between the CMFB output and the load gates in both ranges with the samplers
 tracking and holding (cmloop bench, ``make datasheet`` at commit
-a19564f), are shown below.
+1922a72), are shown below.
 
 .. image:: datasheet_cmloop.png
 
@@ -213,7 +214,7 @@ rises at 5 us.
 ~~~~~~~~~~
 
 The untrimmed offset at the pair's gates over the 30 mismatch samples at tt
-(offset bench, ``make datasheet`` at commit a19564f) is shown below.
+(offset bench, ``make datasheet`` at commit 1922a72) is shown below.
 
 .. image:: datasheet_offset.png
 
@@ -294,9 +295,9 @@ following table.
        residual is about 0.13 mV by then
    * - recovery after blank falls, to within 1 mV
      - at most 2 us
-     - 0 us at every corner and on every mismatch sample in the CI run
-       (section 3); only the edge of blank itself, for under 1 ns, may
-       exceed 1 mV
+     - at most 0.001 us at every corner and 0 us on every mismatch sample
+       in the CI run (section 3); only the edge of blank itself, for about
+       1 ns, exceeds 1 mV
 
 The recovery bench's figures in the closing CI run named in section 3 are
 given in the following table, at the locked corners and on the worst of the
@@ -378,20 +379,24 @@ Both views are shown below.
 The core, the CMFB and the range shunt are drawn by one Magic Tcl script each
 (layout/CELL.tcl, built by ``make layout``) and simulated from their
 extraction (capacitance only). The bias cell stays a schematic and is placed
-beside the core. The cells, their areas from the sign-off run of section 3
-and what sets each area are given in the following table.
+beside the core. The area of each drawn cell, signoff's figure from its own
+configuration in the closing CI run named in section 3, is given in the
+following table.
+
+.. include:: datasheet_areas.rst
+
+The outline of each cell, as its script draws it, and what sets its area are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 16 12 58
+   :widths: 14 16 70
 
    * - Cell
      - Width x height
-     - Area
      - What sets it
    * - gurna_core
      - 131.3 x 106.2 um
-     - 13,943 um2
      - MC1 and MC3 on vsink (27 pF of nfet_01v8_lvt gate, 3,200 um2), kept
        for HD2; the four bias resistors of the gate networks and the vsink
        filter (about 3,200 um2), held by their noise; MC2 on g2 (900 um2).
@@ -400,12 +405,10 @@ and what sets each area are given in the following table.
        cell kept its size.
    * - gurna_cmfb
      - 83.9 x 40.6 um
-     - 3,403 um2
      - its two MIMs (Cm and the junction capacitor, 2,756 um2), over the
        devices and the 2 MOhm reference resistor
    * - gurna_range
      - 12.4 x 20.3 um
-     - 251 um2
      - the shunt halves and the transmission gate
 
 The matching that each cell carries is listed below.
@@ -599,8 +602,8 @@ gain within 0.5 dB, and the project's row model_noise holds the noise within
 
 .. include:: datasheet_agreement.rst
 
-At tt the model's HD2 in the hd2 testbench is TODO_CI dBc in the high range
-and TODO_CI dBc in the low range against TODO_CI and TODO_CI dBc from the
+At tt the model's HD2 in the hd2 testbench is -58.04 dBc in the high range
+and -51.50 dBc in the low range against -60.07 and -51.83 dBc from the
 transistors (modelhd2 bench in the same run), within the 3 dB of the rows
 model_hd2_high and model_hd2_low. In a transient
 at tt with 60 mVpp at 5 MHz and the samplers tracking, the model reads the
@@ -670,9 +673,12 @@ The limits below are known and are not hidden by any row.
   a schematic. Noise with the samplers clocked is estimated from .noise with
   them tracking, because ngspice has no periodic noise analysis and its
   devices are silent in transient.
-- The model's HD2 holds only within the range given in section 7, and it
-  has no compression, so the HD2 curves past the saturation marks are
-  transistor points.
-- The next release draws the bias cell and the whole channel as one tile of
-  150 um, and the release after it places four channels as a 2 x 2
-  subarray with one shared bias.
+- The model's HD2 holds only within the range given in section 7.4: 5 of
+  the 14 checkpoints below the saturation marks miss its 3 dB (by 3.4 to
+  12.4 dB, near HD2 notches and below the high range's full input), and
+  they stay in signoff/pending. It has no compression, so the HD2 curves
+  past the saturation marks are transistor points.
+- Not yet drawn. The bias cell and the whole channel as one tile at half a
+  wavelength (154 um at most, 150 um aimed at) are the second part of
+  release 1.1 and stand in signoff/pending until then; the release after it
+  places four channels as a 2 x 2 subarray with one shared bias.

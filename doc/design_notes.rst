@@ -483,3 +483,30 @@ The bench's CPU time fell from 578 s to 278 s (``signoff sim
 signoff/gurna.toml modelhd2 --corner tt``, extracted core, CMFB and range
 shunt, bias schematic, before and after commit 9d99fa1).
 
+
+33. Cost of the release's new runs
+----------------------------------
+
+Each run that this release adds to CI was counted as bench x runs x seconds
+before it joined, and the counts were checked against the clean-clone CI
+runs of commit 5ab2378 (the first with the new rows) and commit 84d52c1, both
+with eight signoff jobs on 8 cores. Seconds are the spans of the run folders'
+file times, one ngspice thread a run, so they are close to CPU seconds.
+
+- recovery: 4 corners and 30 samples at tt, each a probe of the burst, the
+  burst and a toggle of blank alone. At reltol 1e-4 throughout it took
+  34 x 21 s = 729 s (commit 5ab2378). The probe, which only scales the
+  drive, now runs at the default tolerance, and the burst and the toggle at
+  1e-4 (note 21) with the record ending 10 us after blank falls (commit
+  8777eb1), which gives 34 x 11.8 s = 402 s (commit 84d52c1).
+- psrr: 30 samples at tt, 34 s in all.
+- startup_level: no new run; the startup run prints cm_error_mv.
+- sink_hold_phase: four recovery runs of the planted fault, 50 s.
+- modelhd2: 578 s to 268 s after note 32.
+
+The first of these CI runs took 7,528 s of CPU and 26 min 36 s of wall time,
+over the two hours, and the second 5,988 s and 18 min 11 s. Of the 1,540 s
+between them, the recovery and modelhd2 cuts give about 640 s; the benches
+that did not change (hd2, hd2long, echo, model) ran about 900 s faster in the
+second run, which was made in a later session and may have had another
+machine of the same kind, so that part is not counted as a saving.

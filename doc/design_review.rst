@@ -271,44 +271,44 @@ bias cell schematic) unless a row names another run.
      - F1: with blank falling 0.3 us after the burst the element still rings (2 Lm / Rm = 0.162 us), about 79 mV is at the pin, and the charge that Cc then takes fails the output at 2 us.
      - high
      - blank holds until 1.5 us after the burst, and the recovery is counted from blank's fall. The recovery bench prints the pin's residual when blank falls.
-     - recovery bench, row recovery_blank at the four locked corners: TODO_CI.
+     - recovery bench, row recovery_blank at the four locked corners: 0 to 0.001 us (the edge of blank itself), with the pin's residual 0.13 mV at every corner and 0.15 mV on the worst of 30 samples at tt.
    * - X2
      - F2: vgate is a replica at about 110 kOhm and cannot clamp the 113 uA that Cc carries during the burst; g1 (MIM) and g2 (MOS) relax differently, so a 6 mV common-mode step fails 1 mV.
      - high
      - Built otherwise than the plan's fix: while blank is high MG joins g1 to g2 and MR1 and MR2 open both gate networks from vgate, so the two gates float together on Cc and MC2 and the burst leaves no net charge on Cc; MI opens the pin's bias resistor and MK2 with MS hold the sink. A low-impedance copy of vgate was tried first: a 5T OTA copy sat 4.5 to 6 mV off vgate at the slow corners, and a direct clamp to vgate left a 1 to 2.6 mV common-mode step when blank fell (design notes, note 23). The switches are pfet_01v8_lvt (MG, MR1, MR2, MI) and nfet_01v8 (MK2, MS), each with a half-size dummy on the opposite phase, drawn side by side in the core. The planted fault sink_hold_phase swaps MK2's phase with its dummy's in the schematic and the layout.
-     - recovery bench: pedestal of a toggle of blank with no burst at the locked corners and row recovery_blank_mismatch on 30 samples at tt: TODO_CI. sink_hold_phase in the same run: TODO_CI.
+     - recovery bench: the pedestal of a toggle of blank with no burst is 0.06 to 0.22 mV over the locked corners and 0.26 mV on the worst of 30 samples at tt, and recovery_blank_mismatch reads 0 us on all 30 samples. The same run caught sink_hold_phase: recovery_blank read 1000 us (never within 1 mV) at all four corners. On a copy of commit 84d52c1 with the fault's patch applied, the core's own configuration (signoff run --only lvs,drc) still passes LVS and DRC.
    * - X3
      - F3: a flat tile merges vload_ota and vload_core, so cmloop loses its probe point, and listing a parent cell may hide the leaves' layouts from the model bench.
      - medium
      - Open: it concerns the tile, which is the next issue (release 1.1, part 2). Until then the channel is the leaf cells with estimated routes, and cmloop breaks the loop in gurna_lna_open's SPICE.
-     - None yet; listed in signoff/pending under the tile.
+     - None yet; listed in signoff/pending (gurna_lna_open).
    * - X4
      - F4: the 150 um tile does not close with the drawn cells, the bias resistors, the well filter, the switches and the pad.
      - medium
      - Partly built: the deep n-well filter's resistor is MW, a 0.42/20 um triode pfet (1.2 to 2.4 MOhm), with MCW a 1 pF MOS capacitor, in place of a 1 MOhm res_high_po of about 880 um2; the blanking devices and the filter fit inside the core's earlier outline. The floorplan, the resistors under the MIMs and the tile are open with the tile (release 1.1, part 2).
-     - signoff area of gurna_core in the same run: TODO_CI. The tile's area: not yet drawn.
+     - signoff area of gurna_core in the same run: 13,943 um2, as before the blank pin. The tile's area: not yet drawn.
    * - X5
      - F5: the new recovery, pedestal and psrr runs add 34 or more long transients to a CI run that took 65 minutes at two jobs.
      - high
      - signoff runs with as many jobs as the machine has cores (SIGNOFF_JOBS, from nproc). Each new run was counted before it was added (design notes, note 33), and the recovery bench runs its burst at the default tolerance only up to the burst and at reltol 1e-4 after it. The modelhd2 bench reads each block tone over two periods before 2.2 us (note 32).
-     - Clean-clone .ci/run: TODO_CI.
+     - Clean-clone .ci/run of commit 84d52c1 with eight jobs on 8 cores (/usr/bin/time -v): 18 min 11 s of wall time and 5,988 s of user plus system CPU. By the times of their run folders the recovery bench took about 400 s in 34 runs and the modelhd2 bench 270 s, against 578 s before note 32 (signoff sim at tt).
    * - X6
      - CI ran at two jobs on a machine of eight cores, so its wall time was three times what the cores allow for the same CPU time.
      - medium
      - As X5: the jobs follow the machine's cores.
-     - Clean-clone .ci/run of commit f91c463 at two jobs: 65 minutes of wall time and 7,189 s of CPU on 8 cores; the closing run at eight jobs: TODO_CI.
+     - Clean-clone .ci/run of commit f91c463 at two jobs: 65 minutes of wall time and 7,189 s of CPU on 8 cores; the closing run of commit 84d52c1 at eight jobs: 18 min 11 s and 5,988 s. The CPU time fell with the cuts of X5 and notes 32 and 33, not with the jobs.
    * - X7
      - With the CMFB's sense inverted, startup settled to the latched state that op also finds, and passed at 25.8 us.
      - high
      - startup also prints cm_error_mv, the distance of the settled output common mode from vcm in the same run, and the row startup_level holds it within 50 mV at every corner.
-     - startup in the same run: TODO_CI. On a copy with the CMFB's drains swapped (the planted fault cmfb_drains_swapped, schematic, commit 22568e9) cm_error_mv read 790 to 1,130 mV over the locked corners.
+     - startup in the same run: cm_error_mv 1.21 to 3.49 mV over the locked corners, and at most 4.0 mV over the crossings (make crossings at commit 47f259b). On a copy with the CMFB's drains swapped (the planted fault cmfb_drains_swapped, schematic, commit 22568e9) cm_error_mv read 790 to 1,130 mV over the locked corners.
    * - X8
      - The model's HD2 missed its own transistor checkpoints by 3 to 21 dB away from 5 MHz and the full input, and on the extracted low range the row model_hd2_low read 6.99 dB against its 3 dB.
      - high
      - The second-order term gained a lagged part and a derivative part, k2 + k2m / (1 + j f / fm) + j k2d f / fd, fitted from block runs at 1, 2, 4, 5 and 10 MHz and never from the channel's hd2 runs (design notes, notes 28, 29 and 32). The datasheet (section 7.4) says where the model can be trusted.
-     - modelhd2 in the same run: TODO_CI. make sweeps: TODO_SWEEPS.
+     - modelhd2 in the same run: 2.03 dB (high) and 0.34 dB (low) at tt, against 2.27 and 6.99 dB in the CI run of commit a0b5718. make sweeps at commit 9d99fa1: 9 of the 14 checkpoints below the saturation marks agree within 3 dB and 5 miss by 3.4 to 12.4 dB, near HD2 notches and below the high range's full input; the misses stay in signoff/pending (model_sweeps).
    * - X9
      - Cells of the datasheet's tables were set by hand from runs.
      - medium
      - The tables are written by their generators from the runs that they name: python3 -m gurna.datasheet from the closing CI run (characteristics, power, model and agreement), python3 -m gurna.runs from the CI run (blanking) and from make psrr and make recovery, and python3 -m gurna.sweeps for the HD2 sweeps. The hand tables of the model section were removed.
-     - The generated tables in doc/ name their generator and run in their first line; TODO_TABLES.
+     - The generated tables in doc/ name their generator and run in their first line: datasheet_characteristics, _power, _model, _model_hd2, _agreement, _areas and _blank from the CI run of commit 84d52c1 (make tables), datasheet_psrr, _overload and _overload_echo from make psrr and make recovery at commit a607f0e, sweeps.rst from make sweeps at commit 9d99fa1 and crossings_table.rst from make crossings at commit 47f259b. The layout's outlines and port positions stay written by hand from the layout scripts, and prose figures name their runs.

@@ -4,7 +4,7 @@
 
 import pytest
 
-from gurna.datasheet import (AGREEMENT, DatasheetError, agreement_table, characteristics, crossing_worst, fitted, model_table, parameters,
+from gurna.datasheet import (AGREEMENT, DatasheetError, agreement_table, area_table, areas, literal, characteristics, crossing_worst, fitted, model_table, parameters,
                              power, spread)
 
 GAIN = {"name": "gain_high", "figure": "ac.gain_high_db", "min": 16, "max": 20, "unit": "dB",
@@ -109,3 +109,34 @@ def test_agreement_table():
     assert "   * - 5 MHz gain, high range (dB)\n     - 18.15 / 18.19" in table
     with pytest.raises(KeyError):
         agreement_table({"tt": {"channel_gain_high_db": 18.15}}, "run A")
+
+
+def test_areas_from_the_cells_reports(tmp_path):
+    for cell, area in (("gurna_core", 13942.7), ("gurna_range", 251.3025)):
+        (tmp_path / cell).mkdir()
+        (tmp_path / cell / "report.json").write_text(
+            '{"verdict": "PASS", "figures": {"%s.area_um2": %s, "spec.x": 1.0}}' % (cell, area))
+    found = areas(tmp_path, ["gurna_core", "gurna_range"])
+    assert found == {"gurna_core": 13942.7, "gurna_range": 251.3025}
+    table = area_table(found, "run C")
+    assert "   * - gurna_core\n     - 13,943\n" in table and "   * - all drawn cells\n     - 14,194\n" in table
+
+
+@pytest.mark.parametrize("text", ["{", '{"figures": {}}', '{"figures": {"gurna_core.area_um2": -1}}', "[]"])
+def test_areas_garbled(tmp_path, text):
+    (tmp_path / "gurna_core").mkdir()
+    (tmp_path / "gurna_core" / "report.json").write_text(text)
+    with pytest.raises(DatasheetError):
+        areas(tmp_path, ["gurna_core"])
+
+
+def test_areas_missing(tmp_path):
+    with pytest.raises(DatasheetError, match="missing"):
+        areas(tmp_path, ["gurna_core"])
+
+
+def test_literal_escapes_markup():
+    # |x| would be read as a substitution and *x* as emphasis
+    assert literal("|model - transistors| of the gain") == "\\|model - transistors\\| of the gain"
+    assert literal("a*b `c` d\\e") == "a\\*b \\`c\\` d\\\\e"
+    assert literal("HD2 at 5 MHz, 60 mVpp") == "HD2 at 5 MHz, 60 mVpp"

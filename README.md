@@ -47,9 +47,12 @@ through Cc, and g2 is held at the same DC level).
 ## 2. Results
 
 Every row of the specification is listed below with its limit and its figure
-at each corner. The figures come from the CI run of commit c116dbf (`.ci/run`
+at each corner. The figures come from the CI run of commit 84d52c1 (`.ci/run`
 on a clean clone with an empty HOME, whose `make test` runs `signoff run` on
-every configuration in `signoff/`); every configuration ended SIGNOFF PASS.
+every configuration in `signoff/`). Four configurations ended SIGNOFF PASS,
+and gurna ended SIGNOFF OPEN (not signed off): all that failed there is the
+row psrr_mismatch, which stands in `signoff/pending` after three recorded
+attempts.
 The core, the CMFB and the range shunt are simulated from their extracted
 layouts (capacitance only) and the bias mirror from its schematic, as the
 specification asks. signoff marks such rows "on the schematic" because one
@@ -64,46 +67,57 @@ the project's own.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | model | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| gain_high | ≥ 16 and ≤ 20 dB | 18.15 | 18.3 | 18.18 | 17.51 | 17.47 to 18.38 | extracted, bias schematic | met |
-| gain_low | ≥ 8 and ≤ 12 dB | 10.04 | 10.27 | 10.41 | 9.392 | 9.4 to 10.43 | extracted, bias schematic | met |
-| bandwidth_high | ≥ 10 MHz | 22.56 | 17.73 | 16.27 | 29.17 | 16.39 to 29.34 | extracted, bias schematic | met |
-| bandwidth_low | ≥ 10 MHz | 57.6 | 45.04 | 39.76 | 73.06 | 39.52 to 72.88 | extracted, bias schematic | met |
-| hd2_high | ≤ -40 dBc | -58.53 | -64.28 | -53.1 | -49.43 | -57.08 | extracted, bias schematic | met |
-| hd2_low | ≤ -40 dBc | -51.51 | -48.59 | -56.39 | -48.61 | -51.91 | extracted, bias schematic | met |
-| hd2_high_mismatch | ≤ -40 dBc | -45.11 | -46.68 | -44.81 | -41.22 |  | extracted, bias schematic | met |
-| hd2_low_mismatch | ≤ -40 dBc | -46.99 | -44.33 | -50.64 | -45.49 |  | extracted, bias schematic | met |
-| hd2_high_stretch | ≤ -50 dBc | -58.53 |  |  |  |  | extracted, bias schematic | stretch, met |
-| hd2_low_stretch | ≤ -50 dBc | -51.51 |  |  |  |  | extracted, bias schematic | stretch, met |
-| offset_sigma | ≤ 4 mV | 0.8264 |  |  |  |  | extracted, bias schematic | met |
-| noise | ≤ 14 nV/rtHz | 10.98 | 10.75 | 12.52 | 11.82 | 10.24 to 12.24 | extracted, bias schematic | met |
-| noise_stretch | ≤ 9 nV/rtHz | 10.98 |  |  |  |  | extracted, bias schematic | stretch, missed |
-| cm_phase_margin_high | ≥ 55 deg | 72.45 | 73.76 | 72.77 | 70.53 |  | extracted, bias schematic | met |
-| cm_phase_margin_low | ≥ 55 deg | 72.29 | 73.61 | 72.6 | 70.34 |  | extracted, bias schematic | met |
-| startup | ≤ 100 us | 64.1 | 55.39 | 69.96 | 60.54 |  | extracted, bias schematic | met |
+| gain_high | ≥ 16 and ≤ 20 dB | 18.14 | 18.29 | 18.17 | 17.5 | 17.43 to 18.34 | extracted, bias schematic | met |
+| gain_low | ≥ 8 and ≤ 12 dB | 10.03 | 10.26 | 10.4 | 9.382 | 9.362 to 10.39 | extracted, bias schematic | met |
+| bandwidth_high | ≥ 10 MHz | 22.45 | 17.66 | 16.2 | 28.97 | 16.39 to 29.34 | extracted, bias schematic | met |
+| bandwidth_low | ≥ 10 MHz | 56.42 | 44.2 | 39.02 | 71.24 | 39.52 to 72.84 | extracted, bias schematic | met |
+| hd2_high | ≤ -40 dBc | -60.07 | -61.5 | -52.22 | -49.82 | -58.04 | extracted, bias schematic | met |
+| hd2_low | ≤ -40 dBc | -51.83 | -48.37 | -58.62 | -49.2 | -51.5 | extracted, bias schematic | met |
+| hd2_high_mismatch | ≤ -40 dBc | -45.97 | -46.61 | -43.52 | -41.87 |  | extracted, bias schematic | met |
+| hd2_low_mismatch | ≤ -40 dBc | -48.06 | -45.2 | -52.75 | -46.52 |  | extracted, bias schematic | met |
+| hd2_high_stretch | ≤ -50 dBc | -60.07 |  |  |  |  | extracted, bias schematic | stretch, met |
+| hd2_low_stretch | ≤ -50 dBc | -51.83 |  |  |  |  | extracted, bias schematic | stretch, met |
+| offset_sigma | ≤ 4 mV | 0.7627 |  |  |  |  | extracted, bias schematic | met |
+| noise | ≤ 14 nV/rtHz | 11.05 | 10.82 | 12.62 | 11.9 | 10.3 to 12.32 | extracted, bias schematic | met |
+| noise_stretch | ≤ 9 nV/rtHz | 11.05 |  |  |  |  | extracted, bias schematic | stretch, missed |
+| cm_phase_margin_high | ≥ 55 deg | 72.44 | 73.75 | 72.76 | 70.52 |  | extracted, bias schematic | met |
+| cm_phase_margin_low | ≥ 55 deg | 72.28 | 73.6 | 72.6 | 70.33 |  | extracted, bias schematic | met |
+| startup | ≤ 100 us | 65.27 | 60.16 | 71.71 | 61.24 |  | extracted, bias schematic | met |
 | power | ≤ 0.65 mW | 0.5513 |  |  |  |  | extracted, bias schematic | met |
-| echo_high_typical | ≥ 16 and ≤ 20 dB | 17.73 |  |  |  |  | extracted, bias schematic | met |
-| echo_low_typical | ≥ 8 and ≤ 12 dB | 10.06 |  |  |  |  | extracted, bias schematic | met |
-| echo_high | ≥ 16 and ≤ 20 dB | 17.73 | 17.62 | 17.19 | 17.18 |  | extracted, bias schematic | met |
-| echo_low | ≥ 8 and ≤ 12 dB | 10.06 | 10.2 | 10.31 | 9.47 |  | extracted, bias schematic | met |
-| model_gain_high | ≤ 0.5 dB | 0.0401 | 0.0771 | 0.0628 | 0.0345 | 17.47 to 18.38 | model against extracted, bias schematic | met |
-| model_gain_low | ≤ 0.5 dB | 0.0477 | 0.0696 | 0.0187 | 0.00775 | 9.4 to 10.43 | model against extracted, bias schematic | met |
-| hd2_low_settled | ≤ -40 dBc | -51.42 |  |  |  |  | extracted, bias schematic | met |
-| gate_drift | ≤ 1 mV | 0.02532 |  |  |  |  | extracted, bias schematic | met |
-| model_noise | ≤ 1 dB | 0.33 | 0.4177 | 0.1964 | 0.2148 | 10.24 to 12.24 | model against extracted, bias schematic | met |
-| model_hd2_high | ≤ 3 dB | 1.454 |  |  |  | -57.08 | model against extracted, bias schematic | met |
-| model_hd2_low | ≤ 3 dB | 0.399 |  |  |  | -51.91 | model against extracted, bias schematic | met |
+| echo_high_typical | ≥ 16 and ≤ 20 dB | 17.72 |  |  |  |  | extracted, bias schematic | met |
+| echo_low_typical | ≥ 8 and ≤ 12 dB | 10.05 |  |  |  |  | extracted, bias schematic | met |
+| echo_high | ≥ 16 and ≤ 20 dB | 17.72 | 17.61 | 17.18 | 17.17 |  | extracted, bias schematic | met |
+| echo_low | ≥ 8 and ≤ 12 dB | 10.05 | 10.19 | 10.3 | 9.46 |  | extracted, bias schematic | met |
+| model_gain_high | ≤ 0.5 dB | 0.0112 | 0.0459 | 0.0938 | 0.0626 | 17.43 to 18.34 | model against extracted, bias schematic | met |
+| model_gain_low | ≤ 0.5 dB | 0.019 | 0.0384 | 0.0122 | 0.02017 | 9.362 to 10.39 | model against extracted, bias schematic | met |
+| hd2_low_settled | ≤ -40 dBc | -51.78 |  |  |  |  | extracted, bias schematic | met |
+| gate_drift | ≤ 1 mV | 0.02502 |  |  |  |  | extracted, bias schematic | met |
+| recovery_blank | ≤ 2 us | 0 | 0 | 0.001006 | 0.0005457 |  | extracted, bias schematic | met |
+| recovery_blank_mismatch | ≤ 2 us | 0 |  |  |  |  | extracted, bias schematic | met |
+| psrr_mismatch | ≥ 60 dB | 59.23 |  |  |  |  | extracted, bias schematic | pending |
+| startup_level | ≤ 50 mV | 1.209 | 3.489 | 2.419 | 1.429 |  | extracted, bias schematic | met |
+| model_noise | ≤ 1 dB | 0.3404 | 0.4284 | 0.2109 | 0.2266 | 10.3 to 12.32 | model against extracted, bias schematic | met |
+| model_hd2_high | ≤ 3 dB | 2.028 |  |  |  | -58.04 | model against extracted, bias schematic | met |
+| model_hd2_low | ≤ 3 dB | 0.3367 |  |  |  | -51.5 | model against extracted, bias schematic | met |
 
 The noise stretch of 9 nV/rtHz is missed after three recorded attempts, the
 best of which reached 9.96 nV/rtHz (design notes, note 12); it is printed and
-gates nothing. The same run passes the three drawn cells' own configurations
-(DRC, LVS and a row each), catches the planted layout fault of the range
-shunt by LVS, and catches both planted circuit faults: the range shunt's
-select tied to vss in the top level moves model_gain_low to 7.40 to 7.74 dB,
-and the CMFB's sense inverted in both of its views reads a phase margin of
-0 degrees at every corner. The two crossings kept in CI meet their rows
-(hd2_low_mismatch_crossing -42.25 dBc, echo_high_crossing 16.58 dB). Every
-row is met at all five crossings (doc/crossings.rst), and signoff/pending
-lists nothing.
+gates nothing. psrr_mismatch misses its 60 dB on one sample of 30 after three
+recorded attempts (design notes, note 31) and stands in `signoff/pending`
+with its best figure, as the specification allows for a row shown out of
+reach. The same run passes the three drawn cells' own configurations (DRC,
+LVS and a row each), catches the planted layout fault of the range shunt by
+LVS, and catches the three planted circuit faults: the range shunt's select
+tied to vss in the top level moves model_gain_low to 7.43 to 7.77 dB; the
+CMFB's sense inverted in both of its views reads a phase margin of 0 degrees
+at every corner; and the blanking's sink hold on the wrong phase of blank,
+in the core's schematic and layout script, keeps the output off its baseline
+to the end of the record, which recovery_blank reads as 1000 us at every
+corner. The two crossings kept in CI meet their rows
+(hd2_low_mismatch_crossing -42.85 dBc, echo_high_crossing 16.57 dB). Every row is met at all five crossings (doc/crossings.rst,
+`make crossings` at commit 47f259b). `signoff/pending` also lists the parts of
+release 1.1 not yet built (the bias cell's layout and the whole-channel tile)
+and the model's HD2 checkpoints that miss 3 dB (datasheet, section 7.4).
 
 The datasheet (doc/datasheet.rst) adds the curves, supply rejection, overload
 recovery, the layout, the model's parameters and the known limits.
@@ -116,20 +130,23 @@ from the sign-off run are given in the following table.
 
 | Cell | Width x height | Area | Matching |
 |---|---|---|---|
-| gurna_core | 131.3 x 106.2 um | 13,943 um2 | pair and loads ABBA over BAAB with dummies, follower in deep n-well, Cc over MC1 |
+| gurna_core | 131.3 x 106.2 um | 13,943 um2 | pair and loads ABBA over BAAB with dummies, follower in deep n-well with its supply filter, Cc over MC1, blanking switches side by side with half-size dummies |
 | gurna_cmfb | 83.9 x 40.6 um | 3,403 um2 | input pair ABBA with dummies, averaging resistors ABBA, MIMs over the devices and the 2 MOhm resistor |
 | gurna_range | 12.4 x 20.3 um | 251 um2 | shunt halves ABBA with dummies |
 
 Each drawn cell also has a configuration of its own (`signoff/CELL.toml`)
 with a row from its block bench, judged on its extraction at the four
-corners. The figures of the CI run named above are given below.
+corners: core_gm of gurna_core, ota_gm of gurna_cmfb, and shunt_on and
+shunt_off of gurna_range (in kOhm). The figures of the CI run named above,
+written by `python3 -m gurna.results --configuration signoff/CELL.toml
+--values build/signoff/CELL/spec/values.csv`, are given below.
 
-| Cell | Row | Limit | tt | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|---|---|
-| gurna_core | core_gm | 0.575 to 0.84 mS | 0.742 | 0.681 | 0.669 | 0.793 |
-| gurna_cmfb | ota_gm | 75 to 150 uS | 104.7 | 97.8 | 98.2 | 112.8 |
-| gurna_range | shunt_on | 6.0 to 9.0 kOhm | 7.20 | 8.20 | 8.48 | 6.38 |
-| gurna_range | shunt_off | at least 1.2 MOhm | 2.1e5 | 2.2e5 | 1.2e4 | 1.2e4 |
+| Row | Limit | tt | slow_cold | slow_hot | fast_hot | From | Status |
+|---|---|---|---|---|---|---|---|
+| core_gm | ≥ 0.575 and ≤ 0.84 mS | 0.7417 | 0.6804 | 0.6679 | 0.7925 | layout | met |
+| ota_gm | ≥ 75 and ≤ 150 uS | 104.7 | 97.79 | 98.2 | 112.8 | layout | met |
+| shunt_on | ≥ 6 and ≤ 9 kOhm | 7.198 | 8.197 | 8.479 | 6.378 | layout | met |
+| shunt_off | ≥ 1.2 MOhm | 2.137e+05 | 2.22e+05 | 1.203e+04 | 1.203e+04 | layout | met |
 
 The three take 17,597 um2 (0.0176 mm2), against 0.010 mm2 aimed at. The core
 is set by the 27 pF vsink capacitor, the gate-network resistors and MC2
@@ -160,10 +177,12 @@ on every configuration in `signoff/`, with as many runs at once as the
 machine has cores (`SIGNOFF_JOBS`, from `nproc`). CI runs `.ci/run`, which
 installs make, checks for the tools, runs `make test` and prints
 `signoff/pending`. On this machine, with 8 cores, the clean-clone `.ci/run` of
-commit TODO_CI took TODO_WALL of wall time and TODO_CPU s of user plus system
-CPU time (TODO_HOURS CPU-hours, /usr/bin/time -v). The hd2 runs take about
-TODO_HD2 of it, and the recovery bench, the modelhd2 bench, the crossings'
-hd2 samples, the 60 us hd2long record and the echo runs most of the rest. The
+commit 84d52c1 took 18 min 11 s of wall time and 5,988 s of user plus system
+CPU time (5,910.9 s user and 76.7 s system, 1.66 CPU-hours, /usr/bin/time -v,
+`nproc` 8). By the times of their run folders the 124 hd2 runs take about
+3,700 s of it, and the recovery bench (34 runs, 400 s), the 60 us hd2long
+record (320 s), the modelhd2 bench (270 s), the echo runs (220 s) and the
+model bench (160 s) most of the rest. The
 earlier run at two jobs (commit f91c463, before the blank pin) took 65
 minutes for 7,189 s of CPU.
 
