@@ -368,7 +368,9 @@ that transfer.
 
 The row psrr_mismatch asks for 60 dB on the worst sample and is missed by
 0.8 dB on one sample of 30 (design notes, note 31). The remaining ripple
-enters through the loads' supply and is turned differential by mismatch.
+enters through the loads' supply, puts about half of itself on the outputs'
+common mode at 5 MHz, and is turned differential mostly by the pair's and
+the averaging resistors' mismatch.
 Both views are shown below.
 
 .. image:: datasheet_psrr.png
@@ -560,19 +562,19 @@ leave the pair's gates floating.
 
 The modelhd2 bench fits the second-order parameters of each range from the
 core, the CMFB and the bias cell (with the range shunt in the low range),
-whose pin is driven by an ideal source at the range's full input (60 or
-100 mVpp) and whose outputs drive the samplers on their 40 MHz clock. The tone
-is set in turn to 1, 2, 4, 5 and 10 MHz, which divide the clock, and each
-record is read over its last two periods before 2.2 us, where the hd2
-testbench reads the channel. At each frequency the model runs in the same
-block with no term, with k2 = 1 and with a term turned by -45 degrees, so
-that the part of the second harmonic that the clocked samplers fold back onto
-itself (at 10 MHz) is taken into account. k2, k2m, k2d and fm give the least
-relative error of the complex second harmonic over the five frequencies, with
-fm at most 50 MHz; the term is linear in k2, k2m and k2d. cin2 is fitted from the second
-harmonic of the source current in one more run at 5 MHz with the samplers
-tracking, because the clock's kicks swamp that current. The channel's hd2
-runs are only compared.
+whose pin is driven by an ideal source at the range's full input (60 or 100
+mVpp) and whose outputs drive the samplers on their 40 MHz clock. The tone is
+set in turn to 1, 2, 4, 5 and 10 MHz, which divide the clock, and each record
+is read over its last two periods before 2.2 us, where the hd2 testbench reads
+the channel. At each frequency the model runs in the same block with no term,
+with k2 = 1 and with a term turned by -45 degrees, so that the part of the
+second harmonic that the clocked samplers fold back onto itself (at 10 MHz) is
+taken into account. k2, k2m, k2d and fm give the least relative error of the
+complex second harmonic over the five frequencies, with fm at most 50 MHz; the
+term is linear in k2, k2m and k2d. cin2 is fitted from the second harmonic of
+the source current in one more run at 5 MHz with the samplers tracking,
+because the clock's kicks swamp that current. The channel's hd2 runs are only
+compared.
 
 The parameters of the model bench at each corner are given in the following
 table, written by ``python3 -m gurna.datasheet`` from the closing CI run

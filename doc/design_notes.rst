@@ -459,6 +459,23 @@ on the schematic's worst sample:
 
 The row stays pending at its best figure.
 
+A later look at the worst sample (sample 4 at tt of the clean-clone CI run
+of commit 84d52c1, high range, -41.20 dB from vdd to the output) ran the
+psrr bench's ripple alone with each device group's mismatch applied by
+itself, drawn as in that sample (a by-hand run with the functions of
+gurna.mismatch, not committed): the pair alone gives -45.35 dB, the
+averaging resistors -46.32 dB, the loads -48.35 dB and every other group
+-51.5 to -51.9 dB, the same as no mismatch (-51.51 dB). The nominal run puts
+0.48 V/V of the ripple on the outputs' common mode at 5 MHz, where the
+common-mode loop has little gain left, while the load gates follow vdd
+within 0.045 V/V. The common-mode ripple across the pair's mismatched drain
+conductances, and the Miller capacitor's current through the mismatched
+averaging resistors, are the likely paths that turn it differential; no run
+separated them further. A fix therefore lies in less
+common-mode ripple or in drain conductances that matter less (cascoded
+loads), both changes to the drawn core and CMFB that were not made in this
+release.
+
 32. Model HD2 of the extracted low range
 ----------------------------------------
 
