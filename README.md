@@ -241,4 +241,4 @@ The source files are listed in the following table.
 | `signoff/` | sign-off configurations (channel, three drawn cells, crossings), the locked limits, shared cell views in `parts/` and `pending` |
 | `characterization/` | the datasheet's configuration, outside CI |
 | `crossings/` | the crossing corners, run by `make crossings` |
-| `doc/` | datasheet, levels, crossings, sweeps, mismatch split, design review and design notes; `doc/attempts/` holds the records of the three supply rejection attempts |
+| `doc/` | datasheet, levels, crossings, sweeps, mismatch split, design review and design notes; the datasheet's tables `datasheet_*.rst`, each written by its generator (`make tables`, `make psrr`, `make recovery`) and naming its run; `doc/attempts/` holds the records of the three supply rejection attempts |
