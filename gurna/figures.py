@@ -222,6 +222,34 @@ def psrr_figure(bench, out, commit):
     return save(figure, out, note(bench, commit, source(folders["tt"])))
 
 
+def settling(burst, settle, corner, data, level, end, label):
+    """One corner's trace of a burst record: the pin and the output around the
+    burst at tt, and every corner's distance from its baseline after end."""
+    t = data["time"]
+    if corner == "tt":
+        near = (t >= 1.5e-6) & (t <= 6e-6)
+        burst.plot(t[near] * 1e6, data["vin"][near], color="0.5", linewidth=0.6, label="pin (V)")
+        burst.plot(t[near] * 1e6, data["vout"][near] - level, color=COLOURS[corner], linewidth=0.6,
+                   label="output, tt (V)")
+    after = t > end
+    deviation = np.maximum(np.abs(data["vout"][after] - level) * 1e3, FLOOR)
+    settle.semilogy((t[after] - end) * 1e6, deviation, color=COLOURS[corner], linewidth=0.8, label=label)
+
+
+def finish_settling(burst, settle, bands, burst_title, settle_xlabel, settle_title):
+    for band in bands:
+        settle.axhline(band, color="0.5", linewidth=0.8, linestyle=":")
+    burst.set_xlabel("time (us)")
+    burst.set_title(burst_title, fontsize=9)
+    burst.legend(fontsize=7)
+    settle.set_ylim(FLOOR, None)
+    settle.set_xlabel(settle_xlabel)
+    settle.set_ylabel("|output - baseline| (mV)")
+    settle.set_title(settle_title, fontsize=9)
+    settle.grid(True, which="both", color="0.9")
+    settle.legend(fontsize=7)
+
+
 def recovery_figure(bench, out, commit):
     folders = corner_runs(bench)
     figure, axes = new_figure(2)
@@ -231,29 +259,11 @@ def recovery_figure(bench, out, commit):
         if "vout" not in data or "vin" not in data:
             raise FigureError(f"{folder}/recovery.txt: needs vout and vin")
         level, times = recovery.measure(data, BASELINE, BURST[1])
-        t = data["time"]
-        if corner == "tt":
-            near = (t >= 1.5e-6) & (t <= 6e-6)
-            burst.plot(t[near] * 1e6, data["vin"][near], color="0.5", linewidth=0.6, label="pin (V)")
-            burst.plot(t[near] * 1e6, data["vout"][near] - level, color=COLOURS[corner], linewidth=0.6,
-                       label="output, tt (V)")
-        after = t > BURST[1]
-        deviation = np.maximum(np.abs(data["vout"][after] - level) * 1e3, FLOOR)
         label = (f"{corner}, {times['recover_5mv_us'] * 1e6:.1f} / "
                  f"{times['recover_1mv_us'] * 1e6:.1f} us")
-        settle.semilogy((t[after] - BURST[1]) * 1e6, deviation, color=COLOURS[corner], linewidth=0.8,
-                        label=label)
-    for band in (5, 1):
-        settle.axhline(band, color="0.5", linewidth=0.8, linestyle=":")
-    burst.set_xlabel("time (us)")
-    burst.set_title("1 Vpp burst at the pin, high range", fontsize=9)
-    burst.legend(fontsize=7)
-    settle.set_ylim(FLOOR, None)
-    settle.set_xlabel("time after the burst (us)")
-    settle.set_ylabel("|output - baseline| (mV)")
-    settle.set_title("Recovery, samplers tracking (within 5 / 1 mV)", fontsize=9)
-    settle.grid(True, which="both", color="0.9")
-    settle.legend(fontsize=7)
+        settling(burst, settle, corner, data, level, BURST[1], label)
+    finish_settling(burst, settle, (5, 1), "1 Vpp burst at the pin, high range", "time after the burst (us)",
+                    "Recovery, samplers tracking (within 5 / 1 mV)")
     return save(figure, out, note(bench, commit, source(folders["tt"])))
 
 
@@ -261,33 +271,15 @@ def blank_figure(bench, out, commit):
     folders = corner_runs(bench)
     figure, axes = new_figure(2)
     burst, settle = axes[0]
+    burst.axvspan(BLANK[0] * 1e6, BLANK[1] * 1e6, color="0.92", label="blank high")
     for corner, folder in folders.items():
         data = waveform.read(folder / "recovery.txt")
         figures = recovery.blanked(data, waveform.read(folder / "pedestal.txt"), QUIET, BLANK[1])
-        level = figures["baseline_mv"] / 1e3
-        t = data["time"]
-        if corner == "tt":
-            near = (t >= 1.5e-6) & (t <= 6e-6)
-            burst.axvspan(BLANK[0] * 1e6, BLANK[1] * 1e6, color="0.92", label="blank high")
-            burst.plot(t[near] * 1e6, data["vin"][near], color="0.5", linewidth=0.6, label="pin (V)")
-            burst.plot(t[near] * 1e6, data["vout"][near] - level, color=COLOURS[corner], linewidth=0.6,
-                       label="output, tt (V)")
-        after = t > BLANK[1]
-        deviation = np.maximum(np.abs(data["vout"][after] - level) * 1e3, FLOOR)
         label = (f"{corner}, {figures['blank_us']:.2f} us, "
                  f"pedestal {figures['pedestal_mv']:.2f} mV")
-        settle.semilogy((t[after] - BLANK[1]) * 1e6, deviation, color=COLOURS[corner], linewidth=0.8,
-                        label=label)
-    settle.axhline(1, color="0.5", linewidth=0.8, linestyle=":")
-    burst.set_xlabel("time (us)")
-    burst.set_title("1 Vpp burst at the pin under blank, high range", fontsize=9)
-    burst.legend(fontsize=7)
-    settle.set_ylim(FLOOR, None)
-    settle.set_xlabel("time after blank falls (us)")
-    settle.set_ylabel("|output - baseline| (mV)")
-    settle.set_title("Recovery after blank, samplers tracking (within 1 mV)", fontsize=9)
-    settle.grid(True, which="both", color="0.9")
-    settle.legend(fontsize=7)
+        settling(burst, settle, corner, data, figures["baseline_mv"] / 1e3, BLANK[1], label)
+    finish_settling(burst, settle, (1,), "1 Vpp burst at the pin under blank, high range",
+                    "time after blank falls (us)", "Recovery after blank, samplers tracking (within 1 mV)")
     return save(figure, out, note(bench, commit, source(folders["tt"])))
 
 

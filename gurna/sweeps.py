@@ -244,7 +244,8 @@ def document(results, commit, corner_names, command="make sweeps (python3 -m gur
         for side in FULL:
             terms = result["terms"]
             rows.append([name, side, f"{terms[f'k2_{side}']:.4g}", f"{terms[f'k2m_{side}']:.4g}",
-                         f"{terms[f'fm_{side}'] / 1e6:.3g}", f"{terms[f'k2d_{side}']:.4g}", f"{terms[f'cin2_{side}'] * 1e15:.0f}",
+                         f"{terms[f'fm_{side}'] / 1e6:.3g}", f"{terms[f'k2d_{side}']:.4g}",
+                         f"{terms[f'cin2_{side}'] * 1e15:.0f}",
                          f"{result['fit'][f'fit_error_{side}_db']:.1f}"])
     lines.append(rst_table("The fitted terms at each corner, and the model's worst miss against the block "
                            "over the fit's frequencies, are given in the following table.",
