@@ -85,13 +85,7 @@ C {devices/lab_pin.sym} 720 -310 0 1 {name=MP3_d lab=vdd}
 C {devices/lab_pin.sym} 680 -280 0 0 {name=MP3_g lab=vbp}
 C {devices/lab_pin.sym} 720 -250 0 1 {name=MP3_s lab=vsinkb}
 C {devices/lab_pin.sym} 720 -280 0 1 {name=MP3_b lab=vdd}
-T {5 uA into the sink replica} 660 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -60 0 0 {name=MKR L=2 W=4.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -90 0 1 {name=MKR_d lab=vsinkb}
-C {devices/lab_pin.sym} 680 -60 0 0 {name=MKR_g lab=vsinkb}
-C {devices/lab_pin.sym} 720 -30 0 1 {name=MKR_s lab=vss}
-C {devices/lab_pin.sym} 720 -60 0 1 {name=MKR_b lab=vss}
-T {sink at 1/46; the core sink works at lower VDS} 660 0 0 0 0.2 0.2 {}
+T {5 uA to the sink replica in the core} 660 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -280 0 0 {name=MP4 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -310 0 1 {name=MP4_d lab=vdd}
 C {devices/lab_pin.sym} 980 -280 0 0 {name=MP4_g lab=vbp}

@@ -63,6 +63,12 @@ C {devices/lab_pin.sym} 80 -140 0 0 {name=l24 lab=vsink}
 C {devices/lab_pin.sym} 120 -110 0 1 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 120 -140 0 1 {name=l26 lab=vss}
 T {240 uA, Vdsat 0.14 V, L = 2 um for ro} 60 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -140 0 0 {name=MKR L=2 W=4.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -170 0 1 {name=MKR_d lab=vsinkb}
+C {devices/lab_pin.sym} 380 -140 0 0 {name=MKR_g lab=vsinkb}
+C {devices/lab_pin.sym} 420 -110 0 1 {name=MKR_s lab=vss}
+C {devices/lab_pin.sym} 420 -140 0 1 {name=MKR_b lab=vss}
+T {sink replica at 1/46, fed a current by the bias cell; the sink works at lower VDS} 360 -80 0 0 0.2 0.2 {}
 
 T {Coupling and gate networks} 900 -900 0 0 0.35 0.35 {}
 L 4 900 -870 1700 -870 {}
