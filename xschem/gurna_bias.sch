@@ -45,6 +45,9 @@ C {devices/lab_pin.sym} 120 -780 0 1 {name=MP0_b lab=vdd}
 T {pfet rail diode, L = 8 um keeps the levels off vdd} 60 -720 0 0 0.2 0.2 {}
 
 T {Level replicas} 0 -400 0 0 0.35 0.35 {}
+T {R1 to R4 are 0.35 um wide at the resistance of the 0.69 um devices they replaced, to save area.
+Narrow poly takes the process corner's width bias 1.6 % harder, so at ss and ff the replica levels
+and vcm sit up to 10 mV further out (make levels); tt is unchanged.} 0 280 0 0 0.2 0.2 {}
 L 4 0 -370 1400 -370 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -280 0 0 {name=MP1 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -310 0 1 {name=MP1_d lab=vdd}
@@ -58,7 +61,7 @@ C {devices/lab_pin.sym} 80 -60 0 0 {name=MFR_g lab=inb}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=MFR_s lab=replica_source}
 C {devices/lab_pin.sym} 120 -60 0 1 {name=MFR_b lab=replica_source}
 T {follower at 1/50 in deep n-well, body on source} 60 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 160 0 0 {name=R1 W=0.69 L=96 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 160 0 0 {name=R1 W=0.35 L=45 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 130 0 1 {name=R1_p lab=replica_source}
 C {devices/lab_pin.sym} 100 190 0 1 {name=R1_m lab=vss}
 C {devices/lab_pin.sym} 80 160 0 0 {name=R1_b lab=vss}
@@ -75,7 +78,7 @@ C {devices/lab_pin.sym} 380 -60 0 0 {name=MAR_g lab=vgate}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=MAR_s lab=replica_junction}
 C {devices/lab_pin.sym} 420 -60 0 1 {name=MAR_b lab=vss}
 T {pair device at 1/25, body at vss as in the core} 360 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 160 0 0 {name=R2 W=0.69 L=164 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 160 0 0 {name=R2 W=0.35 L=77.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 130 0 1 {name=R2_p lab=replica_junction}
 C {devices/lab_pin.sym} 400 190 0 1 {name=R2_m lab=vss}
 C {devices/lab_pin.sym} 380 160 0 0 {name=R2_b lab=vss}
@@ -92,7 +95,7 @@ C {devices/lab_pin.sym} 980 -280 0 0 {name=MP4_g lab=vbp}
 C {devices/lab_pin.sym} 1020 -250 0 1 {name=MP4_s lab=vcm}
 C {devices/lab_pin.sym} 1020 -280 0 1 {name=MP4_b lab=vdd}
 T {5 uA into the output level resistor} 960 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 -60 0 0 {name=R3 W=0.69 L=315 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 -60 0 0 {name=R3 W=0.35 L=148.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 -90 0 1 {name=R3_p lab=vcm}
 C {devices/lab_pin.sym} 1000 -30 0 1 {name=R3_m lab=vss}
 C {devices/lab_pin.sym} 980 -60 0 0 {name=R3_b lab=vss}
@@ -103,7 +106,7 @@ C {devices/lab_pin.sym} 1280 -60 0 0 {name=MCL_g lab=vcm}
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=MCL_s lab=clamp}
 C {devices/lab_pin.sym} 1320 -60 0 1 {name=MCL_b lab=vss}
 T {clamp takes more of the 5 uA when warm, so vcm rises slower than PTAT} 1260 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 160 0 0 {name=R4 W=0.69 L=160 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 160 0 0 {name=R4 W=0.35 L=75.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 130 0 1 {name=R4_p lab=clamp}
 C {devices/lab_pin.sym} 1300 190 0 1 {name=R4_m lab=vss}
 C {devices/lab_pin.sym} 1280 160 0 0 {name=R4_b lab=vss}
