@@ -18,14 +18,16 @@ C {devices/iopin.sym} -840 -480 0 0 {name=p8 lab=itail}
 C {devices/ipin.sym} -840 -440 0 0 {name=p9 lab=low_range}
 
 T {Mirror} 0 -900 0 0 0.35 0.35 {}
+T {Each mirror device is its drawn unit times mult (nfet 8/8 um, pfet 4/8 um). The kit's threshold
+depends on finger width, so one 16 um device would not simulate as the four 4 um fingers drawn.} 0 -1000 0 0 0.2 0.2 {}
 L 4 0 -870 1400 -870 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -560 0 0 {name=MB0 L=8 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -560 0 0 {name=MB0 L=8 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -590 0 1 {name=MB0_d lab=ibias}
 C {devices/lab_pin.sym} 80 -560 0 0 {name=MB0_g lab=ibias}
 C {devices/lab_pin.sym} 120 -530 0 1 {name=MB0_s lab=vss}
 C {devices/lab_pin.sym} 120 -560 0 1 {name=MB0_b lab=vss}
 T {10 uA reference diode, L = 8 um for low CLM} 60 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -560 0 0 {name=MB1 L=8 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -560 0 0 {name=MB1 L=8 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -590 0 1 {name=MB1_d lab=vbp}
 C {devices/lab_pin.sym} 380 -560 0 0 {name=MB1_g lab=ibias}
 C {devices/lab_pin.sym} 420 -530 0 1 {name=MB1_s lab=vss}
@@ -37,7 +39,7 @@ C {devices/lab_pin.sym} 680 -560 0 0 {name=MB2_g lab=ibias}
 C {devices/lab_pin.sym} 720 -530 0 1 {name=MB2_s lab=vss}
 C {devices/lab_pin.sym} 720 -560 0 1 {name=MB2_b lab=vss}
 T {5 uA out of the CMFB tail diode} 660 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -780 0 0 {name=MP0 L=8 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -780 0 0 {name=MP0 L=8 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -810 0 1 {name=MP0_d lab=vdd}
 C {devices/lab_pin.sym} 80 -780 0 0 {name=MP0_g lab=vbp}
 C {devices/lab_pin.sym} 120 -750 0 1 {name=MP0_s lab=vbp}
@@ -49,7 +51,7 @@ T {R1 to R4 are 0.35 um wide at the resistance of the 0.69 um devices they repla
 Narrow poly takes the process corner's width bias 1.6 % harder, so at ss and ff the replica levels
 and vcm sit up to 10 mV further out (make levels); tt is unchanged.} 0 280 0 0 0.2 0.2 {}
 L 4 0 -370 1400 -370 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -280 0 0 {name=MP1 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -280 0 0 {name=MP1 L=8 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -310 0 1 {name=MP1_d lab=vdd}
 C {devices/lab_pin.sym} 80 -280 0 0 {name=MP1_g lab=vbp}
 C {devices/lab_pin.sym} 120 -250 0 1 {name=MP1_s lab=inb}
@@ -66,7 +68,7 @@ C {devices/lab_pin.sym} 100 130 0 1 {name=R1_p lab=replica_source}
 C {devices/lab_pin.sym} 100 190 0 1 {name=R1_m lab=vss}
 C {devices/lab_pin.sym} 80 160 0 0 {name=R1_b lab=vss}
 T {46 kOhm, source level 0.23 V at tt, PTAT} 60 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -280 0 0 {name=MP2 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -280 0 0 {name=MP2 L=8 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -310 0 1 {name=MP2_d lab=vdd}
 C {devices/lab_pin.sym} 380 -280 0 0 {name=MP2_g lab=vbp}
 C {devices/lab_pin.sym} 420 -250 0 1 {name=MP2_s lab=vgate}
@@ -83,13 +85,13 @@ C {devices/lab_pin.sym} 400 130 0 1 {name=R2_p lab=replica_junction}
 C {devices/lab_pin.sym} 400 190 0 1 {name=R2_m lab=vss}
 C {devices/lab_pin.sym} 380 160 0 0 {name=R2_b lab=vss}
 T {78 kOhm, junction level 0.39 V at tt, PTAT} 360 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -280 0 0 {name=MP3 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -280 0 0 {name=MP3 L=8 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -310 0 1 {name=MP3_d lab=vdd}
 C {devices/lab_pin.sym} 680 -280 0 0 {name=MP3_g lab=vbp}
 C {devices/lab_pin.sym} 720 -250 0 1 {name=MP3_s lab=vsinkb}
 C {devices/lab_pin.sym} 720 -280 0 1 {name=MP3_b lab=vdd}
 T {5 uA to the sink replica in the core} 660 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -280 0 0 {name=MP4 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -280 0 0 {name=MP4 L=8 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -310 0 1 {name=MP4_d lab=vdd}
 C {devices/lab_pin.sym} 980 -280 0 0 {name=MP4_g lab=vbp}
 C {devices/lab_pin.sym} 1020 -250 0 1 {name=MP4_s lab=vcm}
