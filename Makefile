@@ -11,7 +11,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 XSCHEM   ?= xschem
 BUILD    := build
 CELLS    := gurna_core gurna_cmfb gurna_range gurna_bias
-DRAWN    := gurna_core gurna_cmfb gurna_range
+DRAWN    := gurna_core gurna_cmfb gurna_range gurna_bias
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 

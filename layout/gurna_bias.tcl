@@ -1,0 +1,632 @@
+# ==============================================================================
+# gurna_bias.tcl   layout of the bias mirror and level replicas
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Sizes
+# ------------------------------------------------------------------------------
+# Mirror fingers are single devices on diffusion of their own, so that any
+# finger can sit beside any other. The nfet row is one finger a unit of 8 um
+# (MB0 and MB1 two each, MB2 one), the pfet rail one finger a unit of 4 um
+# (MP0 four, MP1 to MP4 two each). Each row ends in a 1 um dummy on each side.
+
+set mirror_l      8.0
+set n_finger_w    8.0
+set p_finger_w    4.0
+set dummy_l       1.0
+set n_row         {A B C B A}
+set p_rows        {{E D C B} {A A A A} {B C D E}}
+set n_nets        {A ibias B vbp C itail}
+set p_nets        {A vbp B inb C vgate D vsinkb E vcm}
+
+set mfr_w         4.0
+set mfr_l         1.0
+set mar_w         3.36
+set mar_l         1.45
+set mcl_w         1.0
+set mcl_l         8.0
+set msw_w         1.0
+set msw_l         0.5
+
+# Resistors in run order, left to right: length, runs. R1 to R4 are drawn
+# 0.35 um wide at the resistance of the earlier 0.69 um devices.
+set resistors     {R5 {1850 48} R3 {148.7 4} R2 {77.2 4} R4 {75.3 4} R1 {45 2}}
+
+# ------------------------------------------------------------------------------
+# Drawing rules of this script
+# ------------------------------------------------------------------------------
+
+set island_gap    0.30
+set line_pitch    0.80
+set line_w        0.30
+set trunk_w       0.40
+set ring_inset    0.30
+set res_pitch     0.83
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+proc on_grid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+# Via and wire centres go on the 10 nm grid. A minimum via centred on 5 nm
+# shrinks by one step when its edges are rounded and loses its cut in the GDS.
+proc on_cut_grid {value} {
+    return [format %.2f [expr {round($value * 100.0) / 100.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set left   [on_grid [expr {min($x1, $x2)}]]
+    set right  [on_grid [expr {max($x1, $x2)}]]
+    set bottom [on_grid [expr {min($y1, $y2)}]]
+    set top    [on_grid [expr {max($y1, $y2)}]]
+    box values ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y {width 0.3}} {
+    set y [on_cut_grid $y]
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set x [on_cut_grid $x]
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# via with landing pads
+array set via_size {mcon 0.17 via1 0.26 via2 0.28}
+array set via_pads {mcon {li m1} via1 {m1 m2} via2 {m2 m3}}
+
+proc via {kind x y} {
+    global via_size via_pads
+    set x [on_cut_grid $x]
+    set y [on_cut_grid $y]
+    set half [expr {$via_size($kind) / 2.0}]
+    set pad  [expr {$half + 0.06}]
+    foreach layer $via_pads($kind) {
+        rect $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    }
+    rect $kind [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# wire through a list of points, each segment long enough to close its corners
+proc path {layer width points} {
+    set half [expr {$width / 2.0}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} break
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+proc stack {x y kinds} {
+    foreach kind $kinds {via $kind $x $y}
+}
+
+# bounding box of some layers in the edit cell, in um
+proc extent {types} {
+    box values -40000 -40000 40000 40000
+    select clear
+    select area $types
+    set b [select bbox]
+    select clear
+    return [lmap v $b {expr {$v / 200.0}}]
+}
+
+# One generator call into a cell of its own, drawn about that cell's origin.
+# Returns the diffusion (or resistor poly) and the poly contact, in the cell.
+proc device {name generator parameters} {
+    load gurna_bias_$name -silent
+    box values 0 0 0 0
+    sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $parameters]
+    set shape [dict create diff [extent ndiff,ndiffc,pdiff,pdiffc,nfet,pfet] \
+        pc [extent pc] poly [extent poly,xhrpoly,ppres]]
+    load gurna_bias_draft -silent
+    return $shape
+}
+
+proc place {name x y {orientation 0}} {
+    box values 0 0 0 0
+    getcell gurna_bias_$name $orientation child 0 0 parent [on_grid $x]um [on_grid $y]um
+}
+
+# Place a device by the centre of its diffusion; returns its placed diffusion,
+# left and right contact columns and the centre of its gate contact.
+proc put {name shape x y} {
+    lassign [dict get $shape diff] dx1 dy1 dx2 dy2
+    set ox [on_grid [expr {$x - ($dx1 + $dx2) / 2.0}]]
+    set oy [on_grid [expr {$y - ($dy1 + $dy2) / 2.0}]]
+    place $name $ox $oy
+    lassign [dict get $shape pc] px1 py1 px2 py2
+    return [dict create x1 [expr {$ox + $dx1}] y1 [expr {$oy + $dy1}] \
+        x2 [expr {$ox + $dx2}] y2 [expr {$oy + $dy2}] \
+        left [expr {$ox + $dx1 + 0.145}] right [expr {$ox + $dx2 - 0.145}] \
+        gate_y [expr {$oy + ($py1 + $py2) / 2.0}] \
+        gate_x1 [expr {$ox + $px1}] gate_x2 [expr {$ox + $px2}]]
+}
+
+proc pin {name layer x y {index 0}} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name c $layer
+    if {$index > 0} {port make $index}
+}
+
+# Gate bars and the columns joined to them follow the generator's metal1
+# exactly, off the 10 nm grid, so that no sliver is left beside it.
+proc bar {first last} {
+    set y [dict get $first gate_y]
+    rect m1 [expr {[dict get $first gate_x1] - 0.06}] [expr {$y - 0.115}] \
+        [expr {[dict get $last gate_x2] + 0.06}] [expr {$y + 0.115}]
+}
+
+proc bridge {cell side gate_y} {
+    set x [dict get $cell $side]
+    rect m1 [expr {$x - 0.115}] [expr {[dict get $cell y2] - 0.3}] [expr {$x + 0.115}] [expr {$gate_y + 0.115}]
+}
+
+# drain column joined to the gate contact above it
+proc diode {cell side} {
+    set x [dict get $cell $side]
+    set edge [expr {$side eq "left" ? [dict get $cell gate_x1] + 0.2 : [dict get $cell gate_x2] - 0.2}]
+    rect m1 [expr {$x - 0.115 * ($side eq "left" ? 1 : -1)}] [expr {[dict get $cell y2] - 0.3}] \
+        $edge [expr {[dict get $cell gate_y] + 0.115}]
+}
+
+proc pring {x1 y1 x2 y2} {
+    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    sky130::subconn_guard_draw
+}
+
+# Cells left on disk by an earlier run would be loaded and drawn over.
+foreach f [glob -nocomplain gurna_bias.mag gurna_bias_*.mag] {
+    file delete $f
+}
+drc off
+snap internal
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+proc mos {w l topc botc} {
+    return [dict create w $w l $l nf 1 guard 0 topc $topc botc $botc]
+}
+
+set n_unit    [device n_unit    sky130_fd_pr__nfet_01v8 [mos $n_finger_w $mirror_l 1 0]]
+set n_dummy   [device n_dummy   sky130_fd_pr__nfet_01v8 [mos $n_finger_w $dummy_l 1 0]]
+set p_top     [device p_top     sky130_fd_pr__pfet_01v8 [mos $p_finger_w $mirror_l 1 0]]
+set p_bottom  [device p_bottom  sky130_fd_pr__pfet_01v8 [mos $p_finger_w $mirror_l 0 1]]
+set pd_top    [device pd_top    sky130_fd_pr__pfet_01v8 [mos $p_finger_w $dummy_l 1 0]]
+set pd_bottom [device pd_bottom sky130_fd_pr__pfet_01v8 [mos $p_finger_w $dummy_l 0 1]]
+set mfr       [device mfr       sky130_fd_pr__nfet_01v8 [mos $mfr_w $mfr_l 1 0]]
+set mar       [device mar       sky130_fd_pr__nfet_01v8 [mos $mar_w $mar_l 1 0]]
+set mcl       [device mcl       sky130_fd_pr__nfet_01v8 [mos $mcl_w $mcl_l 1 0]]
+set msw       [device msw       sky130_fd_pr__nfet_01v8 [mos $msw_w $msw_l 1 0]]
+
+# The generator's l is per run. Its end contacts take 2.08 um from each end
+# run and every turn adds 0.13 um, so l is set for the extracted length to
+# equal the schematic's. Every resistor has an even run count, so both its
+# ends lie at the bottom.
+set snakes {}
+foreach {name spec} $resistors {
+    lassign $spec total runs
+    set run [format %.2f [expr {($total + 4.16 - 0.13 * ($runs - 1)) / $runs}]]
+    dict set snakes $name [dict merge [device [string tolower $name] \
+        sky130_fd_pr__res_high_po_0p35 [dict create l $run nx $runs snake 1 guard 0]] \
+        [dict create run $run runs $runs]]
+}
+
+load gurna_bias_draft -silent
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+# From the bottom: the port stubs, the nfet row with the clamp and the pair
+# replica at its right, the pfet rail in deep n-well with the follower
+# replica's isolated p-well at its right end, and the resistors on top. The
+# switch MSW sits left of the deep n-well, under the end of R5.
+
+set cell_w        55.0
+set n_y           5.90
+set dnw_x2        53.80
+set dnw_y1        11.10
+set res_y         27.60
+set ring_x2       [expr {$cell_w - $ring_inset}]
+
+proc width_of {shape} {
+    lassign [dict get $shape diff] x1 y1 x2 y2
+    return [expr {$x2 - $x1}]
+}
+proc height_of {shape} {
+    lassign [dict get $shape diff] x1 y1 x2 y2
+    return [expr {$y2 - $y1}]
+}
+
+set n_pitch  [expr {[width_of $n_unit] + $island_gap}]
+set n_step   [expr {([width_of $n_unit] + [width_of $n_dummy]) / 2.0 + $island_gap}]
+set p_pitch  [expr {[width_of $p_top] + $island_gap}]
+set p_step   [expr {([width_of $p_top] + [width_of $pd_top]) / 2.0 + $island_gap}]
+set p_span   [expr {2 * [width_of $pd_top] + 4 * [width_of $p_top] + 5 * $island_gap}]
+
+# isolated p-well of MFR, ring centre lines 0.6 um off its diffusion
+set window_w [expr {[width_of $mfr] + 1.2 + 0.17 + 0.6}]
+set dnw_x1   [expr {$dnw_x2 - 1.05 - $window_w - 0.7 - $p_span - 0.8}]
+set p_x0     [expr {$dnw_x1 + 0.8}]
+set window_x1 [expr {$p_x0 + $p_span + 0.7}]
+set window_x2 [expr {$window_x1 + $window_w}]
+
+# pfet rows: the lower two have their gate contacts above, the top row below,
+# sharing the contacts of the middle row
+set row_y0   [expr {$dnw_y1 + 0.7 + $p_finger_w / 2.0}]
+set row_y1   [expr {$row_y0 + $p_finger_w + 0.9}]
+set row_y2   [expr {$row_y1 + $p_finger_w + 0.64}]
+set dnw_y2   [expr {$row_y2 + $p_finger_w / 2.0 + 0.7}]
+
+# ------------------------------------------------------------------------------
+# Nfet mirror MB0, MB1, MB2
+# ------------------------------------------------------------------------------
+# A B C B A: MB0 (A) and MB1 (B) are mirror images about MB2 (C). Sources are
+# outside in the left half and inside in the right, so each pair of fingers
+# is a mirror image too. Lines over the row, bottom up: vss, itail, vbp, ibias.
+
+array set n_line [list vss [expr {$n_y - 3.0}] itail [expr {$n_y - 1.0}] \
+    vbp [expr {$n_y + 1.0}] ibias [expr {$n_y + 3.0}]]
+set n_count [llength $n_row]
+set n_x0 [expr {1.0 + [width_of $n_dummy] / 2.0}]
+set n_fingers {}
+for {set k 0} {$k < $n_count} {incr k} {
+    set x [expr {$n_x0 + $n_step + $k * $n_pitch}]
+    lappend n_fingers [put n_unit $n_unit $x $n_y]
+}
+set n_left  [put n_dummy $n_dummy $n_x0 $n_y]
+set n_right [put n_dummy $n_dummy [expr {$n_x0 + 2 * $n_step + ($n_count - 1) * $n_pitch}] $n_y]
+set n_x2 [dict get $n_right x2]
+
+# gate bar over the actives, and each A drain up to it
+set first [lindex $n_fingers 0]
+set last  [lindex $n_fingers end]
+set gate_y [dict get $first gate_y]
+bar $first $last
+for {set k 0} {$k < $n_count} {incr k} {
+    set finger [lindex $n_fingers $k]
+    set device [lindex $n_row $k]
+    set drain_side [expr {$k < $n_count / 2 || $k == $n_count / 2 ? "right" : "left"}]
+    set source_side [expr {$drain_side eq "right" ? "left" : "right"}]
+    set net [dict get $n_nets $device]
+    via via1 [dict get $finger $drain_side] $n_line($net)
+    via via1 [dict get $finger $source_side] $n_line(vss)
+    if {$device eq "A"} {
+        bridge $finger $drain_side $gate_y
+    }
+}
+
+# dummies: both columns and the gate joined on metal1 over the top
+foreach dummy [list $n_left $n_right] {
+    rect m1 [expr {[dict get $dummy left] - 0.115}] [expr {[dict get $dummy y2] - 0.3}] \
+        [expr {[dict get $dummy right] + 0.115}] [expr {[dict get $dummy gate_y] + 0.115}]
+    via via1 [dict get $dummy left] $n_line(vss)
+    via via1 [dict get $dummy right] $n_line(vss)
+}
+
+foreach net {vss itail vbp ibias} {
+    set x1 [expr {$net in {vss ibias} ? 0.0 : [dict get $first left]}]
+    set x2 [expr {$net eq "vss" ? [dict get $n_right right] : [dict get $last right]}]
+    hwire m2 $x1 $x2 $n_line($net) $line_w
+}
+
+# ------------------------------------------------------------------------------
+# Pfet rail MP0 to MP4
+# ------------------------------------------------------------------------------
+# E D C B over A A A A over B C D E: MP0 (A) fills the middle row, and MP1 to
+# MP4 (B to E) each have one finger in the top row and its mirror image about
+# the centre in the bottom row. Lines over the top and bottom rows carry vdd
+# and the four outputs; the middle row carries vbp (lowest) and vdd.
+
+set p_outputs {vcm vsinkb vgate inb vdd}
+set p_cells [list [list p_top pd_top $row_y0] [list p_top pd_top $row_y1] \
+    [list p_bottom pd_bottom $row_y2]]
+set p_fingers {}
+set p_dummies {}
+foreach row $p_rows spec $p_cells {
+    lassign $spec cell dummy y
+    set fingers {}
+    for {set c 0} {$c < 4} {incr c} {
+        set x [expr {$p_x0 + $p_step + [width_of $pd_top] / 2.0 + $c * $p_pitch}]
+        lappend fingers [put $cell [set $cell] $x $y]
+    }
+    lappend p_fingers $fingers
+    set left  [put $dummy [set $dummy] [expr {$p_x0 + [width_of $pd_top] / 2.0}] $y]
+    set right [put $dummy [set $dummy] [expr {$p_x0 + $p_span - [width_of $pd_top] / 2.0}] $y]
+    lappend p_dummies [list $left $right]
+}
+
+# line heights of each row
+set p_line {}
+foreach y [list $row_y0 $row_y2] {
+    set lines {}
+    foreach net $p_outputs offset {-1.6 -0.8 0.0 0.8 1.6} {
+        dict set lines $net [expr {$y + $offset}]
+    }
+    lappend p_line $lines
+}
+set p_line [list [lindex $p_line 0] \
+    [dict create vbp [expr {$row_y1 - 0.8}] vdd [expr {$row_y1 + 0.8}]] [lindex $p_line 1]]
+
+set shared_y [dict get [lindex $p_fingers 1 0] gate_y]
+if {abs($shared_y - [dict get [lindex $p_fingers 2 0] gate_y]) > 0.001} {
+    error "middle and top rows do not share their gate contacts"
+}
+
+set p_x1 [dict get [lindex $p_fingers 0 0] gate_x1]
+set p_x2 [dict get [lindex $p_fingers 0 end] gate_x2]
+foreach r {0 1 2} {
+    set lines [lindex $p_line $r]
+    foreach finger [lindex $p_fingers $r] device [lindex $p_rows $r] c {0 1 2 3} {
+        set drain_side  [expr {$c < 2 ? "right" : "left"}]
+        set source_side [expr {$c < 2 ? "left" : "right"}]
+        set net [dict get $p_nets $device]
+        via via1 [dict get $finger $drain_side] [dict get $lines $net]
+        via via1 [dict get $finger $source_side] [dict get $lines vdd]
+        if {$device eq "A"} {
+            bridge $finger $drain_side $shared_y
+        }
+    }
+
+    # dummies: columns and gate on metal1 at the contact side, then to vdd
+    foreach dummy [lindex $p_dummies $r] {
+        set gate_y [dict get $dummy gate_y]
+        set edge [expr {$gate_y > [dict get $dummy y2] ? [dict get $dummy y2] - 0.3 : [dict get $dummy y1] + 0.3}]
+        set beyond [expr {$gate_y > [dict get $dummy y2] ? $gate_y + 0.115 : $gate_y - 0.115}]
+        rect m1 [expr {[dict get $dummy left] - 0.115}] $edge [expr {[dict get $dummy right] + 0.115}] $beyond
+        via via1 [dict get $dummy left] [dict get $lines vdd]
+        via via1 [dict get $dummy right] [dict get $lines vdd]
+    }
+
+    dict for {net y} $lines {
+        set x1 [expr {$net eq "vdd" ? $dnw_x1 - 0.03 : [dict get [lindex $p_fingers $r 0] left]}]
+        set x2 [dict get [lindex [expr {$net eq "vdd" ? $p_dummies : $p_fingers}] $r end] right]
+        hwire m2 $x1 $x2 $y $line_w
+    }
+}
+
+# gate bars: the bottom row's own, and the one shared by the upper two rows,
+# which takes vbp from the MP0 drains; the bottom bar reaches the vbp line
+bar [lindex $p_fingers 0 0] [lindex $p_fingers 0 end]
+bar [lindex $p_fingers 1 0] [lindex $p_fingers 1 end]
+set tie_x [expr {([dict get [lindex $p_fingers 0 0] left] + [dict get [lindex $p_fingers 0 0] right]) / 2.0}]
+via via1 $tie_x [dict get [lindex $p_fingers 0 0] gate_y]
+vwire m2 $tie_x [dict get [lindex $p_fingers 0 0] gate_y] [dict get [lindex $p_line 1] vbp] $line_w
+
+# ------------------------------------------------------------------------------
+# Deep n-well, its ties and the isolated p-well of MFR
+# ------------------------------------------------------------------------------
+
+box values [on_grid $dnw_x1]um [on_grid $dnw_y1]um [on_grid $dnw_x2]um [on_grid $dnw_y2]um
+sky130::deep_nwell_draw
+rect nwell [expr {$dnw_x1 - 0.4}] [expr {$dnw_y1 - 0.4}] [expr {$dnw_x2 + 0.4}] [expr {$dnw_y2 + 0.4}]
+
+set mfr_x [expr {($window_x1 + $window_x2) / 2.0}]
+set mfr_cell [put mfr $mfr $mfr_x $row_y1]
+set mfr_ring [list [expr {[dict get $mfr_cell x1] - 0.6}] [expr {[dict get $mfr_cell y1] - 0.6}] \
+    [expr {[dict get $mfr_cell x2] + 0.6}] [expr {[dict get $mfr_cell gate_y] + 0.5}]]
+lassign $mfr_ring wx1 wy1 wx2 wy2
+box values [on_grid [expr {$wx1 - 0.385}]]um [on_grid [expr {$wy1 - 0.385}]]um \
+    [on_grid [expr {$wx2 + 0.385}]]um [on_grid [expr {$wy2 + 0.385}]]um
+erase nwell
+pring {*}$mfr_ring
+
+# left side of the ring to the vdd lines
+set ring_left [on_cut_grid [expr {$dnw_x1 - 0.03}]]
+foreach lines $p_line {
+    stack $ring_left [dict get $lines vdd] {mcon via1}
+}
+
+# MFR: drain and gate to inb, source and body to the ring
+set mfr_gate [dict get $mfr_cell gate_y]
+diode $mfr_cell left
+hwire li [dict get $mfr_cell right] $wx2 $row_y1 0.17
+
+# ------------------------------------------------------------------------------
+# Clamp MCL, pair replica MAR and range switch MSW
+# ------------------------------------------------------------------------------
+# MCL is turned a quarter so that its 8 um gate stands beside the nfet row,
+# with its gate contact on the right, clamp at the top and vcm at the bottom.
+# MAR keeps the pair's orientation.
+
+lassign [dict get $mcl diff] dx1 dy1 dx2 dy2
+lassign [dict get $mcl pc] px1 py1 px2 py2
+set mcl_x [expr {$n_x2 + 0.7 + ($dy2 - $dy1) / 2.0}]
+set mcl_ox [on_grid [expr {$mcl_x - ($dy1 + $dy2) / 2.0}]]
+set mcl_oy [on_grid [expr {$n_y + ($dx1 + $dx2) / 2.0}]]
+place mcl $mcl_ox $mcl_oy 90
+set mcl_clamp [expr {$mcl_oy - $dx1 - 0.145}]
+set mcl_vcm   [expr {$mcl_oy - $dx2 + 0.145}]
+set mcl_strip [expr {$mcl_ox + $py2 + 0.03}]
+
+set mar_cell [put mar $mar [expr {$ring_x2 - 0.7 - [width_of $mar] / 2.0}] [expr {$n_y + 1.1}]]
+diode $mar_cell left
+
+set msw_cell [put msw $msw 4.0 12.7]
+rect m1 $ring_inset [expr {12.7 - 0.115}] [dict get $msw_cell left] [expr {12.7 + 0.115}]
+via mcon $ring_inset 12.7
+set range_y 14.1
+vwire m1 4.0 [dict get $msw_cell gate_y] [expr {$range_y + 0.19}] 0.26
+via via1 4.0 $range_y
+hwire m2 0.0 4.0 $range_y $line_w
+
+# ------------------------------------------------------------------------------
+# Resistors
+# ------------------------------------------------------------------------------
+# All runs at one pitch, R5 from the left. Every head gets an mcon strip and a
+# metal1 pad; the vss heads drop to a metal2 line below the band.
+
+set res_x0   1.10
+set vss_y    [expr {$res_y - 0.55}]
+set heads {}
+set j 0
+foreach {name spec} $resistors {
+    set snake [dict get $snakes $name]
+    set runs [dict get $snake runs]
+    set run [dict get $snake run]
+    set x_first [expr {$res_x0 + $j * $res_pitch}]
+    set x_last  [expr {$x_first + ($runs - 1) * $res_pitch}]
+    place [string tolower $name] [expr {($x_first + $x_last) / 2.0}] [expr {$res_y + $run / 2.0}]
+    foreach x [list $x_first $x_last] {
+        rect mcon [expr {$x - 0.085}] [expr {$res_y + 0.08}] [expr {$x + 0.085}] [expr {$res_y + 2.08}]
+        rect m1 [expr {$x - 0.145}] [expr {$res_y + 0.02}] [expr {$x + 0.145}] [expr {$res_y + 2.14}]
+    }
+    dict set heads $name [list $x_first $x_last]
+    incr j $runs
+}
+set res_top 0.0
+dict for {name snake} $snakes {
+    set res_top [expr {max($res_top, $res_y + [dict get $snake run])}]
+}
+
+foreach name {R3 R2 R4 R1} {
+    set x [lindex [dict get $heads $name] 1]
+    vwire m1 $x $vss_y [expr {$res_y + 0.3}] 0.29
+    via via1 $x $vss_y
+}
+hwire m2 [lindex [dict get $heads R3] 1] $ring_x2 $vss_y $line_w
+stack $ring_x2 $vss_y {mcon via1}
+
+# ------------------------------------------------------------------------------
+# Outer substrate ring
+# ------------------------------------------------------------------------------
+
+set cell_h [expr {$res_top + 1.2}]
+pring $ring_inset $ring_inset $ring_x2 [expr {$cell_h - $ring_inset}]
+stack $ring_inset [expr {$n_y - 3.0}] {mcon via1}
+
+# ------------------------------------------------------------------------------
+# Routes
+# ------------------------------------------------------------------------------
+# Vertical metal3 trunks carry the outputs from both outer pfet rows down to
+# the ports on the bottom edge. vbp drops to the nfet row, vcm also rises to
+# R5 and R3.
+
+set port_y 0.80
+set trunk_x [dict create itail 30.0 vsinkb 36.0 vcm 40.94 vgate 44.0 inb 46.0 vbp 20.0]
+set rail_top [dict create vcm [expr {$res_y + 1.0}] vgate $row_y2 inb $row_y2 vsinkb $row_y2 \
+    vbp $row_y1 itail [expr {$n_y - 1.0}]]
+dict for {net x} $trunk_x {
+    if {$net eq "vbp"} {
+        set bottom $n_line(vbp)
+        via via2 $x $n_line(vbp)
+        via via2 $x [dict get [lindex $p_line 1] vbp]
+    } else {
+        set bottom $port_y
+        via via2 $x $port_y
+        vwire m2 $x 0.0 $port_y $line_w
+    }
+    if {$net eq "itail"} {via via2 $x $n_line(itail)}
+    foreach r {0 2} {
+        if {[dict exists [lindex $p_line $r] $net]} {
+            via via2 $x [dict get [lindex $p_line $r] $net]
+        }
+    }
+    set top [expr {$net eq "vbp" ? [dict get [lindex $p_line 1] vbp] : \
+        ($net eq "itail" ? $n_line(itail) : ($net eq "vcm" ? [dict get $rail_top vcm] : \
+        [dict get [lindex $p_line 2] $net]))}]
+    vwire m3 $x $bottom $top $trunk_w
+}
+
+# vcm: R5 and R3 joined at their heads, and the clamp's drain below the row
+set vcm_x [dict get $trunk_x vcm]
+hwire m1 [lindex [dict get $heads R5] 1] [lindex [dict get $heads R3] 0] [expr {$res_y + 1.0}] 0.3
+stack $vcm_x [expr {$res_y + 1.0}] {via1 via2}
+set vcm_y 1.55
+via via2 $vcm_x $vcm_y
+set mcl_via [expr {$mcl_ox + ($dy1 + $dy2) / 2.0}]
+hwire m2 $vcm_x $mcl_via $vcm_y $line_w
+via via1 $mcl_via $mcl_vcm
+rect m1 [expr {$mcl_via - 0.19}] [expr {$mcl_vcm - 0.19}] $mcl_strip [expr {$mcl_oy - $px2 + 0.3}]
+vwire m2 $mcl_via $vcm_y $mcl_vcm 0.4
+
+# inb into the isolated p-well to the MFR drain
+set inb_y 17.0
+set mfr_drain [dict get $mfr_cell left]
+path m3 $trunk_w [list [dict get $trunk_x inb] $inb_y $mfr_drain $inb_y]
+stack $mfr_drain $inb_y {via1 via2}
+
+# vgate over the nfet row's top to the MAR gate
+set vgate_y 10.95
+set mar_tap [expr {([dict get $mar_cell gate_x1] + [dict get $mar_cell gate_x2]) / 2.0}]
+via via2 [dict get $trunk_x vgate] $vgate_y
+hwire m2 [dict get $trunk_x vgate] $mar_tap $vgate_y $line_w
+via via1 $mar_tap $vgate_y
+vwire m1 $mar_tap [dict get $mar_cell gate_y] $vgate_y 0.26
+
+# replica_source: R1 down onto the top of the isolated p-well's ring
+set r1_x [lindex [dict get $heads R1] 0]
+stack $r1_x [expr {$res_y + 1.2}] {via1 via2}
+stack $r1_x $wy2 {mcon via1 via2}
+vwire m3 $r1_x $wy2 [expr {$res_y + 1.2}] $trunk_w
+
+# replica_junction: R2 over the band's foot and down the right edge to MAR
+set junction_x [on_cut_grid [dict get $mar_cell right]]
+set r2_x [lindex [dict get $heads R2] 0]
+set junction_y [expr {$res_y + 2.6}]
+stack $r2_x [expr {$res_y + 1.2}] {via1 via2}
+path m3 $trunk_w [list $r2_x [expr {$res_y + 1.2}] $r2_x $junction_y \
+    $junction_x $junction_y $junction_x [expr {[dict get $mar_cell y1] + 0.4}]]
+stack $junction_x [expr {[dict get $mar_cell y1] + 0.4}] {via1 via2}
+
+# clamp: R4 down the right edge, then left under the deep n-well to MCL
+set clamp_x [expr {$junction_x - 0.8}]
+set r4_x [lindex [dict get $heads R4] 0]
+set clamp_high [expr {$res_y + 1.9}]
+set clamp_low  10.45
+stack $r4_x [expr {$res_y + 1.2}] {via1 via2}
+path m3 $trunk_w [list $r4_x [expr {$res_y + 1.2}] $r4_x $clamp_high \
+    $clamp_x $clamp_high $clamp_x $clamp_low $mcl_via $clamp_low]
+via via2 $mcl_via $clamp_low
+via via1 $mcl_via $mcl_clamp
+vwire m2 $mcl_via $mcl_clamp $clamp_low 0.4
+
+# lowered: R5's first head to the MSW drain
+set lowered_y [expr {$res_y + 1.2}]
+set r5_x [lindex [dict get $heads R5] 0]
+set msw_drain [dict get $msw_cell right]
+stack $r5_x $lowered_y {via1 via2}
+stack $msw_drain 12.7 {via1 via2}
+path m3 $trunk_w [list $msw_drain 12.7 $msw_drain $lowered_y $r5_x $lowered_y]
+
+# vdd from the left edge to the deep n-well ring
+hwire m2 0.0 $ring_left [dict get [lindex $p_line 1] vdd] $line_w
+
+# ------------------------------------------------------------------------------
+# Top cell and labels
+# ------------------------------------------------------------------------------
+
+flatten gurna_bias
+load gurna_bias
+
+pin vdd       m2 0.2 [dict get [lindex $p_line 1] vdd] 1
+pin vss       m2 0.2 $n_line(vss)   2
+pin ibias     m2 0.2 $n_line(ibias) 3
+pin inb       m2 [dict get $trunk_x inb]    0.2 4
+pin vgate     m2 [dict get $trunk_x vgate]  0.2 5
+pin vsinkb    m2 [dict get $trunk_x vsinkb] 0.2 6
+pin vcm       m2 [dict get $trunk_x vcm]    0.2 7
+pin itail     m2 [dict get $trunk_x itail]  0.2 8
+pin low_range m2 0.2 $range_y 9
+
+pin vbp              m2 [dict get $trunk_x vbp] $n_line(vbp)
+pin replica_source   m1 [dict get $mfr_cell right] $row_y1
+pin replica_junction m3 $junction_x [expr {$junction_y - 1.0}]
+pin clamp            m3 $clamp_x [expr {$clamp_low + 1.0}]
+pin lowered          m3 $msw_drain [expr {$lowered_y - 1.0}]
+
+select top cell
+puts "gurna_bias: [magic::i2u [box width]] x [magic::i2u [box height]] um"
+
+save gurna_bias
+gds write gurna_bias
+quit -noprompt
