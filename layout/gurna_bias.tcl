@@ -28,9 +28,11 @@ set mcl_l         8.0
 set msw_w         1.0
 set msw_l         0.5
 
-# Resistors in run order, left to right: length, runs. R1 to R4 are drawn
+# Resistors: length and runs. R1, R4 and R2 are stacked in one column of six
+# runs, bottom up, and R3 and R5 follow it to the right. R1 to R4 are drawn
 # 0.35 um wide at the resistance of the earlier 0.69 um devices.
-set resistors     {R5 {1850 48} R3 {148.7 4} R2 {77.2 4} R4 {75.3 4} R1 {45 2}}
+set resistors     {R1 {45 6} R4 {75.3 6} R2 {77.2 6} R3 {148.7 4} R5 {1850 48}}
+set stack         {R1 R4 R2}
 
 # ------------------------------------------------------------------------------
 # Drawing rules of this script
@@ -119,13 +121,12 @@ proc extent {types} {
 }
 
 # One generator call into a cell of its own, drawn about that cell's origin.
-# Returns the diffusion (or resistor poly) and the poly contact, in the cell.
+# Returns the diffusion and the poly contact, in the cell.
 proc device {name generator parameters} {
     load gurna_bias_$name -silent
     box values 0 0 0 0
     sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $parameters]
-    set shape [dict create diff [extent ndiff,ndiffc,pdiff,pdiffc,nfet,pfet] \
-        pc [extent pc] poly [extent poly,xhrpoly,ppres]]
+    set shape [dict create diff [extent ndiff,ndiffc,pdiff,pdiffc,nfet,pfet] pc [extent pc]]
     load gurna_bias_draft -silent
     return $shape
 }
@@ -169,12 +170,19 @@ proc bridge {cell side gate_y} {
     rect m1 [expr {$x - 0.115}] [expr {[dict get $cell y2] - 0.3}] [expr {$x + 0.115}] [expr {$gate_y + 0.115}]
 }
 
-# drain column joined to the gate contact above it
+# drain column joined to the gate contact beside its end
 proc diode {cell side} {
     set x [dict get $cell $side]
+    set gate_y [dict get $cell gate_y]
     set edge [expr {$side eq "left" ? [dict get $cell gate_x1] + 0.2 : [dict get $cell gate_x2] - 0.2}]
-    rect m1 [expr {$x - 0.115 * ($side eq "left" ? 1 : -1)}] [expr {[dict get $cell y2] - 0.3}] \
-        $edge [expr {[dict get $cell gate_y] + 0.115}]
+    if {$gate_y > [dict get $cell y2]} {
+        set y1 [expr {[dict get $cell y2] - 0.3}]
+        set y2 [expr {$gate_y + 0.115}]
+    } else {
+        set y1 [expr {$gate_y - 0.115}]
+        set y2 [expr {[dict get $cell y1] + 0.3}]
+    }
+    rect m1 [expr {$x - 0.115 * ($side eq "left" ? 1 : -1)}] $y1 $edge $y2
 }
 
 proc pring {x1 y1 x2 y2} {
@@ -204,9 +212,9 @@ set p_bottom  [device p_bottom  sky130_fd_pr__pfet_01v8 [mos $p_finger_w $mirror
 set pd_top    [device pd_top    sky130_fd_pr__pfet_01v8 [mos $p_finger_w $dummy_l 1 0]]
 set pd_bottom [device pd_bottom sky130_fd_pr__pfet_01v8 [mos $p_finger_w $dummy_l 0 1]]
 set mfr       [device mfr       sky130_fd_pr__nfet_01v8 [mos $mfr_w $mfr_l 1 0]]
-set mar       [device mar       sky130_fd_pr__nfet_01v8 [mos $mar_w $mar_l 1 0]]
+set mar       [device mar       sky130_fd_pr__nfet_01v8 [mos $mar_w $mar_l 0 1]]
 set mcl       [device mcl       sky130_fd_pr__nfet_01v8 [mos $mcl_w $mcl_l 1 0]]
-set msw       [device msw       sky130_fd_pr__nfet_01v8 [mos $msw_w $msw_l 1 0]]
+set msw       [device msw       sky130_fd_pr__nfet_01v8 [mos $msw_w $msw_l 0 1]]
 
 # The generator's l is per run. Its end contacts take 2.08 um from each end
 # run and every turn adds 0.13 um, so l is set for the extracted length to
@@ -226,25 +234,20 @@ load gurna_bias_draft -silent
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# From the bottom: the port stubs, the nfet row with the clamp and the pair
-# replica at its right, the pfet rail in deep n-well with the follower
-# replica's isolated p-well at its right end, and the resistors on top. The
-# switch MSW sits left of the deep n-well, under the end of R5.
+# From the bottom: the port stubs, the nfet row, the pfet rail in deep n-well
+# with the follower replica's isolated p-well at its left end, and the
+# resistors on top. MAR and MCL stand in a column left of the deep n-well,
+# and MSW right of it, under the far end of R5.
 
-set cell_w        55.0
 set n_y           5.90
-set dnw_x2        53.80
 set dnw_y1        11.10
 set res_y         27.60
-set ring_x2       [expr {$cell_w - $ring_inset}]
+set res_x0        1.10
+set column_x1     0.80
 
 proc width_of {shape} {
     lassign [dict get $shape diff] x1 y1 x2 y2
     return [expr {$x2 - $x1}]
-}
-proc height_of {shape} {
-    lassign [dict get $shape diff] x1 y1 x2 y2
-    return [expr {$y2 - $y1}]
 }
 
 set n_pitch  [expr {[width_of $n_unit] + $island_gap}]
@@ -254,11 +257,14 @@ set p_step   [expr {([width_of $p_top] + [width_of $pd_top]) / 2.0 + $island_gap
 set p_span   [expr {2 * [width_of $pd_top] + 4 * [width_of $p_top] + 5 * $island_gap}]
 
 # isolated p-well of MFR, ring centre lines 0.6 um off its diffusion
-set window_w [expr {[width_of $mfr] + 1.2 + 0.17 + 0.6}]
-set dnw_x1   [expr {$dnw_x2 - 1.05 - $window_w - 0.7 - $p_span - 0.8}]
-set p_x0     [expr {$dnw_x1 + 0.8}]
-set window_x1 [expr {$p_x0 + $p_span + 0.7}]
+set window_w  [expr {[width_of $mfr] + 1.2 + 0.17 + 0.6}]
+set dnw_x1    [expr {$column_x1 + [width_of $mar] + 0.82}]
+set window_x1 [expr {$dnw_x1 + 1.05}]
 set window_x2 [expr {$window_x1 + $window_w}]
+set p_x0      [expr {$window_x2 + 0.7}]
+set dnw_x2    [expr {$p_x0 + $p_span + 0.8}]
+set msw_x     [expr {$dnw_x2 + 0.8 + [width_of $msw] / 2.0}]
+set ring_x2   [expr {$msw_x + [width_of $msw] / 2.0 + 0.5}]
 
 # pfet rows: the lower two have their gate contacts above, the top row below,
 # sharing the contacts of the middle row
@@ -267,12 +273,24 @@ set row_y1   [expr {$row_y0 + $p_finger_w + 0.9}]
 set row_y2   [expr {$row_y1 + $p_finger_w + 0.64}]
 set dnw_y2   [expr {$row_y2 + $p_finger_w / 2.0 + 0.7}]
 
+# Run centres: the stack takes runs 0 to 5, R3 runs 6 to 9, R5 the rest.
+proc run_x {index} {
+    global res_x0 res_pitch
+    return [expr {$res_x0 + $index * $res_pitch}]
+}
+set vcm_x [run_x 10]
+
+# metal3 trunks: outputs down to the bottom ports, vbp to the nfet row
+set port_y  0.80
+set trunk_x [dict create inb [expr {$vcm_x - 0.8}] vcm $vcm_x vgate 12.0 vbp 20.0 itail 30.0 vsinkb 36.0]
+
 # ------------------------------------------------------------------------------
 # Nfet mirror MB0, MB1, MB2
 # ------------------------------------------------------------------------------
-# A B C B A: MB0 (A) and MB1 (B) are mirror images about MB2 (C). Sources are
-# outside in the left half and inside in the right, so each pair of fingers
-# is a mirror image too. Lines over the row, bottom up: vss, itail, vbp, ibias.
+# A B C B A: MB0 (A) and MB1 (B) are mirror images about MB2 (C). Every
+# finger but C has its source on the side away from the centre, so the two
+# halves mirror each other. Lines over the row, bottom up: vss, itail, vbp,
+# ibias.
 
 array set n_line [list vss [expr {$n_y - 3.0}] itail [expr {$n_y - 1.0}] \
     vbp [expr {$n_y + 1.0}] ibias [expr {$n_y + 3.0}]]
@@ -322,9 +340,9 @@ foreach net {vss itail vbp ibias} {
 # ------------------------------------------------------------------------------
 # Pfet rail MP0 to MP4
 # ------------------------------------------------------------------------------
-# E D C B over A A A A over B C D E: MP0 (A) fills the middle row, and MP1 to
-# MP4 (B to E) each have one finger in the top row and its mirror image about
-# the centre in the bottom row. Lines over the top and bottom rows carry vdd
+# B C D E over A A A A over E D C B: MP0 (A) fills the middle row, and MP1 to
+# MP4 (B to E) each have one finger in the top row and its image through the
+# centre in the bottom row. Lines over the top and bottom rows carry vdd
 # and the four outputs; the middle row carries vbp (lowest) and vdd.
 
 set p_outputs {vcm vsinkb vgate inb vdd}
@@ -349,21 +367,19 @@ foreach row $p_rows spec $p_cells {
 set p_line {}
 foreach y [list $row_y0 $row_y2] {
     set lines {}
-    foreach net $p_outputs offset {-1.6 -0.8 0.0 0.8 1.6} {
-        dict set lines $net [expr {$y + $offset}]
+    foreach net $p_outputs k {-2 -1 0 1 2} {
+        dict set lines $net [expr {$y + $k * $line_pitch}]
     }
     lappend p_line $lines
 }
 set p_line [list [lindex $p_line 0] \
-    [dict create vbp [expr {$row_y1 - 0.8}] vdd [expr {$row_y1 + 0.8}]] [lindex $p_line 1]]
+    [dict create vbp [expr {$row_y1 - $line_pitch}] vdd [expr {$row_y1 + $line_pitch}]] [lindex $p_line 1]]
 
 set shared_y [dict get [lindex $p_fingers 1 0] gate_y]
 if {abs($shared_y - [dict get [lindex $p_fingers 2 0] gate_y]) > 0.001} {
     error "middle and top rows do not share their gate contacts"
 }
 
-set p_x1 [dict get [lindex $p_fingers 0 0] gate_x1]
-set p_x2 [dict get [lindex $p_fingers 0 end] gate_x2]
 foreach r {0 1 2} {
     set lines [lindex $p_line $r]
     foreach finger [lindex $p_fingers $r] device [lindex $p_rows $r] c {0 1 2 3} {
@@ -388,7 +404,12 @@ foreach r {0 1 2} {
     }
 
     dict for {net y} $lines {
-        set x1 [expr {$net eq "vdd" ? $dnw_x1 - 0.03 : [dict get [lindex $p_fingers $r 0] left]}]
+        set x1 [dict get [lindex $p_fingers $r 0] left]
+        if {$net eq "vdd"} {
+            set x1 [expr {$dnw_x1 - 0.03}]
+        } elseif {[dict exists $trunk_x $net]} {
+            set x1 [expr {min($x1, [dict get $trunk_x $net] - 0.2)}]
+        }
         set x2 [dict get [lindex [expr {$net eq "vdd" ? $p_dummies : $p_fingers}] $r end] right]
         hwire m2 $x1 $x2 $y $line_w
     }
@@ -410,8 +431,7 @@ box values [on_grid $dnw_x1]um [on_grid $dnw_y1]um [on_grid $dnw_x2]um [on_grid 
 sky130::deep_nwell_draw
 rect nwell [expr {$dnw_x1 - 0.4}] [expr {$dnw_y1 - 0.4}] [expr {$dnw_x2 + 0.4}] [expr {$dnw_y2 + 0.4}]
 
-set mfr_x [expr {($window_x1 + $window_x2) / 2.0}]
-set mfr_cell [put mfr $mfr $mfr_x $row_y1]
+set mfr_cell [put mfr $mfr [expr {($window_x1 + $window_x2) / 2.0}] $row_y1]
 set mfr_ring [list [expr {[dict get $mfr_cell x1] - 0.6}] [expr {[dict get $mfr_cell y1] - 0.6}] \
     [expr {[dict get $mfr_cell x2] + 0.6}] [expr {[dict get $mfr_cell gate_y] + 0.5}]]
 lassign $mfr_ring wx1 wy1 wx2 wy2
@@ -426,74 +446,93 @@ foreach lines $p_line {
     stack $ring_left [dict get $lines vdd] {mcon via1}
 }
 
-# MFR: drain and gate to inb, source and body to the ring
-set mfr_gate [dict get $mfr_cell gate_y]
-diode $mfr_cell left
-hwire li [dict get $mfr_cell right] $wx2 $row_y1 0.17
+# MFR: drain and gate to inb on the right, source and body to the ring
+diode $mfr_cell right
+hwire li $wx1 [dict get $mfr_cell left] $row_y1 0.17
 
 # ------------------------------------------------------------------------------
-# Clamp MCL, pair replica MAR and range switch MSW
+# Pair replica MAR, clamp MCL and range switch MSW
 # ------------------------------------------------------------------------------
-# MCL is turned a quarter so that its 8 um gate stands beside the nfet row,
+# MAR keeps the pair's orientation, with its gate contact below. MCL is
+# turned a quarter so that its 8 um gate stands in the column above MAR,
 # with its gate contact on the right, clamp at the top and vcm at the bottom.
-# MAR keeps the pair's orientation.
+
+set vgate_y 11.0
+set mar_cell [put mar $mar [expr {$column_x1 + [width_of $mar] / 2.0}] \
+    [expr {$vgate_y + 0.32 + $mar_w / 2.0}]]
+diode $mar_cell left
+set vgate_y [dict get $mar_cell gate_y]
 
 lassign [dict get $mcl diff] dx1 dy1 dx2 dy2
 lassign [dict get $mcl pc] px1 py1 px2 py2
-set mcl_x [expr {$n_x2 + 0.7 + ($dy2 - $dy1) / 2.0}]
-set mcl_ox [on_grid [expr {$mcl_x - ($dy1 + $dy2) / 2.0}]]
-set mcl_oy [on_grid [expr {$n_y + ($dx1 + $dx2) / 2.0}]]
+set mcl_y  [expr {[dict get $mar_cell y2] + 0.62 + ($dx2 - $dx1) / 2.0}]
+set mcl_ox [on_grid [expr {$column_x1 - $dy1}]]
+set mcl_oy [on_grid [expr {$mcl_y + ($dx1 + $dx2) / 2.0}]]
 place mcl $mcl_ox $mcl_oy 90
 set mcl_clamp [expr {$mcl_oy - $dx1 - 0.145}]
 set mcl_vcm   [expr {$mcl_oy - $dx2 + 0.145}]
 set mcl_strip [expr {$mcl_ox + $py2 + 0.03}]
+set mcl_tap   [expr {$column_x1 + 0.2}]
+stack $mcl_tap $mcl_vcm {via1 via2}
+rect m1 [expr {$mcl_tap - 0.19}] [expr {$mcl_vcm - 0.19}] $mcl_strip [expr {$mcl_oy - $px2 + 0.3}]
 
-set mar_cell [put mar $mar [expr {$ring_x2 - 0.7 - [width_of $mar] / 2.0}] [expr {$n_y + 1.1}]]
-diode $mar_cell left
-
-set msw_cell [put msw $msw 4.0 12.7]
-rect m1 $ring_inset [expr {12.7 - 0.115}] [dict get $msw_cell left] [expr {12.7 + 0.115}]
-via mcon $ring_inset 12.7
-set range_y 14.1
-vwire m1 4.0 [dict get $msw_cell gate_y] [expr {$range_y + 0.19}] 0.26
-via via1 4.0 $range_y
-hwire m2 0.0 4.0 $range_y $line_w
+set msw_cell [put msw $msw $msw_x 25.0]
+rect m1 [dict get $msw_cell right] [expr {25.0 - 0.115}] $ring_x2 [expr {25.0 + 0.115}]
+via mcon $ring_x2 25.0
+set range_tap [expr {[dict get $msw_cell gate_y] - 0.3}]
+vwire m1 $msw_x $range_tap [dict get $msw_cell gate_y] 0.26
+stack $msw_x $range_tap {via1 via2}
 
 # ------------------------------------------------------------------------------
 # Resistors
 # ------------------------------------------------------------------------------
-# All runs at one pitch, R5 from the left. Every head gets an mcon strip and a
-# metal1 pad; the vss heads drop to a metal2 line below the band.
+# Every head gets an mcon strip and a metal1 pad; vss heads reach a metal2
+# line below the band, those of the upper stack through metal2 over it.
 
-set res_x0   1.10
-set vss_y    [expr {$res_y - 0.55}]
-set heads {}
-set j 0
+set vss_y  [expr {$res_y - 0.55}]
+set heads  {}
+set bottom $res_y
+set index  0
 foreach {name spec} $resistors {
     set snake [dict get $snakes $name]
-    set runs [dict get $snake runs]
-    set run [dict get $snake run]
-    set x_first [expr {$res_x0 + $j * $res_pitch}]
-    set x_last  [expr {$x_first + ($runs - 1) * $res_pitch}]
-    place [string tolower $name] [expr {($x_first + $x_last) / 2.0}] [expr {$res_y + $run / 2.0}]
+    set runs  [dict get $snake runs]
+    set run   [dict get $snake run]
+    set first [expr {$name in $stack ? 0 : $index}]
+    set y     [expr {$name in $stack ? $bottom : $res_y}]
+    set x_first [run_x $first]
+    set x_last  [run_x [expr {$first + $runs - 1}]]
+    place [string tolower $name] [expr {($x_first + $x_last) / 2.0}] [expr {$y + $run / 2.0}]
     foreach x [list $x_first $x_last] {
-        rect mcon [expr {$x - 0.085}] [expr {$res_y + 0.08}] [expr {$x + 0.085}] [expr {$res_y + 2.08}]
-        rect m1 [expr {$x - 0.145}] [expr {$res_y + 0.02}] [expr {$x + 0.145}] [expr {$res_y + 2.14}]
+        rect mcon [expr {$x - 0.085}] [expr {$y + 0.08}] [expr {$x + 0.085}] [expr {$y + 2.08}]
+        rect m1 [expr {$x - 0.145}] [expr {$y + 0.02}] [expr {$x + 0.145}] [expr {$y + 2.14}]
     }
-    dict set heads $name [list $x_first $x_last]
-    incr j $runs
+    dict set heads $name [list $x_first $x_last [expr {$y + 1.2}]]
+    if {$name in $stack} {
+        set bottom [expr {$y + $run + 1.0}]
+        set index [expr {max($index, $runs)}]
+    } else {
+        incr index $runs
+    }
 }
 set res_top 0.0
 dict for {name snake} $snakes {
     set res_top [expr {max($res_top, $res_y + [dict get $snake run])}]
 }
 
-foreach name {R3 R2 R4 R1} {
-    set x [lindex [dict get $heads $name] 1]
+# vss ends: R1 and R3 drop on metal1, R4 and R2 come down on metal2
+foreach name {R1 R3} side {0 0} {
+    set x [lindex [dict get $heads $name] $side]
     vwire m1 $x $vss_y [expr {$res_y + 0.3}] 0.29
     via via1 $x $vss_y
 }
-hwire m2 [lindex [dict get $heads R3] 1] $ring_x2 $vss_y $line_w
+foreach name {R4 R2} drop [list [run_x 4] [run_x 3]] {
+    lassign [dict get $heads $name] x_first x_last y
+    hwire m1 $drop $x_last $y 0.29
+    via via1 $drop $y
+    vwire m2 $drop $vss_y $y $line_w
+}
+hwire m2 $ring_inset $ring_x2 $vss_y $line_w
+stack $ring_inset $vss_y {mcon via1}
 stack $ring_x2 $vss_y {mcon via1}
 
 # ------------------------------------------------------------------------------
@@ -509,94 +548,86 @@ stack $ring_inset [expr {$n_y - 3.0}] {mcon via1}
 # ------------------------------------------------------------------------------
 # Vertical metal3 trunks carry the outputs from both outer pfet rows down to
 # the ports on the bottom edge. vbp drops to the nfet row, vcm also rises to
-# R5 and R3.
+# R3 and R5.
 
-set port_y 0.80
-set trunk_x [dict create itail 30.0 vsinkb 36.0 vcm 40.94 vgate 44.0 inb 46.0 vbp 20.0]
-set rail_top [dict create vcm [expr {$res_y + 1.0}] vgate $row_y2 inb $row_y2 vsinkb $row_y2 \
-    vbp $row_y1 itail [expr {$n_y - 1.0}]]
+set rail_top [dict create vcm [expr {$res_y + 1.2}] vbp [dict get [lindex $p_line 1] vbp] \
+    itail $n_line(itail)]
 dict for {net x} $trunk_x {
     if {$net eq "vbp"} {
         set bottom $n_line(vbp)
         via via2 $x $n_line(vbp)
-        via via2 $x [dict get [lindex $p_line 1] vbp]
     } else {
         set bottom $port_y
         via via2 $x $port_y
         vwire m2 $x 0.0 $port_y $line_w
     }
-    if {$net eq "itail"} {via via2 $x $n_line(itail)}
-    foreach r {0 2} {
+    foreach r {0 1 2} {
         if {[dict exists [lindex $p_line $r] $net]} {
             via via2 $x [dict get [lindex $p_line $r] $net]
         }
     }
-    set top [expr {$net eq "vbp" ? [dict get [lindex $p_line 1] vbp] : \
-        ($net eq "itail" ? $n_line(itail) : ($net eq "vcm" ? [dict get $rail_top vcm] : \
-        [dict get [lindex $p_line 2] $net]))}]
+    if {$net eq "itail"} {via via2 $x $n_line(itail)}
+    set top [expr {[dict exists $rail_top $net] ? [dict get $rail_top $net] : \
+        [dict get [lindex $p_line 2] $net]}]
     vwire m3 $x $bottom $top $trunk_w
 }
 
-# vcm: R5 and R3 joined at their heads, and the clamp's drain below the row
-set vcm_x [dict get $trunk_x vcm]
-hwire m1 [lindex [dict get $heads R5] 1] [lindex [dict get $heads R3] 0] [expr {$res_y + 1.0}] 0.3
-stack $vcm_x [expr {$res_y + 1.0}] {via1 via2}
-set vcm_y 1.55
+# vcm: R3 and R5 joined at their heads, and down the column to MCL
+set r3_last [lindex [dict get $heads R3] 1]
+hwire m1 $r3_last $vcm_x [expr {$res_y + 1.2}] 0.3
+stack $vcm_x [expr {$res_y + 1.2}] {via1 via2}
+set vcm_y 10.4
 via via2 $vcm_x $vcm_y
-set mcl_via [expr {$mcl_ox + ($dy1 + $dy2) / 2.0}]
-hwire m2 $vcm_x $mcl_via $vcm_y $line_w
-via via1 $mcl_via $mcl_vcm
-rect m1 [expr {$mcl_via - 0.19}] [expr {$mcl_vcm - 0.19}] $mcl_strip [expr {$mcl_oy - $px2 + 0.3}]
-vwire m2 $mcl_via $vcm_y $mcl_vcm 0.4
+hwire m2 $mcl_tap $vcm_x $vcm_y $line_w
+via via2 $mcl_tap $vcm_y
+vwire m3 $mcl_tap $vcm_y $mcl_vcm $trunk_w
+
+# vgate along the foot of the deep n-well to the MAR gate
+set vgate_x [dict get $trunk_x vgate]
+set mar_tap [expr {([dict get $mar_cell gate_x1] + [dict get $mar_cell gate_x2]) / 2.0}]
+via via2 $vgate_x $vgate_y
+hwire m2 $mar_tap $vgate_x $vgate_y $line_w
+via via1 $mar_tap $vgate_y
 
 # inb into the isolated p-well to the MFR drain
 set inb_y 17.0
-set mfr_drain [dict get $mfr_cell left]
+set mfr_drain [dict get $mfr_cell right]
 path m3 $trunk_w [list [dict get $trunk_x inb] $inb_y $mfr_drain $inb_y]
 stack $mfr_drain $inb_y {via1 via2}
 
-# vgate over the nfet row's top to the MAR gate
-set vgate_y 10.95
-set mar_tap [expr {([dict get $mar_cell gate_x1] + [dict get $mar_cell gate_x2]) / 2.0}]
-via via2 [dict get $trunk_x vgate] $vgate_y
-hwire m2 [dict get $trunk_x vgate] $mar_tap $vgate_y $line_w
-via via1 $mar_tap $vgate_y
-vwire m1 $mar_tap [dict get $mar_cell gate_y] $vgate_y 0.26
-
 # replica_source: R1 down onto the top of the isolated p-well's ring
-set r1_x [lindex [dict get $heads R1] 0]
-stack $r1_x [expr {$res_y + 1.2}] {via1 via2}
+lassign [dict get $heads R1] x_first r1_x y
+stack $r1_x $y {via1 via2}
 stack $r1_x $wy2 {mcon via1 via2}
-vwire m3 $r1_x $wy2 [expr {$res_y + 1.2}] $trunk_w
+vwire m3 $r1_x $wy2 $y $trunk_w
 
-# replica_junction: R2 over the band's foot and down the right edge to MAR
-set junction_x [on_cut_grid [dict get $mar_cell right]]
-set r2_x [lindex [dict get $heads R2] 0]
-set junction_y [expr {$res_y + 2.6}]
-stack $r2_x [expr {$res_y + 1.2}] {via1 via2}
-path m3 $trunk_w [list $r2_x [expr {$res_y + 1.2}] $r2_x $junction_y \
-    $junction_x $junction_y $junction_x [expr {[dict get $mar_cell y1] + 0.4}]]
-stack $junction_x [expr {[dict get $mar_cell y1] + 0.4}] {via1 via2}
+# clamp: R4 down the column onto the top of MCL
+lassign [dict get $heads R4] clamp_x x_last y
+stack $clamp_x $y {via1 via2}
+path m3 $trunk_w [list $clamp_x $y $clamp_x $mcl_clamp]
+stack $clamp_x $mcl_clamp {via1 via2}
 
-# clamp: R4 down the right edge, then left under the deep n-well to MCL
-set clamp_x [expr {$junction_x - 0.8}]
-set r4_x [lindex [dict get $heads R4] 0]
-set clamp_high [expr {$res_y + 1.9}]
-set clamp_low  10.45
-stack $r4_x [expr {$res_y + 1.2}] {via1 via2}
-path m3 $trunk_w [list $r4_x [expr {$res_y + 1.2}] $r4_x $clamp_high \
-    $clamp_x $clamp_high $clamp_x $clamp_low $mcl_via $clamp_low]
-via via2 $mcl_via $clamp_low
-via via1 $mcl_via $mcl_clamp
-vwire m2 $mcl_via $mcl_clamp $clamp_low 0.4
+# replica_junction: R2 down beside the clamp to the MAR source
+lassign [dict get $heads R2] x_first x_last y
+set junction_x  [expr {$x_first + $res_pitch}]
+set mar_source  [dict get $mar_cell right]
+set junction_y  [expr {([dict get $mar_cell y1] + [dict get $mar_cell y2]) / 2.0}]
+stack $x_first $y {via1 via2}
+path m3 $trunk_w [list $x_first $y $junction_x $y $junction_x $junction_y $mar_source $junction_y]
+stack $mar_source $junction_y {via1 via2}
 
-# lowered: R5's first head to the MSW drain
-set lowered_y [expr {$res_y + 1.2}]
-set r5_x [lindex [dict get $heads R5] 0]
-set msw_drain [dict get $msw_cell right]
-stack $r5_x $lowered_y {via1 via2}
-stack $msw_drain 12.7 {via1 via2}
-path m3 $trunk_w [list $msw_drain 12.7 $msw_drain $lowered_y $r5_x $lowered_y]
+# lowered: R5's far head to the MSW drain
+lassign [dict get $heads R5] x_first r5_x y
+set msw_drain [dict get $msw_cell left]
+stack $r5_x $y {via1 via2}
+path m3 $trunk_w [list $r5_x $y $msw_drain $y $msw_drain 25.0]
+stack $msw_drain 25.0 {via1 via2}
+
+# low_range from the left edge under the nfet row, up the right side to MSW
+set range_y 1.55
+hwire m2 0.0 $msw_x $range_y $line_w
+via via2 $msw_x $range_y
+vwire m3 $msw_x $range_y $range_tap $trunk_w
 
 # vdd from the left edge to the deep n-well ring
 hwire m2 0.0 $ring_left [dict get [lindex $p_line 1] vdd] $line_w
@@ -619,10 +650,10 @@ pin itail     m2 [dict get $trunk_x itail]  0.2 8
 pin low_range m2 0.2 $range_y 9
 
 pin vbp              m2 [dict get $trunk_x vbp] $n_line(vbp)
-pin replica_source   m1 [dict get $mfr_cell right] $row_y1
-pin replica_junction m3 $junction_x [expr {$junction_y - 1.0}]
-pin clamp            m3 $clamp_x [expr {$clamp_low + 1.0}]
-pin lowered          m3 $msw_drain [expr {$lowered_y - 1.0}]
+pin replica_source   m3 $r1_x [expr {$wy2 + 1.0}]
+pin replica_junction m3 $junction_x [expr {$junction_y + 2.0}]
+pin clamp            m3 $clamp_x [expr {$mcl_clamp + 1.0}]
+pin lowered          m3 $msw_drain 26.0
 
 select top cell
 puts "gurna_bias: [magic::i2u [box width]] x [magic::i2u [box height]] um"
