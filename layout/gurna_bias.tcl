@@ -649,7 +649,7 @@ pin vcm       m2 [dict get $trunk_x vcm]    0.2 7
 pin itail     m2 [dict get $trunk_x itail]  0.2 8
 pin low_range m2 0.2 $range_y 9
 
-pin vbp              m2 [dict get $trunk_x vbp] $n_line(vbp)
+pin vbp              m2 [expr {[dict get $trunk_x vbp] + 1.0}] $n_line(vbp)
 pin replica_source   m3 $r1_x [expr {$wy2 + 1.0}]
 pin replica_junction m3 $junction_x [expr {$junction_y + 2.0}]
 pin clamp            m3 $clamp_x [expr {$mcl_clamp + 1.0}]
