@@ -12,6 +12,8 @@ XSCHEM   ?= xschem
 BUILD    := build
 CELLS    := gurna_core gurna_cmfb gurna_range gurna_bias
 DRAWN    := gurna_core gurna_cmfb gurna_range
+TILE     := gurna_lna_open
+ROUTES   := $(BUILD)/layout/gurna_lna_routes.spice
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
@@ -72,7 +74,7 @@ $(BUILD)/model/gurna_lna.osdi: model/gurna_lna.va
 # Layout
 # ------------------------------------------------------------------------------
 
-layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/$(TILE).gds $(BUILD)/tile/$(TILE).spice $(ROUTES)
 
 # Each script draws its cell in the current folder and writes CELL.mag and
 # CELL.gds; a run that leaves no GDS fails with its log named.
@@ -82,9 +84,31 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	cd $(@D) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
 	test -s $@ || { echo "layout of $* was not written, see $(@D)/$*.log" >&2; exit 1; }
 
-# Pictures of the drawn cells for the datasheet; the committed PNGs are its output
+# The tile places the drawn cells from their .mag files in the same folder.
+$(BUILD)/layout/$(TILE).gds: $(DRAWN:%=$(BUILD)/layout/%.gds)
+
+# Schematic of the tile for its LVS: the leaf netlists and the open channel
+# without its route capacitors
+$(BUILD)/tile/$(TILE).spice: spice/gurna_lna.spice $(CELLS:%=$(BUILD)/xschem/%.spice)
+	@mkdir -p $(@D)
+	sed '/^\.end$$/d' $(CELLS:%=$(BUILD)/xschem/%.spice) > $@.tmp
+	sed -n '/^\.subckt $(TILE) /,/^\.ends $(TILE)/p' $< | grep -v '^xroutes ' >> $@.tmp
+	grep -q '^\.ends $(TILE)' $@.tmp || { echo "spice/gurna_lna.spice has no $(TILE)" >&2; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+# Route capacitances: the tile extracted by cell, whose top-level nets are the
+# routes, written as one subcircuit of capacitors for spice/gurna_lna.spice
+$(ROUTES): $(BUILD)/layout/$(TILE).gds layout/routes.tcl gurna/routes.py
+	@mkdir -p $(BUILD)/routes
+	rm -f $(BUILD)/routes/$(TILE).spice
+	cd $(BUILD)/routes && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/routes.tcl) < /dev/null > routes.log 2>&1
+	test -s $(BUILD)/routes/$(TILE).spice || { echo "the tile was not extracted, see $(BUILD)/routes/routes.log" >&2; exit 1; }
+	$(PYTHON) -m gurna.routes $(BUILD)/routes/$(TILE).spice --out $@
+
+# Pictures of the drawn cells and the tile for the datasheet; the committed
+# PNGs are its output
 plots: layout
-	for cell in $(DRAWN); do \
+	for cell in $(DRAWN) $(TILE); do \
 	  $(KLAYOUT_PYTHON) layout/plot.py $(BUILD)/layout/$$cell.gds doc/layout_$$cell.png || exit 1; \
 	done
 
@@ -93,11 +117,11 @@ plots: layout
 # ------------------------------------------------------------------------------
 
 # Levels bench: thresholds, node levels and margins at every corner
-levels: netlists $(PACKAGES)
+levels: netlists $(ROUTES) $(PACKAGES)
 	$(PYTHON) -m gurna.levels
 
 # Noise split, single devices, constant reference and vcm sweep
-review: netlists $(PACKAGES)
+review: netlists $(ROUTES) $(PACKAGES)
 	$(PYTHON) -m gurna.review
 
 # Crossings of the ranges, outside CI: levels, then the shortest benches
