@@ -18,11 +18,12 @@ import numpy as np
 from scipy.optimize import curve_fit, minimize_scalar
 
 from gurna import hd2, levels
+from gurna import routes as routes_module
 
 ROOT    = Path(__file__).resolve().parents[1]
 OSDI    = Path("build/model/gurna_lna.osdi")
 BLOCKS  = Path("benches/model")
-CHANNEL = Path("spice/gurna_lna.spice")
+ROUTES  = Path("build/layout/gurna_lna_routes.spice")
 
 # fit bands
 NOISE_BAND  = (0.3e6, 30e6)
@@ -411,15 +412,27 @@ def run(folder, name, text):
 # Block runs and fit
 # ------------------------------------------------------------------------------
 
-def wire_load(netlist=ROOT / CHANNEL, nodes=("outp", "outn")):
-    """Estimated wire capacitance of each output in the top level, in F."""
+def wire_load(routes=ROOT / ROUTES, nodes=("outp", "outn")):
+    """Route capacitance on each output as the differential signal sees it, in F:
+    each capacitor from the output once, the one between the outputs twice."""
+    try:
+        text = Path(routes).read_text()
+    except OSError:
+        raise ModelError(f"{routes} is missing; run make layout") from None
     found = {}
-    for line in Path(netlist).read_text().splitlines():
-        match = re.match(r"^cw_(\w+)\s+(\w+)\s+(\w+)\s+(\S+)\s*$", line)
-        if match and match[2] in nodes:
-            found[match[2]] = float(match[4].lower().replace("f", "e-15"))
+    for line in text.splitlines():
+        match = re.match(r"^c\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", line, re.I)
+        if not match or not {match[1], match[2]} & set(nodes):
+            continue
+        try:
+            value = routes_module.farads(match[3])
+        except routes_module.RoutesError as error:
+            raise ModelError(f"{routes}: {error}") from None
+        weight = 2 if {match[1], match[2]} == set(nodes) else 1
+        for node in {match[1], match[2]} & set(nodes):
+            found[node] = found.get(node, 0.0) + weight * value
     if set(found) != set(nodes):
-        raise ModelError(f"{netlist}: no wire load on {', '.join(sorted(set(nodes) - set(found)))}")
+        raise ModelError(f"{routes}: no route capacitance on {', '.join(sorted(set(nodes) - set(found)))}")
     return found
 
 

@@ -2,7 +2,8 @@
 * gurna_lna.spice   GURNA receive channel, top level
 * ==============================================================================
 * The leaf cells gurna_core, gurna_cmfb, gurna_range and gurna_bias are xschem
-* schematics, netlisted by make into build/xschem.
+* schematics, netlisted by make into build/xschem. The route capacitances are
+* written by make layout into build/layout.
 
 * ------------------------------------------------------------------------------
 * Channel with the common-mode loop open at vload
@@ -19,30 +20,16 @@ xrange  vdd vss outp outn low_range                                   gurna_rang
 xbias   vdd vss ibias inb vgate vsinkb vcm itail low_range            gurna_bias
 
 * ------------------------------------------------------------------------------
-* Estimated wire loads
+* Routes
 * ------------------------------------------------------------------------------
-* Only the routes between cells are estimated here. The wiring inside the core,
-* the CMFB and the range shunt comes from their extracted layouts, and the
-* bias cell is a schematic placed beside the core. The floorplan has the CMFB
-* above the core, the range shunt beside its outputs and the bias cell on its
-* left, with routes on metal2 at about 0.1 fF/um to substrate. Each output
-* also runs about 100 um towards the sampler of the next stage.
+* The routes between the cells, the rails and the pad, extracted from the
+* drawn tile by cell (make layout). Each cell's own wiring comes from its own
+* extraction, and coupling from a route into a cell is lumped to vss.
 
-cw_outp        outp        vss  20f
-cw_outn        outn        vss  20f
-cw_vload_ota   vload_ota   vss  3f
-cw_vload_core  vload_core  vss  3f
-cw_junction    junction    vss  5f
-cw_in          in          vss  5f
-cw_inb         inb         vss  10f
-cw_vgate       vgate       vss  10f
-cw_vsinkb      vsinkb      vss  10f
-cw_vcm         vcm         vss  12f
-cw_itail       itail       vss  12f
-cw_ibias       ibias       vss  25f
-cw_low_range   low_range   vss  20f
-cw_blank       blank       vss  20f
+xroutes vdd vss in outp outn low_range blank ibias vload_ota vload_core inb vgate vsinkb vcm itail junction  gurna_lna_routes
 .ends gurna_lna_open
+
+.include ../build/layout/gurna_lna_routes.spice
 
 * ------------------------------------------------------------------------------
 * Channel

@@ -399,12 +399,19 @@ def test_model_card_missing():
 
 
 def test_wire_load(tmp_path):
-    netlist = tmp_path / "top.spice"
-    netlist.write_text("cw_outp        outp        vss  20f\ncw_outn        outn        vss  22f\n")
-    assert wire_load(netlist) == pytest.approx({"outp": 20e-15, "outn": 22e-15})
-    netlist.write_text("cw_outp        outp        vss  20f\n")
+    netlist = tmp_path / "routes.spice"
+    netlist.write_text(".subckt gurna_lna_routes vdd vss outp outn vload_core\n"
+                       "c0 vss outp 5f\nc1 outn vss 7f\nc2 outp outn 1.5f\nc3 vload_core outp 0.5f\n"
+                       "c4 vdd vss 30f\n.ends gurna_lna_routes\n")
+    assert wire_load(netlist) == pytest.approx({"outp": 8.5e-15, "outn": 10e-15})
+    netlist.write_text("c0 vss outp 5f\n")
     with pytest.raises(ModelError, match="outn"):
         wire_load(netlist)
+    netlist.write_text("c0 vss outp 5x\nc1 outn vss 7f\n")
+    with pytest.raises(ModelError, match="5x"):
+        wire_load(netlist)
+    with pytest.raises(ModelError, match="make layout"):
+        wire_load(tmp_path / "missing.spice")
 
 
 def test_command_outside_signoff(command, tmp_path):
