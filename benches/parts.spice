@@ -63,10 +63,13 @@ xp2      clk_out  clk_b   vdd   vdd  sky130_fd_pr__pfet_01v8  W=8 L=0.15 nf=2
 * ------------------------------------------------------------------------------
 * One sampler on each output and their clock driver, on a supply of its own so
 * that the channel's power leaves the clock out. The holds are hold_p and
-* hold_n inside.
+* hold_n inside. Each output reaches its sampler through about 100 um of
+* metal2 beyond the tile's edge, at about 0.1 fF/um to the substrate.
 
 .subckt bench_samplers vdd_clock vss outp outn clock_in
 xclock     vdd_clock vss clock_in clock       bench_clock
+croute_p   outp vss                           10f
+croute_n   outn vss                           10f
 xsample_p  outp hold_p clock vss              bench_sampler
 xsample_n  outn hold_n clock vss              bench_sampler
 .ends bench_samplers
