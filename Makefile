@@ -105,12 +105,14 @@ $(ROUTES): $(BUILD)/layout/$(TILE).gds layout/routes.tcl gurna/routes.py
 	test -s $(BUILD)/routes/$(TILE).spice || { echo "the tile was not extracted, see $(BUILD)/routes/routes.log" >&2; exit 1; }
 	$(PYTHON) -m gurna.routes $(BUILD)/routes/$(TILE).spice --out $@
 
-# Pictures of the drawn cells and the tile for the datasheet; the committed
-# PNGs are its output
+# Pictures of the drawn cells and the tile for the datasheet, the tile's with
+# its pad and bias corner outlined; the committed PNGs are its output
 plots: layout
-	for cell in $(DRAWN) $(TILE); do \
+	for cell in $(DRAWN); do \
 	  $(KLAYOUT_PYTHON) layout/plot.py $(BUILD)/layout/$$cell.gds doc/layout_$$cell.png || exit 1; \
 	done
+	$(KLAYOUT_PYTHON) layout/plot.py $(BUILD)/layout/$(TILE).gds doc/layout_$(TILE).png --width 1200 \
+	  --marks $(BUILD)/layout/$(TILE).marks --show met4 --show via3
 
 # ------------------------------------------------------------------------------
 # Benches

@@ -131,12 +131,12 @@ proc centred {x y side} {
         [format %.3f [expr {$x + $half}]]um [format %.3f [expr {$y + $half}]]um
 }
 
-# a wire from one point to the other, with square ends
+# a wire from one point to the other, with square ends inside the tile
 proc segment {layer x1 y1 x2 y2} {
-    global widths
+    global widths tile
     set half [expr {[dict get $widths $layer] / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    rect $layer [expr {max(min($x1, $x2) - $half, 0)}] [expr {max(min($y1, $y2) - $half, 0)}] \
+        [expr {min(max($x1, $x2) + $half, $tile)}] [expr {min(max($y1, $y2) + $half, $tile)}]
 }
 
 # Vias from one metal to another at a point on the 10 nm grid. Metal3 and
@@ -365,6 +365,15 @@ foreach net $ports {
 # ------------------------------------------------------------------------------
 
 puts "gurna_lna_open: $tile x $tile um"
+
+# boxes that the layout's picture marks
+set pad_low  [expr {$centre - $pad_side / 2.0}]
+set pad_high [expr {$centre + $pad_side / 2.0}]
+set corner   [expr {$tile - $bias_side}]
+set handle [open gurna_lna_open.marks w]
+puts $handle "in $pad_low $pad_low $pad_high $pad_high"
+puts $handle "gurna_bias $corner $corner $tile $tile"
+close $handle
 
 save gurna_lna_open
 gds write gurna_lna_open
