@@ -134,6 +134,14 @@ from the sign-off run are given in the following table.
 | gurna_cmfb | 83.9 x 40.6 um | 3,403 um2 | input pair ABBA with dummies, averaging resistors ABBA, MIMs over the devices and the 2 MOhm resistor |
 | gurna_range | 12.4 x 20.3 um | 251 um2 | shunt halves ABBA with dummies |
 
+The whole channel is drawn as one tile, gurna_lna_open
+(`layout/gurna_lna_open.tcl`), which places the cells from a table of origins
+and draws the rails, the in pad and the routes between their pins. It is
+provisional at 248 x 248 um, because today's core does not fit 150 um, and its
+bias corner stays empty until the bias cell is drawn. `make layout` also
+extracts the tile by cell and writes the capacitance of its routes into
+`build/layout/gurna_lna_routes.spice`, which the top level includes.
+
 Each drawn cell also has a configuration of its own (`signoff/CELL.toml`)
 with a row from its block bench, judged on its extraction at the four
 corners: core_gm of gurna_core, ota_gm of gurna_cmfb, and shunt_on and
@@ -230,15 +238,15 @@ The source files are listed in the following table.
 | Path | Contents |
 |---|---|
 | `xschem/*.sch`, `*.sym` | leaf cells: gurna_core, gurna_cmfb, gurna_range, gurna_bias |
-| `spice/gurna_lna.spice` | top level with the estimated routes between cells |
+| `spice/gurna_lna.spice` | top level, with the routes between cells extracted from the tile |
 | `model/gurna_lna.va` | Verilog-A model of the channel |
-| `layout/*.tcl`, `plot.py` | Magic scripts of the drawn cells, and their pictures |
+| `layout/*.tcl`, `plot.py` | Magic scripts of the drawn cells and the tile, the tile's route extraction (`routes.tcl`), and their pictures |
 | `benches/*.sp` | ngspice testbenches, block benches (core, cmfb, range) and `parts.spice` with the transducer, samplers, clock driver and reference; `recovery.sp` is the burst under blank, `overload.sp` the same without blank |
 | `benches/model/` | block and model decks of the model benches |
 | `benches/review/` | benches of `make review` |
-| `gurna/` | HD2, echo-gain, recovery, levels, crossing, review and mismatch measures, the model's fit and sweeps, the plots and the results and datasheet tables |
+| `gurna/` | HD2, echo-gain, recovery, levels, crossing, review and mismatch measures, the model's fit and sweeps, the route capacitances, the plots and the results and datasheet tables |
 | `tests/` | unit tests of the measures, with cases in `tests/cases` and the planted faults in `tests/faults` |
-| `signoff/` | sign-off configurations (channel, three drawn cells, crossings), the locked limits, shared cell views in `parts/` and `pending` |
+| `signoff/` | sign-off configurations (channel, three drawn cells, the tile, crossings), the locked limits, shared cell views in `parts/` and `pending` |
 | `characterization/` | the datasheet's configuration, outside CI |
 | `crossings/` | the crossing corners, run by `make crossings` |
 | `doc/` | datasheet, levels, crossings, sweeps, mismatch split, design review and design notes; the datasheet's tables `datasheet_*.rst`, each written by its generator (`make tables`, `make psrr`, `make recovery`) and naming its run; `doc/attempts/` holds the records of the three supply rejection attempts |
