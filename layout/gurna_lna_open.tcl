@@ -42,8 +42,8 @@ set taps {
     range  low_range   -0.005    0.005   m1
 }
 
-# Until the bias cell is drawn its pins are taken on the bottom edge of its box,
-# in the cell's own frame, so that every route is drawn.
+# Until the bias cell is drawn its pins are taken at these distances along the
+# bottom edge of its box, so that every route is drawn.
 set bias_pins {
     inb 3  vgate 7  vsinkb 11  vcm 15  itail 19  vdd 27  vss 31  ibias 35  low_range 39
 }
@@ -53,8 +53,8 @@ set bias_pins {
 # ------------------------------------------------------------------------------
 # The five rails run edge to edge, on metal5 along the top and on metal4 along
 # the right, listed from the tile's edge inwards. ibias lies between vss and
-# low_range, because about 37 fF from a vdd rail beside it would carry supply
-# ripple into the reference current.
+# low_range, so that the 37 fF between neighbouring rails does not couple the
+# supply's ripple into the reference current.
 
 set rails        {vdd vss ibias low_range blank}
 set rail_width   2.0
@@ -282,7 +282,7 @@ proc coordinate {word axis} {
     return $word
 }
 
-set marks {}
+set label_points {}
 set edge {}
 foreach route $routes {
     set moves [lassign $route net start]
@@ -319,8 +319,8 @@ foreach route $routes {
             }
         }
         set layer $metal
-        if {![dict exists $marks $net]} {
-            dict set marks $net $mark
+        if {![dict exists $label_points $net]} {
+            dict set label_points $net $mark
         }
     }
     if {$last eq "rail"} {
@@ -339,9 +339,9 @@ foreach route $routes {
 
 set reverse [lreverse $magic_layers]
 
-foreach net [dict keys $marks] {
+foreach net [dict keys $label_points] {
     if {$net in $ports} continue
-    lassign [dict get $marks $net] metal x y
+    lassign [dict get $label_points $net] metal x y
     name $net [dict get $reverse $metal] $x $y
 }
 
@@ -352,7 +352,7 @@ foreach net $ports {
         outn        {name $net metal4 [dict get $edge $net] 0.5}
         vload_ota   -
         vload_core  {
-            lassign [dict get $marks $net] metal x y
+            lassign [dict get $label_points $net] metal x y
             name $net [dict get $reverse $metal] $x $y
         }
         default     {name $net metal5 2.0 $band_y($net)}
