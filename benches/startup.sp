@@ -1,6 +1,6 @@
 * GURNA startup testbench, settling after a supply ramp
 * ==============================================================================
-* startup.sp   1 us supply ramp, outputs to within 10 mV
+* startup.sp   supply ramps with blank low and with blank high
 * ==============================================================================
 
 .include spice/gurna_lna.spice
@@ -24,16 +24,23 @@ vclock_in  clock_in 0 dc {vdd} pwl(0 0 1u {vdd})
 
 vrange    range_drive 0 0
 rrange    range_drive low_range 1k
-vblank    blank_drive 0 0
+* blank stays low in the first run. In the second it rises with the supply and
+* falls 10 us after the ramp.
+.param blank_high=0
+vblank    blank_drive 0 dc 0 pwl(0 0 1u {vdd*blank_high} 11u {vdd*blank_high} 11.001u 0)
 rblank    blank_drive blank 1k
 
 .control
 op
 let final_p = v(outp)
 let final_n = v(outn)
+let final_diff = v(outp) - v(outn)
 set final_p = $&final_p
 set final_n = $&final_n
+set final_diff = $&final_diff
 
+* ramp with blank low
+save outp outn xdut.xchannel.vcm
 tran 20n 200u 0 50n uic
 let error_p = abs(v(outp) - $final_p)
 let error_n = abs(v(outn) - $final_n)
@@ -59,5 +66,29 @@ echo "settle_us = $&settle_us"
 let cm_end = (v(outp)[count - 1] + v(outn)[count - 1]) / 2
 let cm_error_mv = abs(cm_end - v(xdut.xchannel.vcm)[count - 1]) * 1e3
 echo "cm_error_mv = $&cm_error_mv"
+
+* ramp with blank high
+* From blank's fall on, the common mode must lie within 50 mV of vcm and the
+* differential output within 1 mV of the operating point's. A run still out
+* at the end of its record reads 1000 us, as above.
+alterparam blank_high=1
+reset
+save outp outn xdut.xchannel.vcm
+tran 20n 131u 0 50n uic
+let fall = 11u
+let cm_off = abs((v(outp) + v(outn))/2 - v(xdut.xchannel.vcm)) gt 0.05
+let diff_off = abs(v(outp) - v(outn) - $final_diff) gt 0.001
+let off = (cm_off + diff_off) * (time ge fall)
+let count = length(off)
+let index = vector(count)
+let last = vecmax(index*off)
+let blank_start_us = 0
+if vecmax(off) gt 0
+  let blank_start_us = (time[last + 1] - fall) * 1e6
+end
+if off[count - 1] gt 0
+  let blank_start_us = 1000
+end
+echo "blank_start_us = $&blank_start_us"
 .endc
 .end

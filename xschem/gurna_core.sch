@@ -63,12 +63,53 @@ C {devices/lab_pin.sym} 80 -140 0 0 {name=l24 lab=vsink}
 C {devices/lab_pin.sym} 120 -110 0 1 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 120 -140 0 1 {name=l26 lab=vss}
 T {240 uA, Vdsat 0.14 V, L = 2 um for ro} 60 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -140 0 0 {name=MKR L=2 W=4.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 -170 0 1 {name=MKR_d lab=vsinkb}
-C {devices/lab_pin.sym} 380 -140 0 0 {name=MKR_g lab=vsinkb}
-C {devices/lab_pin.sym} 420 -110 0 1 {name=MKR_s lab=vss}
-C {devices/lab_pin.sym} 420 -140 0 1 {name=MKR_b lab=vss}
-T {sink replica at 1/46, fed a current by the bias cell; the sink works at lower VDS} 360 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -140 0 0 {name=MKRA1 L=2 W=4.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -170 0 1 {name=l501 lab=vsinkb}
+C {devices/lab_pin.sym} 280 -140 0 0 {name=l502 lab=vsinkb}
+C {devices/lab_pin.sym} 320 -110 0 1 {name=l503 lab=replica_a1}
+C {devices/lab_pin.sym} 320 -140 0 1 {name=l504 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -20 0 0 {name=MKRA2 L=2 W=4.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -50 0 1 {name=l505 lab=replica_a1}
+C {devices/lab_pin.sym} 280 -20 0 0 {name=l506 lab=vsinkb}
+C {devices/lab_pin.sym} 320 10 0 1 {name=l507 lab=replica_a2}
+C {devices/lab_pin.sym} 320 -20 0 1 {name=l508 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MKRA3 L=2 W=4.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 70 0 1 {name=l509 lab=replica_a2}
+C {devices/lab_pin.sym} 280 100 0 0 {name=l510 lab=vsinkb}
+C {devices/lab_pin.sym} 320 130 0 1 {name=l511 lab=vss}
+C {devices/lab_pin.sym} 320 100 0 1 {name=l512 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 450 -140 0 0 {name=MKRB1 L=2 W=4.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 470 -170 0 1 {name=l513 lab=vsinkb}
+C {devices/lab_pin.sym} 430 -140 0 0 {name=l514 lab=vsinkb}
+C {devices/lab_pin.sym} 470 -110 0 1 {name=l515 lab=replica_b1}
+C {devices/lab_pin.sym} 470 -140 0 1 {name=l516 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 450 -20 0 0 {name=MKRB2 L=2 W=4.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 470 -50 0 1 {name=l517 lab=replica_b1}
+C {devices/lab_pin.sym} 430 -20 0 0 {name=l518 lab=vsinkb}
+C {devices/lab_pin.sym} 470 10 0 1 {name=l519 lab=replica_b2}
+C {devices/lab_pin.sym} 470 -20 0 1 {name=l520 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 450 100 0 0 {name=MKRB3 L=2 W=4.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 470 70 0 1 {name=l521 lab=replica_b2}
+C {devices/lab_pin.sym} 430 100 0 0 {name=l522 lab=vsinkb}
+C {devices/lab_pin.sym} 470 130 0 1 {name=l523 lab=vss}
+C {devices/lab_pin.sym} 470 100 0 1 {name=l524 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -140 0 0 {name=MKRC1 L=2 W=4.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -170 0 1 {name=l525 lab=vsinkb}
+C {devices/lab_pin.sym} 580 -140 0 0 {name=l526 lab=vsinkb}
+C {devices/lab_pin.sym} 620 -110 0 1 {name=l527 lab=replica_c1}
+C {devices/lab_pin.sym} 620 -140 0 1 {name=l528 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -20 0 0 {name=MKRC2 L=2 W=4.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -50 0 1 {name=l529 lab=replica_c1}
+C {devices/lab_pin.sym} 580 -20 0 0 {name=l530 lab=vsinkb}
+C {devices/lab_pin.sym} 620 10 0 1 {name=l531 lab=replica_c2}
+C {devices/lab_pin.sym} 620 -20 0 1 {name=l532 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MKRC3 L=2 W=4.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 70 0 1 {name=l533 lab=replica_c2}
+C {devices/lab_pin.sym} 580 100 0 0 {name=l534 lab=vsinkb}
+C {devices/lab_pin.sym} 620 130 0 1 {name=l535 lab=vss}
+C {devices/lab_pin.sym} 620 100 0 1 {name=l536 lab=vss}
+T {sink replica, three branches of three 4.85/2 in series, 87 um2 for matching;
+about 1/48 of the sink, which works at lower VDS; fed 5 uA by the bias cell} 260 160 0 0 0.2 0.2 {}
 
 T {Coupling and gate networks} 900 -900 0 0 0.35 0.35 {}
 L 4 900 -870 1700 -870 {}
@@ -212,11 +253,11 @@ C {devices/lab_pin.sym} 2880 -600 0 1 {name=l216 lab=vdd}
 T {half of MR2} 2820 -540 0 0 0.2 0.2 {}
 
 T {Blank buffer} 1800 -480 0 0 0.35 0.35 {}
-L 4 1800 -450 2600 -450 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 -360 0 0 {name=MB1N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+L 4 1800 -450 3000 -450 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 -360 0 0 {name=MB1N L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 -390 0 1 {name=l145 lab=blank_n}
 C {devices/lab_pin.sym} 1840 -360 0 0 {name=l146 lab=blank}
-C {devices/lab_pin.sym} 1880 -330 0 1 {name=l147 lab=vss}
+C {devices/lab_pin.sym} 1880 -330 0 1 {name=l147 lab=blank_stack}
 C {devices/lab_pin.sym} 1880 -360 0 1 {name=l148 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2060 -360 0 0 {name=MB1P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 -390 0 1 {name=l149 lab=vdd}
@@ -233,6 +274,17 @@ C {devices/lab_pin.sym} 2480 -390 0 1 {name=l157 lab=vdd}
 C {devices/lab_pin.sym} 2440 -360 0 0 {name=l158 lab=blank_n}
 C {devices/lab_pin.sym} 2480 -330 0 1 {name=l159 lab=blank_b}
 C {devices/lab_pin.sym} 2480 -360 0 1 {name=l160 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2660 -360 0 0 {name=MB1Q L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2680 -390 0 1 {name=l537 lab=blank_stack}
+C {devices/lab_pin.sym} 2640 -360 0 0 {name=l538 lab=received}
+C {devices/lab_pin.sym} 2680 -330 0 1 {name=l539 lab=vss}
+C {devices/lab_pin.sym} 2680 -360 0 1 {name=l540 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2860 -360 0 0 {name=MB1PQ L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2880 -390 0 1 {name=l541 lab=vdd}
+C {devices/lab_pin.sym} 2840 -360 0 0 {name=l542 lab=received}
+C {devices/lab_pin.sym} 2880 -330 0 1 {name=l543 lab=blank_n}
+C {devices/lab_pin.sym} 2880 -360 0 1 {name=l544 lab=vdd}
+T {MB1 and MB1Q, MB1P and MB1PQ: a NAND, so blank acts once received is set} 1820 -280 0 0 0.2 0.2 {}
 
 T {Deep n-well supply filter} 1800 200 0 0 0.35 0.35 {}
 L 4 1800 230 2600 230 {}
@@ -249,3 +301,70 @@ C {devices/lab_pin.sym} 2080 350 0 1 {name=l167 lab=vss}
 C {devices/lab_pin.sym} 2080 320 0 1 {name=l168 lab=vss}
 T {1 pF, corner 70 to 140 kHz} 2020 380 0 0 0.2 0.2 {}
 T {the follower's deep n-well is tied to well in the layout} 1820 420 0 0 0.2 0.2 {}
+
+T {Receive latch} 3200 -480 0 0 0.35 0.35 {}
+L 4 3200 -450 4200 -450 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3260 -360 0 0 {name=ML1N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3280 -390 0 1 {name=l545 lab=received_n}
+C {devices/lab_pin.sym} 3240 -360 0 0 {name=l546 lab=received}
+C {devices/lab_pin.sym} 3280 -330 0 1 {name=l547 lab=vss}
+C {devices/lab_pin.sym} 3280 -360 0 1 {name=l548 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3460 -360 0 0 {name=ML1P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3480 -390 0 1 {name=l549 lab=vdd}
+C {devices/lab_pin.sym} 3440 -360 0 0 {name=l550 lab=received}
+C {devices/lab_pin.sym} 3480 -330 0 1 {name=l551 lab=received_n}
+C {devices/lab_pin.sym} 3480 -360 0 1 {name=l552 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3660 -360 0 0 {name=ML2N L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3680 -390 0 1 {name=l553 lab=received}
+C {devices/lab_pin.sym} 3640 -360 0 0 {name=l554 lab=received_n}
+C {devices/lab_pin.sym} 3680 -330 0 1 {name=l555 lab=vss}
+C {devices/lab_pin.sym} 3680 -360 0 1 {name=l556 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3860 -360 0 0 {name=ML2P L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3880 -390 0 1 {name=l557 lab=vdd}
+C {devices/lab_pin.sym} 3840 -360 0 0 {name=l558 lab=received_n}
+C {devices/lab_pin.sym} 3880 -330 0 1 {name=l559 lab=received}
+C {devices/lab_pin.sym} 3880 -360 0 1 {name=l560 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 4060 -360 0 0 {name=MLS L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4080 -390 0 1 {name=l561 lab=vdd}
+C {devices/lab_pin.sym} 4040 -360 0 0 {name=l562 lab=blank}
+C {devices/lab_pin.sym} 4080 -330 0 1 {name=l563 lab=received}
+C {devices/lab_pin.sym} 4080 -360 0 1 {name=l564 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3260 -200 0 0 {name=MLC L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3280 -230 0 1 {name=l565 lab=vss}
+C {devices/lab_pin.sym} 3240 -200 0 0 {name=l566 lab=received}
+C {devices/lab_pin.sym} 3280 -170 0 1 {name=l567 lab=vss}
+C {devices/lab_pin.sym} 3280 -200 0 1 {name=l568 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3460 -200 0 0 {name=MLCN L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3480 -230 0 1 {name=l569 lab=vdd}
+C {devices/lab_pin.sym} 3440 -200 0 0 {name=l570 lab=received_n}
+C {devices/lab_pin.sym} 3480 -170 0 1 {name=l571 lab=vdd}
+C {devices/lab_pin.sym} 3480 -200 0 1 {name=l572 lab=vdd}
+T {Reset at power-up: ML1P outdrives ML2P, MLC holds received down and MLCN lifts
+received_n with the supply. MLS sets it whenever blank is low, so a channel powered
+up with blank high keeps its gate networks on vgate until blank first falls.} 3220 -120 0 0 0.2 0.2 {}
+
+T {Start-up holds} 3200 -900 0 0 0.35 0.35 {}
+L 4 3200 -870 4200 -870 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3260 -780 0 0 {name=MH1 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3280 -810 0 1 {name=l601 lab=vgate}
+C {devices/lab_pin.sym} 3240 -780 0 0 {name=l602 lab=received}
+C {devices/lab_pin.sym} 3280 -750 0 1 {name=l603 lab=g1}
+C {devices/lab_pin.sym} 3280 -780 0 1 {name=l604 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3460 -780 0 0 {name=MH2 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3480 -810 0 1 {name=l605 lab=vgate}
+C {devices/lab_pin.sym} 3440 -780 0 0 {name=l606 lab=received}
+C {devices/lab_pin.sym} 3480 -750 0 1 {name=l607 lab=g2}
+C {devices/lab_pin.sym} 3480 -780 0 1 {name=l608 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3660 -780 0 0 {name=MHI L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3680 -810 0 1 {name=l609 lab=inb}
+C {devices/lab_pin.sym} 3640 -780 0 0 {name=l610 lab=received}
+C {devices/lab_pin.sym} 3680 -750 0 1 {name=l611 lab=in}
+C {devices/lab_pin.sym} 3680 -780 0 1 {name=l612 lab=well}
+C {sky130_fd_pr/nfet_01v8.sym} 3860 -780 0 0 {name=MK3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3880 -810 0 1 {name=l613 lab=vsink}
+C {devices/lab_pin.sym} 3840 -780 0 0 {name=l614 lab=received_n}
+C {devices/lab_pin.sym} 3880 -750 0 1 {name=l615 lab=vsinkb}
+C {devices/lab_pin.sym} 3880 -780 0 1 {name=l616 lab=vss}
+T {Until received is set, the gates sit on vgate, the pin on inb and vsink on its
+replica, so the channel starts settled when blank first falls. MHI's n-well is
+the filtered well, which keeps supply ripple off the pin.} 3220 -700 0 0 0.2 0.2 {}
