@@ -198,10 +198,10 @@ T {Gate and pin switches} 1800 -900 0 0 0.35 0.35 {}
 L 4 1800 -870 3000 -870 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 -780 0 0 {name=MG L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1880 -810 0 1 {name=l125 lab=g2}
-C {devices/lab_pin.sym} 1840 -780 0 0 {name=l126 lab=blank_n}
+C {devices/lab_pin.sym} 1840 -780 0 0 {name=l126 lab=join_n}
 C {devices/lab_pin.sym} 1880 -750 0 1 {name=l127 lab=g1}
 C {devices/lab_pin.sym} 1880 -780 0 1 {name=l128 lab=vdd}
-T {joins g1 and g2, both float on Cc and MC2} 1820 -720 0 0 0.2 0.2 {}
+T {joins g1 and g2 while blanked and before the first fall of blank} 1820 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 -780 0 0 {name=MGD1 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2080 -810 0 1 {name=l129 lab=g1}
 C {devices/lab_pin.sym} 2040 -780 0 0 {name=l130 lab=blank_b}
@@ -339,6 +339,27 @@ C {devices/lab_pin.sym} 3480 -230 0 1 {name=l569 lab=vdd}
 C {devices/lab_pin.sym} 3440 -200 0 0 {name=l570 lab=received_n}
 C {devices/lab_pin.sym} 3480 -170 0 1 {name=l571 lab=vdd}
 C {devices/lab_pin.sym} 3480 -200 0 1 {name=l572 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3660 -200 0 0 {name=MJ1N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3680 -230 0 1 {name=l701 lab=join_n}
+C {devices/lab_pin.sym} 3640 -200 0 0 {name=l702 lab=blank}
+C {devices/lab_pin.sym} 3680 -170 0 1 {name=l703 lab=vss}
+C {devices/lab_pin.sym} 3680 -200 0 1 {name=l704 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3860 -200 0 0 {name=MJ2N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3880 -230 0 1 {name=l705 lab=join_n}
+C {devices/lab_pin.sym} 3840 -200 0 0 {name=l706 lab=received_n}
+C {devices/lab_pin.sym} 3880 -170 0 1 {name=l707 lab=vss}
+C {devices/lab_pin.sym} 3880 -200 0 1 {name=l708 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4060 -200 0 0 {name=MJ1P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4080 -230 0 1 {name=l709 lab=vdd}
+C {devices/lab_pin.sym} 4040 -200 0 0 {name=l710 lab=blank}
+C {devices/lab_pin.sym} 4080 -170 0 1 {name=l711 lab=join_stack}
+C {devices/lab_pin.sym} 4080 -200 0 1 {name=l712 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 4260 -200 0 0 {name=MJ2P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4280 -230 0 1 {name=l713 lab=join_stack}
+C {devices/lab_pin.sym} 4240 -200 0 0 {name=l714 lab=received_n}
+C {devices/lab_pin.sym} 4280 -170 0 1 {name=l715 lab=join_n}
+C {devices/lab_pin.sym} 4280 -200 0 1 {name=l716 lab=vdd}
+T {MJ: a NOR, join_n is low while blank is high or received is not yet set} 3620 -150 0 0 0.2 0.2 {}
 T {Reset at power-up: ML1P outdrives ML2P, MLC holds received down and MLCN lifts
 received_n with the supply. MLS sets it whenever blank is low, so a channel powered
 up with blank high keeps its gate networks on vgate until blank first falls.} 3220 -120 0 0 0.2 0.2 {}
@@ -350,11 +371,6 @@ C {devices/lab_pin.sym} 3280 -810 0 1 {name=l601 lab=vgate}
 C {devices/lab_pin.sym} 3240 -780 0 0 {name=l602 lab=received}
 C {devices/lab_pin.sym} 3280 -750 0 1 {name=l603 lab=g1}
 C {devices/lab_pin.sym} 3280 -780 0 1 {name=l604 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3460 -780 0 0 {name=MH2 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3480 -810 0 1 {name=l605 lab=vgate}
-C {devices/lab_pin.sym} 3440 -780 0 0 {name=l606 lab=received}
-C {devices/lab_pin.sym} 3480 -750 0 1 {name=l607 lab=g2}
-C {devices/lab_pin.sym} 3480 -780 0 1 {name=l608 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3660 -780 0 0 {name=MHI L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3680 -810 0 1 {name=l609 lab=inb}
 C {devices/lab_pin.sym} 3640 -780 0 0 {name=l610 lab=received}
@@ -365,6 +381,6 @@ C {devices/lab_pin.sym} 3880 -810 0 1 {name=l613 lab=vsink}
 C {devices/lab_pin.sym} 3840 -780 0 0 {name=l614 lab=received_n}
 C {devices/lab_pin.sym} 3880 -750 0 1 {name=l615 lab=vsinkb}
 C {devices/lab_pin.sym} 3880 -780 0 1 {name=l616 lab=vss}
-T {Until received is set, the gates sit on vgate, the pin on inb and vsink on its
-replica, so the channel starts settled when blank first falls. MHI's n-well is
+T {Until received is set, MG joins g2 to g1, which sits on vgate, the pin sits on inb
+and vsink on its replica, so the channel starts settled when blank first falls. MHI's n-well is
 the filtered well, which keeps supply ripple off the pin.} 3220 -700 0 0 0.2 0.2 {}
