@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 2280 -140 0 1 {name=l312 lab=vss}
 T {half of MS} 2220 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1860 60 0 0 {name=MK2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 30 0 1 {name=l317 lab=vsink}
-C {devices/lab_pin.sym} 1840 60 0 0 {name=l318 lab=blank_b}
+C {devices/lab_pin.sym} 1840 60 0 0 {name=l318 lab=sink_hold}
 C {devices/lab_pin.sym} 1880 90 0 1 {name=l319 lab=vsinkb}
 C {devices/lab_pin.sym} 1880 60 0 1 {name=l320 lab=vss}
 T {vsink on the replica, small for its charge} 1820 120 0 0 0.2 0.2 {}
@@ -285,6 +285,27 @@ C {devices/lab_pin.sym} 2840 -360 0 0 {name=l542 lab=received}
 C {devices/lab_pin.sym} 2880 -330 0 1 {name=l543 lab=blank_n}
 C {devices/lab_pin.sym} 2880 -360 0 1 {name=l544 lab=vdd}
 T {MB1 and MB1Q, MB1P and MB1PQ: a NAND, so blank acts once received is set} 1820 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3260 60 0 0 {name=MB3N L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3280 30 0 1 {name=l801 lab=sink_hold}
+C {devices/lab_pin.sym} 3240 60 0 0 {name=l802 lab=blank_n}
+C {devices/lab_pin.sym} 3280 90 0 1 {name=l803 lab=sink_stack}
+C {devices/lab_pin.sym} 3280 60 0 1 {name=l804 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3460 60 0 0 {name=MB3Q L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3480 30 0 1 {name=l805 lab=sink_stack}
+C {devices/lab_pin.sym} 3440 60 0 0 {name=l806 lab=received}
+C {devices/lab_pin.sym} 3480 90 0 1 {name=l807 lab=vss}
+C {devices/lab_pin.sym} 3480 60 0 1 {name=l808 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3660 60 0 0 {name=MB3P L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3680 30 0 1 {name=l809 lab=vdd}
+C {devices/lab_pin.sym} 3640 60 0 0 {name=l810 lab=blank_n}
+C {devices/lab_pin.sym} 3680 90 0 1 {name=l811 lab=sink_hold}
+C {devices/lab_pin.sym} 3680 60 0 1 {name=l812 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3860 60 0 0 {name=MB3PQ L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3880 30 0 1 {name=l813 lab=vdd}
+C {devices/lab_pin.sym} 3840 60 0 0 {name=l814 lab=received}
+C {devices/lab_pin.sym} 3880 90 0 1 {name=l815 lab=sink_hold}
+C {devices/lab_pin.sym} 3880 60 0 1 {name=l816 lab=vdd}
+T {MB3: a NAND, sink_hold is blank_b once received is set, and high before} 3220 110 0 0 0.2 0.2 {}
 
 T {Deep n-well supply filter} 1800 200 0 0 0.35 0.35 {}
 L 4 1800 230 2600 230 {}
@@ -376,11 +397,6 @@ C {devices/lab_pin.sym} 3680 -810 0 1 {name=l609 lab=inb}
 C {devices/lab_pin.sym} 3640 -780 0 0 {name=l610 lab=received}
 C {devices/lab_pin.sym} 3680 -750 0 1 {name=l611 lab=in}
 C {devices/lab_pin.sym} 3680 -780 0 1 {name=l612 lab=well}
-C {sky130_fd_pr/nfet_01v8.sym} 3860 -780 0 0 {name=MK3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3880 -810 0 1 {name=l613 lab=vsink}
-C {devices/lab_pin.sym} 3840 -780 0 0 {name=l614 lab=received_n}
-C {devices/lab_pin.sym} 3880 -750 0 1 {name=l615 lab=vsinkb}
-C {devices/lab_pin.sym} 3880 -780 0 1 {name=l616 lab=vss}
 T {Until received is set, MG joins g2 to g1, which sits on vgate, the pin sits on inb
-and vsink on its replica, so the channel starts settled when blank first falls. MHI's n-well is
+and MK2 holds vsink on its replica, so the channel starts settled when blank first falls. MHI's n-well is
 the filtered well, which keeps supply ripple off the pin.} 3220 -700 0 0 0.2 0.2 {}
