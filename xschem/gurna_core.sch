@@ -285,27 +285,17 @@ C {devices/lab_pin.sym} 2840 -360 0 0 {name=l542 lab=received}
 C {devices/lab_pin.sym} 2880 -330 0 1 {name=l543 lab=blank_n}
 C {devices/lab_pin.sym} 2880 -360 0 1 {name=l544 lab=vdd}
 T {MB1 and MB1Q, MB1P and MB1PQ: a NAND, so blank acts once received is set} 1820 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3260 60 0 0 {name=MB3N L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3260 60 0 0 {name=MB3N L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3280 30 0 1 {name=l801 lab=sink_hold}
-C {devices/lab_pin.sym} 3240 60 0 0 {name=l802 lab=blank_n}
-C {devices/lab_pin.sym} 3280 90 0 1 {name=l803 lab=sink_stack}
+C {devices/lab_pin.sym} 3240 60 0 0 {name=l802 lab=join_n}
+C {devices/lab_pin.sym} 3280 90 0 1 {name=l803 lab=vss}
 C {devices/lab_pin.sym} 3280 60 0 1 {name=l804 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3460 60 0 0 {name=MB3Q L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3480 30 0 1 {name=l805 lab=sink_stack}
-C {devices/lab_pin.sym} 3440 60 0 0 {name=l806 lab=received}
-C {devices/lab_pin.sym} 3480 90 0 1 {name=l807 lab=vss}
-C {devices/lab_pin.sym} 3480 60 0 1 {name=l808 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3660 60 0 0 {name=MB3P L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3680 30 0 1 {name=l809 lab=vdd}
-C {devices/lab_pin.sym} 3640 60 0 0 {name=l810 lab=blank_n}
+C {devices/lab_pin.sym} 3640 60 0 0 {name=l810 lab=join_n}
 C {devices/lab_pin.sym} 3680 90 0 1 {name=l811 lab=sink_hold}
 C {devices/lab_pin.sym} 3680 60 0 1 {name=l812 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3860 60 0 0 {name=MB3PQ L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3880 30 0 1 {name=l813 lab=vdd}
-C {devices/lab_pin.sym} 3840 60 0 0 {name=l814 lab=received}
-C {devices/lab_pin.sym} 3880 90 0 1 {name=l815 lab=sink_hold}
-C {devices/lab_pin.sym} 3880 60 0 1 {name=l816 lab=vdd}
-T {MB3: a NAND, sink_hold is blank_b once received is set, and high before} 3220 110 0 0 0.2 0.2 {}
+T {MB3: sink_hold is blank_b once received is set, and high before} 3220 110 0 0 0.2 0.2 {}
 
 T {Deep n-well supply filter} 1800 200 0 0 0.35 0.35 {}
 L 4 1800 230 2600 230 {}
@@ -350,16 +340,6 @@ C {devices/lab_pin.sym} 4080 -390 0 1 {name=l561 lab=vdd}
 C {devices/lab_pin.sym} 4040 -360 0 0 {name=l562 lab=blank}
 C {devices/lab_pin.sym} 4080 -330 0 1 {name=l563 lab=received}
 C {devices/lab_pin.sym} 4080 -360 0 1 {name=l564 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3260 -200 0 0 {name=MLC L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3280 -230 0 1 {name=l565 lab=vss}
-C {devices/lab_pin.sym} 3240 -200 0 0 {name=l566 lab=received}
-C {devices/lab_pin.sym} 3280 -170 0 1 {name=l567 lab=vss}
-C {devices/lab_pin.sym} 3280 -200 0 1 {name=l568 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3460 -200 0 0 {name=MLCN L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3480 -230 0 1 {name=l569 lab=vdd}
-C {devices/lab_pin.sym} 3440 -200 0 0 {name=l570 lab=received_n}
-C {devices/lab_pin.sym} 3480 -170 0 1 {name=l571 lab=vdd}
-C {devices/lab_pin.sym} 3480 -200 0 1 {name=l572 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3660 -200 0 0 {name=MJ1N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3680 -230 0 1 {name=l701 lab=join_n}
 C {devices/lab_pin.sym} 3640 -200 0 0 {name=l702 lab=blank}
@@ -381,9 +361,9 @@ C {devices/lab_pin.sym} 4240 -200 0 0 {name=l714 lab=received_n}
 C {devices/lab_pin.sym} 4280 -170 0 1 {name=l715 lab=join_n}
 C {devices/lab_pin.sym} 4280 -200 0 1 {name=l716 lab=vdd}
 T {MJ: a NOR, join_n is low while blank is high or received is not yet set} 3620 -150 0 0 0.2 0.2 {}
-T {Reset at power-up: ML1P outdrives ML2P, MLC holds received down and MLCN lifts
-received_n with the supply. MLS sets it whenever blank is low, so a channel powered
-up with blank high keeps its gate networks on vgate until blank first falls.} 3220 -120 0 0 0.2 0.2 {}
+T {Reset at power-up: ML1P outdrives ML2P, so received_n rises first. MLS sets it
+whenever blank is low, so a channel powered up with blank high keeps its gate
+networks on vgate until blank first falls.} 3220 -120 0 0 0.2 0.2 {}
 
 T {Start-up holds} 3200 -900 0 0 0.35 0.35 {}
 L 4 3200 -870 4200 -870 {}
