@@ -368,15 +368,16 @@ networks on vgate until blank first falls.} 3220 -120 0 0 0.2 0.2 {}
 T {Start-up holds} 3200 -900 0 0 0.35 0.35 {}
 L 4 3200 -870 4200 -870 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3260 -780 0 0 {name=MH1 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3280 -810 0 1 {name=l601 lab=vgate}
+C {devices/lab_pin.sym} 3280 -810 0 1 {name=l601 lab=vgate1}
 C {devices/lab_pin.sym} 3240 -780 0 0 {name=l602 lab=received}
 C {devices/lab_pin.sym} 3280 -750 0 1 {name=l603 lab=g1}
-C {devices/lab_pin.sym} 3280 -780 0 1 {name=l604 lab=vdd}
+C {devices/lab_pin.sym} 3280 -780 0 1 {name=l604 lab=vgate1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3660 -780 0 0 {name=MHI L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3680 -810 0 1 {name=l609 lab=inb}
 C {devices/lab_pin.sym} 3640 -780 0 0 {name=l610 lab=received}
 C {devices/lab_pin.sym} 3680 -750 0 1 {name=l611 lab=in}
-C {devices/lab_pin.sym} 3680 -780 0 1 {name=l612 lab=well}
-T {Until received is set, MG joins g2 to g1, which sits on vgate, the pin sits on inb
-and MK2 holds vsink on its replica, so the channel starts settled when blank first falls. MHI's n-well is
-the filtered well, which keeps supply ripple off the pin.} 3220 -700 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3680 -780 0 1 {name=l612 lab=inb}
+T {Until received is set, MH1 ties g1 past R1 to vgate1, which MR1 holds on vgate, MG joins
+g2 to g1, the pin sits on inb and MK2 holds vsink on its replica, so the channel starts
+settled when blank first falls. MH1's n-well is its own source and MHI's is inb, so
+no supply ripple reaches g1 or the pin through them.} 3220 -700 0 0 0.2 0.2 {}
