@@ -7,10 +7,10 @@
 # ------------------------------------------------------------------------------
 # Widths are totals. The pair and the loads are interleaved in units of two
 # fingers, so their finger counts are multiples of four (the schematic's nf=6
-# is drawn as 8 fingers, which the comparison merges). MC1, MC3 and MC2 are
-# folded into rows to fit under the capacitors and beside R2, MC3 taking two
-# rows of the same height as MC1's one. MCW is drawn as two parallel fingers.
-# The m4 that joins the top plates of Cc assumes its 2 x 2 array.
+# is drawn as 8 fingers, which the comparison merges). MC1 and MC3 are folded
+# into rows under Cc, MC3 taking two rows of the same height as MC1's one, and
+# MC2 into three rows of three fingers. Each branch of the sink replica is three
+# fingers in series on one diffusion, with its inner columns left open.
 
 set load_w        60
 set load_l        1
@@ -24,6 +24,9 @@ set follower_nf   20
 set sink_w        200
 set sink_l        2
 set sink_nf       20
+set replica_w     4.85
+set replica_l     2
+set replica_nf    9
 set mc1_w         80
 set mc3_w         320
 set mc3_rows      2
@@ -31,16 +34,14 @@ set mc_l          8
 set mc_fingers    7
 set mc2_w         90
 set mc2_l         10
-set mc2_nf        8
-set mc2_rows      4
+set mc2_nf        9
+set mc2_rows      3
 set gate_r_l      1195
 set gate_r_nx     32
 set sink_r_l      300
-set sink_r_nx     8
+set sink_r_nx     10
 set cc_w          30
 set cc_l          30
-set cc_nx         2
-set cc_ny         2
 set switch_w      0.84
 set switch_l      0.35
 set dummy_w       0.42
@@ -48,16 +49,27 @@ set mw_w          0.42
 set mw_l          20
 set mcw_w         10
 set mcw_l         12
-set mcw_nf        2
 set short_l       0.15
 set ms_w          4
 set msd_w         2
 set mk2_w         2
 set mkd_w         1
-set mb1n_w        0.42
-set mb1p_w        0.84
+set mk3_w         2
+set nand_w        0.84
 set mb2n_w        0.84
 set mb2p_w        1.68
+
+# ------------------------------------------------------------------------------
+# Place in the tile
+# ------------------------------------------------------------------------------
+# The cell is drawn in the coordinates of the 150 um tile, so the tile places
+# it at the origin. Cc's top plates lie under the in pad at the tile's centre.
+
+set tx            13.3
+set core_y1       4.0
+set core_y2       149.0
+set cc_x1         28.6
+set cc_y1         45.0
 
 # ------------------------------------------------------------------------------
 # Drawing rules of this script
@@ -65,11 +77,9 @@ set mb2p_w        1.68
 
 set line_w        0.46
 set line_pitch    0.8
-set strap_w       0.3
-set strap_pitch   0.8
+set strap_w       0.4
 set ring_margin   0.6
 set block_space   1.0
-set channel       2.4
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -170,7 +180,25 @@ proc column_to_line {x y_edge y_line} {
     set dir [expr {$y_line > $y_edge ? 1 : -1}]
     rect m1 [expr {$x - 0.13}] [expr {$y_edge - 0.3 * $dir}] \
         [expr {$x + 0.13}] [expr {$y_line + 0.18 * $dir}]
-    via1 $x $y_line
+    via1_narrow $x $y_line
+}
+
+# via1 whose m1 is no wider than a column, for fingers close together
+proc via1_narrow {x y} {
+    at $x $y 0.26 0.26
+    paint via1
+    at $x $y 0.26 0.36
+    paint m1
+    at $x $y 0.36 0.26
+    paint m2
+}
+
+# m2 to m4 on one spot, with enough m3 between
+proc via24 {x y} {
+    via2 $x $y
+    via3 $x $y
+    at $x $y 0.5 0.5
+    paint m3
 }
 
 # Lines are recorded first and drawn once the straps are known.
@@ -202,7 +230,6 @@ proc strap_xs {net} {
     }
     return $xs
 }
-
 # ------------------------------------------------------------------------------
 # Two rows with their gates facing each other
 # ------------------------------------------------------------------------------
@@ -401,7 +428,6 @@ proc ring_ties {net block} {
         tie $net $x2 $y
     }
 }
-
 # ------------------------------------------------------------------------------
 # Single devices
 # ------------------------------------------------------------------------------
@@ -431,108 +457,29 @@ proc ntap {x y {h 0.6}} {
     at $x $y 0.17 [expr {$h + 0.24}]
     paint nsd
 }
-
 # ------------------------------------------------------------------------------
-# Start
+# Straps over the column
 # ------------------------------------------------------------------------------
+# The straps run on m3 over the devices, so the column is no wider than its
+# widest block. Each line and each ring tie takes a via2 at every strap of its
+# net on its side. A reach stretches a strap to a point of its own.
 
-# Cells left on disk by an earlier run would be loaded and drawn over.
-foreach f [glob -nocomplain gurna_core.mag gurna_core_*.mag] {
-    file delete $f
+set reaches {}
+
+proc strap {net x {w 0.4}} {
+    global straps
+    lappend straps [list $net $x $w]
 }
-load gurna_core -silent
-snap internal
 
-set first_line [expr {$ring_margin + 0.6}]
-set tx 0.0
-
-# ------------------------------------------------------------------------------
-# Sink
-# ------------------------------------------------------------------------------
-
-set nf [expr {$sink_nf / 2}]
-set row [dict create gates [lrepeat $nf vsink] columns [alternate $nf vss source]]
-set sink [two_rows sink nfet_01v8 [expr {$sink_w / double($sink_nf)}] $sink_l \
-    $tx 0 $row $row {vsink} {vss source} {vss source}]
-pring [dict get $sink ring]
-ring_ties vss $sink
-
-# ------------------------------------------------------------------------------
-# Follower in deep n-well
-# ------------------------------------------------------------------------------
-# The p-well ring inside ties the body to source. The deep n-well's own
-# n-well ring is tied to well, the output of the supply filter.
-
-set nf [expr {$follower_nf / 2}]
-set row [dict create gates [lrepeat $nf in] columns [alternate $nf source junction]]
-set base [expr {[dict get $sink top] + $first_line + $line_pitch}]
-set follower [two_rows follower nfet_01v8 [expr {$follower_w / double($follower_nf)}] \
-    $follower_l $tx $base $row $row {in} {source junction} {junction source}]
-pring [dict get $follower ring]
-ring_ties source $follower
-lassign [dict get $follower ring] x1 y1 x2 y2
-set dnw_inset [expr {0.085 + 0.4 + 1.03}]
-set deep [list [expr {$x1 - $dnw_inset}] [expr {$y1 - $dnw_inset}] \
-    [expr {$x2 + $dnw_inset}] [expr {$y2 + $dnw_inset}]]
-box values [i [lindex $deep 0]] [i [lindex $deep 1]] [i [lindex $deep 2]] [i [lindex $deep 3]]
-sky130::deep_nwell_draw
-dict set follower deep $deep
-# The well ties sit 3 um off mid height, on the right only, where the
-# filter is.
-set well_ties [list [expr {[dict get $follower upper_mid] + 3.0}] \
-    [expr {[dict get $follower lower_mid] - 3.0}]]
-set well_x [expr {[lindex $deep 2] + 0.03}]
-
-# ------------------------------------------------------------------------------
-# Input pair, ABBA over BAAB with a dummy at each end of both rows
-# ------------------------------------------------------------------------------
-
-lassign [interleave $pair_fingers g1 outn g2 outp junction] upper lower
-set base [expr {[dict get $follower top] + $first_line + 2 * $line_pitch}]
-set pair [two_rows pair nfet_01v8 [expr {$pair_w / double($pair_fingers)}] $pair_l $tx $base \
-    $upper $lower {g1 g2} {junction outn outp} {outn outp junction} 1]
-pring [dict get $pair ring]
-ring_ties vss $pair
-
-# ------------------------------------------------------------------------------
-# Loads, ABBA over BAAB in their n-well
-# ------------------------------------------------------------------------------
-
-lassign [interleave $load_fingers vload outn vload outp vdd 1] upper lower
-set base [expr {[dict get $pair top] + $block_space + $first_line + 2 * $line_pitch}]
-set loads [two_rows loads pfet_01v8 [expr {$load_w / double($load_fingers)}] $load_l $tx $base \
-    $upper $lower {vload} {vdd outn outp} {vdd outn outp}]
-nring [dict get $loads ring]
-ring_ties vdd $loads
-
-# ------------------------------------------------------------------------------
-# Straps beside the column, and the lines and ring ties onto them
-# ------------------------------------------------------------------------------
-
-set half 0
-foreach r [list [dict get $sink ring] [dict get $pair ring] [dict get $loads ring] \
-        [dict get $follower deep]] {
-    set half [expr {max($half, $tx - [lindex $r 0], [lindex $r 2] - $tx)}]
+proc reach {net x y} {
+    global reaches
+    lappend reaches [list $net $x $y]
 }
-set half [expr {$half + 0.4}]
-set k 0
-foreach net {outn junction source vss vdd} {
-    strap $net [expr {$tx - $half - 0.6 - $k * $strap_pitch}]
-    incr k
-}
-set k 0
-foreach net {outp junction vss vdd} {
-    strap $net [expr {$tx + $half + 0.6 + $k * $strap_pitch}]
-    incr k
-}
-set column_x1 [expr {$tx - $half - 1.2 - 4 * $strap_pitch}]
-set column_x2 [expr {$tx + $half + 1.2 + 3 * $strap_pitch}]
-line vload [dict get $loads gatelines vload] $column_x1 $column_x2
 
 proc draw_straps {} {
-    global lines straps ties tx strap_w line_w
+    global lines straps ties reaches tx line_w
     foreach s $straps {
-        lassign $s net x
+        lassign $s net x w
         set ys {}
         foreach l $lines {
             if {[lindex $l 0] eq $net} {lappend ys [lindex $l 1]}
@@ -541,18 +488,21 @@ proc draw_straps {} {
             lassign $t tnet tx_ ty
             if {$tnet eq $net && ($tx_ < $tx) == ($x < $tx)} {lappend ys $ty}
         }
+        foreach r $reaches {
+            lassign $r rnet rx ry
+            if {$rnet eq $net && abs($rx - $x) < 0.01} {lappend ys $ry}
+        }
         if {$ys eq {}} continue
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
-        rect m1 [expr {$x - $strap_w / 2}] $y1 [expr {$x + $strap_w / 2}] $y2
+        rect m3 [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
     }
     foreach l $lines {
         lassign $l net y x1 x2
-        set xs [strap_xs $net]
-        foreach x $xs {
-            set x1 [expr {min($x1, $x - 0.2)}]
-            set x2 [expr {max($x2, $x + 0.2)}]
-            via1 $x $y
+        foreach x [strap_xs $net] {
+            set x1 [expr {min($x1, $x - 0.25)}]
+            set x2 [expr {max($x2, $x + 0.25)}]
+            via2 $x $y
         }
         rect m2 $x1 [expr {$y - $line_w / 2}] $x2 [expr {$y + $line_w / 2}]
     }
@@ -562,8 +512,9 @@ proc draw_straps {} {
             if {($xs < $tx) != ($x < $tx)} continue
             if {!$bare} {mcon $x $y 0.17 0.6}
             via1 $x $y
-            via1 $xs $y
-            rect m2 $x [expr {$y - $line_w / 2}] $xs [expr {$y + $line_w / 2}]
+            via2 $xs $y
+            rect m2 [expr {min($x, $xs) - 0.2}] [expr {$y - $line_w / 2}] \
+                [expr {max($x, $xs) + 0.2}] [expr {$y + $line_w / 2}]
         }
     }
 }
@@ -751,230 +702,252 @@ proc terminal {x y_contact {y_via {}}} {
 }
 
 # ------------------------------------------------------------------------------
-# Column of Cc over MC1, with R1, R3 and R4 above
+# Start
 # ------------------------------------------------------------------------------
 
-set left_x2 [expr {$column_x1 - $channel}]
+# Cells left on disk by an earlier run would be loaded and drawn over.
+foreach f [glob -nocomplain gurna_core.mag gurna_core_*.mag] {
+    file delete $f
+}
+load gurna_core -silent
+snap internal
+
+set first_line [expr {$ring_margin + 0.6}]
+
+proc report {name args} {
+    puts "layout: $name [join $args { }]"
+}
+
+# ------------------------------------------------------------------------------
+# Loads, ABBA over BAAB in their n-well, at the bottom of the column
+# ------------------------------------------------------------------------------
+
+lassign [interleave $load_fingers vload outn vload outp vdd 1] upper lower
+set loads [two_rows loads pfet_01v8 [expr {$load_w / double($load_fingers)}] $load_l $tx 7.4 \
+    $upper $lower {vload} {vdd outn outp} {vdd outn outp}]
+nring [dict get $loads ring]
+ring_ties vdd $loads
+
+# ------------------------------------------------------------------------------
+# Input pair, ABBA over BAAB with a dummy at each end of both rows
+# ------------------------------------------------------------------------------
+
+lassign [interleave $pair_fingers g1 outn g2 outp junction] upper lower
+set base [expr {[dict get $loads top] + $block_space + $first_line + 2 * $line_pitch}]
+set pair [two_rows pair nfet_01v8 [expr {$pair_w / double($pair_fingers)}] $pair_l $tx $base \
+    $upper $lower {g1 g2} {outn outp junction} {junction outn outp} 1]
+pring [dict get $pair ring]
+ring_ties vss $pair
+
+# ------------------------------------------------------------------------------
+# Follower in deep n-well
+# ------------------------------------------------------------------------------
+# The p-well ring inside ties the body to source. The deep n-well's own
+# n-well ring is tied to well, the output of the supply filter.
+
+set nf [expr {$follower_nf / 2}]
+set row [dict create gates [lrepeat $nf in] columns [alternate $nf source junction]]
+set base [expr {[dict get $pair top] + $first_line + $line_pitch}]
+set follower [two_rows follower nfet_01v8 [expr {$follower_w / double($follower_nf)}] \
+    $follower_l $tx $base $row $row {in} {junction source} {source junction}]
+pring [dict get $follower ring]
+ring_ties source $follower
+lassign [dict get $follower ring] x1 y1 x2 y2
+set dnw_inset [expr {0.085 + 0.4 + 1.03}]
+set deep [list [expr {$x1 - $dnw_inset}] [expr {$y1 - $dnw_inset}] \
+    [expr {$x2 + $dnw_inset}] [expr {$y2 + $dnw_inset}]]
+box values [i [lindex $deep 0]] [i [lindex $deep 1]] [i [lindex $deep 2]] [i [lindex $deep 3]]
+sky130::deep_nwell_draw
+dict set follower deep $deep
+# The well ties sit 3 um off mid height, on the right only, where the
+# well's route leaves for the filter.
+set well_ties [list [expr {[dict get $follower upper_mid] + 3.0}] \
+    [expr {[dict get $follower lower_mid] - 3.0}]]
+set well_x [expr {[lindex $deep 2] + 0.03}]
+
+# ------------------------------------------------------------------------------
+# Sink
+# ------------------------------------------------------------------------------
+
+set nf [expr {$sink_nf / 2}]
+set row [dict create gates [lrepeat $nf vsink] columns [alternate $nf vss source]]
+set base [expr {[dict get $follower top] + $first_line + $line_pitch}]
+set sink [two_rows sink nfet_01v8 [expr {$sink_w / double($sink_nf)}] $sink_l \
+    $tx $base $row $row {vsink} {source vss} {vss source}]
+pring [dict get $sink ring]
+ring_ties vss $sink
+
+# ------------------------------------------------------------------------------
+# Sink replica above the sink, on the sink's own vss line
+# ------------------------------------------------------------------------------
+# Columns 0 and 6 are vsinkb and rise into the gate strap, columns 3 and 9 drop
+# to the sink's vss line, and the others join fingers in series.
+
+set cell [draw_cell replica sky130_fd_pr__nfet_01v8 [mos nfet_01v8 $replica_w $replica_l $replica_nf 1 0]]
+lassign [dict get $cell diff] dx1 dy1 dx2 dy2
+lassign [dict get $cell pc] px1 py1 px2 py2
+set y_sink_vss [dict get $sink toplines vss]
+set oy [ongrid [expr {$y_sink_vss + 1.45 - $dy1}]]
+place replica $tx $oy
+set pitch [expr {($dx2 - $dx1 - 0.29) / $replica_nf}]
+set x_column [expr {$tx + $dx1 + 0.145}]
+set replica_bottom [expr {$oy + $dy1}]
+set replica_gate [expr {$oy + ($py1 + $py2) / 2.0}]
+hbar m1 [expr {$x_column - 0.13}] [expr {$tx + $px2}] $replica_gate [expr {$py2 - $py1 + 0.06}]
+foreach net {vsinkb {} {} vss {} {} vsinkb {} {} vss} {
+    if {$net eq "vsinkb"} {
+        vbar m1 $x_column [expr {$oy + $dy2 - 0.3}] $replica_gate 0.26
+    } elseif {$net eq "vss"} {
+        column_to_line $x_column $replica_bottom $y_sink_vss
+    }
+    set x_column [expr {$x_column + $pitch}]
+}
+set replica_ring [list [expr {$tx + $dx1 - $ring_margin}] [expr {$replica_bottom - $ring_margin}] \
+    [expr {$tx + $dx2 + $ring_margin}] [expr {$oy + $py2 + $ring_margin}]]
+pring $replica_ring
+set y [expr {($replica_bottom + $oy + $dy2) / 2.0}]
+tie vss [lindex $replica_ring 0] $y
+tie vss [lindex $replica_ring 2] $y
+report replica [lmap v $replica_ring {format %.2f $v}] gate $replica_gate
+
+# ------------------------------------------------------------------------------
+# Straps over the column
+# ------------------------------------------------------------------------------
+# vdd runs on the left only, which leaves the channel beside Cc to the routes
+# of the gate networks and the pin.
+
+strap vdd      [expr {$tx - 10.9}] 1.6
+strap vss      [expr {$tx - 8.9}] 1.0
+strap junction [expr {$tx - 7.7}]
+strap outn     [expr {$tx - 6.9}]
+strap outp     [expr {$tx + 6.9}]
+strap junction [expr {$tx + 7.7}]
+strap vss      [expr {$tx + 8.9}] 1.0
+strap source   [expr {$tx + 10.1}]
+set rail_x [dict create blank_n [expr {$tx - 6.1}] blank_b [expr {$tx - 5.4}] \
+    join_n [expr {$tx - 4.7}] sink_hold [expr {$tx - 4.0}]]
+
+foreach block {loads pair follower sink} {
+    report $block ring [lmap v [dict get [set $block] ring] {format %.2f $v}] \
+        bottom [format %.2f [dict get [set $block] bottom]] top [format %.2f [dict get [set $block] top]]
+}
+report deep [lmap v $deep {format %.2f $v}]
+
+# ------------------------------------------------------------------------------
+# Cc, two columns with their bottom-plate strips outside
+# ------------------------------------------------------------------------------
+# The generator leaves an m4 strip on each column's bottom plates. The left
+# column is mirrored so that both strips lie on the outer edges and only top
+# plates and the central gap lie under the in pad.
+
 set cc_parameters [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-    [list w $cc_w l $cc_l nx $cc_nx ny $cc_ny bconnect 0 tconnect 0]]
+    [list w $cc_w l $cc_l nx 1 ny 2 bconnect 0 tconnect 0]]
 load gurna_core_cc -silent
 box values 0 0 0 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw $cc_parameters
-select top cell
-set cc_box [lmap v [box values] {expr {$v / 200.0}}]
-# capacitor columns, for the m4 that joins the top plates
-set cap_left [extent mimcap {-10000 -10000 -0.01 10000}]
-set cap_right [extent mimcap {0.01 -10000 10000 10000}]
-set plate_x1 [lindex [extent m3 {-10000 -10000 -0.01 10000}] 2]
-set plate_x2 [lindex [extent m3 {0.01 -10000 10000 10000}] 0]
-set plate_y1 [lindex [extent m3 {-10000 -10000 10000 -0.01}] 3]
-set plate_y2 [lindex [extent m3 {-10000 0.01 10000 10000}] 1]
+set column [extent m3]
+set capm [extent mimcap]
 load gurna_core -silent
-set cc_width [expr {[lindex $cc_box 2] - [lindex $cc_box 0]}]
-set cc_height [expr {[lindex $cc_box 3] - [lindex $cc_box 1]}]
-set cc_cx [ongrid [expr {$left_x2 - $cc_width / 2.0}]]
-set cc_cy [ongrid [expr {[dict get $sink bottom] + $cc_height / 2.0}]]
-set cc_x1 [expr {$cc_cx - $cc_width / 2.0}]
-set cc_x2 [expr {$cc_cx + $cc_width / 2.0}]
-set cc_y1 [expr {$cc_cy - $cc_height / 2.0}]
-set cc_y2 [expr {$cc_cy + $cc_height / 2.0}]
+set column_w [expr {[lindex $column 2] - [lindex $column 0]}]
+set cc_height [expr {[lindex $column 3] - [lindex $column 1]}]
+set cc_gap 1.2
+set cc_x2 [expr {$cc_x1 + 2 * $column_w + $cc_gap}]
+set cc_y2 [expr {$cc_y1 + $cc_height}]
+set cc_cx [expr {($cc_x1 + $cc_x2) / 2.0}]
+set cc_cy [expr {($cc_y1 + $cc_y2) / 2.0}]
+set left_cx [expr {$cc_x1 - [lindex $column 0]}]
+set right_cx [expr {$cc_x2 - [lindex $column 2]}]
+box values [i $left_cx] [i $cc_cy] [i $left_cx] [i $cc_cy]
+getcell gurna_core_cc h child 0 0
+box values [i $right_cx] [i $cc_cy] [i $right_cx] [i $cc_cy]
+getcell gurna_core_cc child 0 0
+set cap_right [expr {$right_cx + ([lindex $capm 0] + [lindex $capm 2]) / 2.0}]
+set cap_left [expr {$left_cx - ([lindex $capm 0] + [lindex $capm 2]) / 2.0}]
+report cc $cc_x1 $cc_y1 $cc_x2 $cc_y2 caps $cap_left $cap_right
 
-# MC3 takes the two lower rows, MC1 the top one, whose vss plate meets the
-# ring of R1 and R3
-set mc3_fw [ongrid [expr {$mc3_w / double($mc3_rows * $mc_fingers)}]]
-set mc1_fw [ongrid [expr {$mc1_w / double($mc_fingers)}]]
-set rows [concat [lrepeat $mc3_rows [list $mc3_fw sinkcap]] [list [list $mc1_fw vss]]]
-set mc1 [mos_cap mc1 nfet_01v8_lvt $mc_l $mc_fingers $rows $cc_cx [expr {$cc_y1 + 1.2}]]
-
-place cc $cc_cx $cc_cy
-# Bottom plates are joined across the gaps between them. The generator leaves
-# an m4 strip on each bottom plate's via3 column, so the top plates are joined
-# by a bar through the gap between the rows, where those strips stop.
-rect m3 [expr {$cc_cx + $plate_x1 - 0.1}] $cc_y1 [expr {$cc_cx + $plate_x2 + 0.1}] $cc_y2
-rect m3 $cc_x1 [expr {$cc_cy + $plate_y1 - 0.1}] $cc_x2 [expr {$cc_cy + $plate_y2 + 0.1}]
-foreach cap [list $cap_left $cap_right] {
-    set x [expr {$cc_cx + ([lindex $cap 0] + [lindex $cap 2]) / 2.0}]
+# bottom plates across the gaps, top plates through the gap between rows
+rect m3 [expr {$cc_cx - $cc_gap / 2.0 - 0.1}] $cc_y1 [expr {$cc_cx + $cc_gap / 2.0 + 0.1}] $cc_y2
+rect m3 $cc_x1 [expr {$cc_cy - 0.7}] $cc_x2 [expr {$cc_cy + 0.7}]
+foreach x [list $cap_left $cap_right] {
     rect m4 [expr {$x - 1.0}] [expr {$cc_cy - 1.5}] [expr {$x + 1.0}] [expr {$cc_cy + 1.5}]
 }
-set x [expr {$cc_cx + ([lindex $cap_left 0] + [lindex $cap_left 2]) / 2.0}]
-hbar m4 $x [expr {$column_x1 - $channel / 2.0 + 0.5}] $cc_cy 0.6
+hbar m4 $cap_left $cap_right $cc_cy 0.6
 
-# R1, R3 and R4 in one ring, with their end contacts at the bottom, level
-# with the gate lines of the pair
+# MC1 at the bottom, MC3 in the two rows above it, under Cc
+set mc3_fw [ongrid [expr {$mc3_w / double($mc3_rows * $mc_fingers)}]]
+set mc1_fw [ongrid [expr {$mc1_w / double($mc_fingers)}]]
+set rows [concat [list [list $mc1_fw vss]] [lrepeat $mc3_rows [list $mc3_fw sinkcap]]]
+set mc1 [mos_cap mc1 nfet_01v8_lvt $mc_l $mc_fingers $rows $cc_cx [expr {$cc_y1 + 1.2}]]
+report mc1 [lmap v [dict get $mc1 ring] {format %.2f $v}]
+
+# ------------------------------------------------------------------------------
+# R1, R3 and R4 above Cc, terminals at the bottom
+# ------------------------------------------------------------------------------
+
 set r_gate [snake r_gate $gate_r_l $gate_r_nx]
 set r_sink [snake r_sink $sink_r_l $sink_r_nx]
-set r_space 0.8
-set low_top [expr {max($cc_y2, [lindex [dict get $mc1 ring] 3] + 0.23)}]
-set y_in_route [expr {$low_top + 0.6}]
-set r_ring_y1 [expr {$y_in_route + 0.8}]
+set r_ring_y1 [expr {$cc_y2 + 2.6}]
 set r_y [expr {$r_ring_y1 + 1.0}]
-set r_ring_x2 [expr {$left_x2 - 0.1}]
-set x [expr {$r_ring_x2 - 1.0 - [dict get $r_gate width]}]
+set x [expr {$cc_x1 + 1.0}]
 lassign [place_snake r_gate $r_gate $x $r_y] r1a_x ry r1b_x
-set x [expr {$x - $r_space - [dict get $r_gate width]}]
+set x [expr {$x + [dict get $r_gate width] + 0.8}]
 lassign [place_snake r_gate $r_gate $x $r_y] r3a_x ry r3b_x
-set x [expr {$x - $r_space - [dict get $r_sink width]}]
+set x [expr {$x + [dict get $r_gate width] + 0.8}]
 lassign [place_snake r_sink $r_sink $x $r_y] r4a_x ry r4b_x
 set r_top [expr {$r_y + max([dict get $r_gate l], [dict get $r_sink l])}]
-set r_ring [list [expr {$x - 1.0}] $r_ring_y1 $r_ring_x2 [expr {$r_top + 1.0}]]
+set r_ring [list $cc_x1 $r_ring_y1 [expr {$x + [dict get $r_sink width] + 1.0}] [expr {$r_top + 1.0}]]
 pring $r_ring
+report r_ring [lmap v $r_ring {format %.2f $v}] ry $ry
 
 # ------------------------------------------------------------------------------
-# Column of R2 over MC2
+# R2 and MC2 below Cc
 # ------------------------------------------------------------------------------
 
-set right_x1 [expr {$column_x2 + $channel}]
-set x [expr {$right_x1 + 0.1 + 1.0}]
-lassign [place_snake r_gate $r_gate $x $r_y] r2a_x ry r2b_x
-set r2_ring [list [expr {$right_x1 + 0.1}] $r_ring_y1 \
-    [expr {$x + [dict get $r_gate width] + 1.0}] [expr {$r_top + 1.0}]]
+set r2_ring_y2 [expr {$cc_y1 - 0.3}]
+set r2_y [expr {$r2_ring_y2 - 1.0 - [dict get $r_gate l]}]
+set x [expr {$cc_x1 + 1.0}]
+lassign [place_snake r_gate $r_gate $x $r2_y] r2a_x ry2 r2b_x
+set r2_ring [list $cc_x1 [expr {$r2_y - 1.0}] [expr {$x + [dict get $r_gate width] + 1.0}] $r2_ring_y2]
 pring $r2_ring
+report r2_ring [lmap v $r2_ring {format %.2f $v}] ry2 $ry2
 
 set fw [expr {$mc2_w / double($mc2_nf)}]
 set nf [expr {$mc2_nf / $mc2_rows}]
-set mc2_cx [ongrid [expr {($right_x1 + [lindex $r2_ring 2]) / 2.0}]]
 set mc2 [mos_cap mc2 nfet_01v8 $mc2_l $nf [lrepeat $mc2_rows [list $fw vss]] \
-    $mc2_cx [expr {$r_ring_y1 - 1.6}] top]
-
-# ------------------------------------------------------------------------------
-# Gate networks
-# ------------------------------------------------------------------------------
-# g1 and g2 leave the pair on m2 in opposite directions to R1 and R2, which
-# are mirror images. Cc joins g1 from the left channel on m4, MC2 joins g2
-# from the right channel on m1.
-
-set left_channel [expr {$column_x1 - $channel / 2.0}]
-set right_channel [expr {$column_x2 + $channel / 2.0}]
-set y_g1 [dict get $pair gatelines g1]
-set y_g2 [dict get $pair gatelines g2]
-line g1 $y_g1 [expr {$r1b_x - 0.2}] $tx
-line g2 $y_g2 $tx [expr {$r2a_x + 0.2}]
-terminal $r1b_x $ry $y_g1
-terminal $r2a_x $ry $y_g2
-
-rect m4 [expr {$left_channel - 0.5}] $cc_cy [expr {$left_channel + 0.5}] [expr {$y_g1 + 0.4}]
-via3 $left_channel $y_g1
-via2 $left_channel $y_g1
-at $left_channel $y_g1 0.7 0.7
-paint m3
-
-set band_y [expr {[dict get $mc2 gate_y2] - 0.115}]
-rect m1 [expr {$right_channel - 0.15}] [expr {$band_y - 0.115}] \
-    [dict get $mc2 strap_left] [expr {$band_y + 0.115}]
-rect m1 [expr {$right_channel - 0.15}] [expr {$band_y - 0.115}] \
-    [expr {$right_channel + 0.15}] $y_g2
-via1 $right_channel $y_g2
-
-# in: from the follower's gate line up the left channel and under R1 to R3
-set y_in [dict get $follower gatelines in]
-line in $y_in [expr {$left_channel - 0.2}] $tx
-via1 $left_channel $y_in
-vbar m1 $left_channel $y_in $y_in_route 0.3
-via1 $left_channel $y_in_route
-hbar m2 [expr {$r3b_x - 0.2}] [expr {$left_channel + 0.2}] $y_in_route 0.46
-terminal $r3b_x $ry $y_in_route
-terminal $r3a_x $ry
-terminal $r4b_x $ry
-
-# vsink: from the sink's gate line to MC1, and from MC1's top band to R4
-set y_vsink [dict get $sink gatelines vsink]
-line vsink $y_vsink [expr {[dict get $mc1 strap_right] - 0.2}] $tx
-via1 [dict get $mc1 strap_right] $y_vsink
-terminal $r4a_x $ry
-set band_y [expr {[dict get $mc1 gate_y2] - 0.115}]
-rect m1 [expr {$r4a_x - 0.18}] [expr {$band_y - 0.115}] [expr {$r4a_x + 0.18}] $ry
-if {$r4a_x < [dict get $mc1 strap_left]} {
-    rect m1 $r4a_x [expr {$band_y - 0.115}] [dict get $mc1 strap_left] [expr {$band_y + 0.115}]
+    [expr {$cc_x2 - 17.0}] [expr {$r2_ring_y2 - 0.63}] top]
+report mc2 [lmap v [dict get $mc2 ring] {format %.2f $v}]
+# MC2's vss plate up onto MC1's
+foreach x {64.0 72.0 80.0 88.0} {
+    vbar m2 $x [expr {$r2_ring_y2 - 0.1}] [expr {$cc_y1 + 0.9}] 0.5
 }
-
 # ------------------------------------------------------------------------------
-# Source to the bottom plate of Cc
+# Rails down the channel
 # ------------------------------------------------------------------------------
+# blank_n, blank_b, join_n and sink_hold come down on m3 over the middle of the
+# column, from the logic at the top to the switches beside the pair and the
+# sink holds. A feed takes a rail across to a gate on m2.
 
-set x_source [lindex [strap_xs source] 0]
-set y_source [expr {[dict get $follower upper_mid] + 2.0}]
-hbar m3 [expr {$cc_x2 - 0.1}] [expr {$x_source + 0.2}] $y_source 1.0
-via2 $x_source $y_source
-via1 $x_source $y_source
+set rail_ys [dict create blank_n {} blank_b {} join_n {} sink_hold {}]
 
-# ------------------------------------------------------------------------------
-# vss plates and rings onto the column's vss straps
-# ------------------------------------------------------------------------------
-
-proc vss_stub {x_strap x_plate y} {
-    via1 $x_strap $y
-    hbar m2 $x_strap $x_plate $y 0.46
-}
-set vss_left [lindex [lsort -real [strap_xs vss]] 0]
-set vss_right [lindex [lsort -real [strap_xs vss]] end]
-lassign [lindex [dict get $mc1 plates] end] net y1 y2
-foreach y [list [expr {$y1 + 0.3 * ($y2 - $y1)}] [expr {$y1 + 0.7 * ($y2 - $y1)}]] {
-    vss_stub $vss_left [expr {[lindex [dict get $mc1 plate] 1] - 0.5}] [ongrid $y]
-}
-foreach y [list [dict get $sink upper_mid] [dict get $pair lower_mid]] {
-    vss_stub $vss_right [expr {[lindex [dict get $mc2 plate] 0] + 0.5}] $y
-}
-
-proc ring_to_plate {ring_x y_tie plate_x plate_top} {
-    mcon $ring_x $y_tie 0.17 0.6
-    via1 $ring_x $y_tie
-    rect m2 [expr {min($ring_x, $plate_x) - 0.2}] [expr {$plate_top - 0.6}] \
-        [expr {max($ring_x, $plate_x) + 0.2}] [expr {$plate_top}]
-    vbar m2 $ring_x [expr {$plate_top - 0.6}] [expr {$y_tie + 0.2}] 0.4
-}
-set y_tie [expr {$r_ring_y1 + 1.0}]
-ring_to_plate [lindex $r_ring 0] $y_tie [expr {[lindex [dict get $mc1 plate] 0] + 0.5}] \
-    [expr {[lindex [dict get $mc1 ring] 3] + 0.23}]
-ring_to_plate [lindex $r2_ring 2] $y_tie [expr {[lindex [dict get $mc2 plate] 1] - 0.5}] \
-    [expr {[lindex [dict get $mc2 ring] 3] + 0.23}]
-
-# ------------------------------------------------------------------------------
-# Blank rails
-# ------------------------------------------------------------------------------
-# blank_n and blank_b run up on m4 over the left vdd and vss straps, from the
-# buffer beside MC3 to the switches beside the pair and the loads. Each feed
-# drops to m2 or m3 at its rail and crosses the straps.
-
-set rail_x [dict create \
-    blank_n [lindex [lsort -real [strap_xs vdd]] 0] \
-    blank_b [lindex [lsort -real [strap_xs vss]] 0]]
-set rail_ys [dict create blank_n {} blank_b {}]
-
-# A vss shield on m4 keeps the rails off the g1 riser in the channel, whose
-# coupling to them would step g1 when blank falls.
-set x [expr {$left_channel + 0.995}]
-set xv [lindex [lsort -real [strap_xs vss]] 0]
-set y [expr {[dict get $follower lower_mid] - 1.0}]
-vbar m4 $x [expr {$cc_cy - 1.0}] [expr {$y_g1 + 1.5}] 0.3
-via3 $x $y
-hbar m3 $x $xv $y 0.3
-via2 $xv $y
-via1 $xv $y
-
-# Feeds on m3 cross the outn strap further above it, which keeps the blank
-# edges out of the output.
-proc feed {net y x {layer m2}} {
+proc feed {net y x} {
     global rail_x rail_ys
     set xr [dict get $rail_x $net]
     dict lappend rail_ys $net $y
-    if {$layer eq "m2"} {
-        via23 $xr $y
-    } else {
-        via3 $xr $y
-        via2 $x $y
-    }
-    hbar $layer [expr {min($xr, $x) - 0.13}] [expr {max($xr, $x) + 0.13}] $y 0.3
+    via2 $xr $y
+    hbar m2 [expr {min($xr, $x) - 0.13}] [expr {max($xr, $x) + 0.13}] $y 0.3
     via1 $x $y
 }
 
 # ------------------------------------------------------------------------------
-# Gate switch, left of the pair
+# Gate switch, right of the pair
 # ------------------------------------------------------------------------------
 # MG above g1 and g2, its two dummies side by side below them. Each dummy's
 # columns meet the riser of its own gate line, so g1 and g2 see the same
 # wiring in mirror image.
 
-set gx [expr {[lindex [dict get $pair ring] 0] - 1.665}]
+set y_g1 [dict get $pair gatelines g1]
+set y_g2 [dict get $pair gatelines g2]
+set gx [expr {[lindex [dict get $pair ring] 2] + 1.665}]
 set dummy_y [expr {$y_g2 - 1.54}]
 set mg [small mg pfet_01v8_lvt $switch_w $switch_l $gx [expr {$y_g1 + 0.945}] top]
 foreach name {mgd1 mgd2} side {-1 1} {
@@ -989,24 +962,30 @@ foreach name {mgd1 mgd2} side {-1 1} {
         [expr {[dict get $mg bottom] + 0.1}] 0.23
     set dummy_gate [dict get $d gate]
 }
-line g2 $y_g2 [expr {$gx + 0.1}] $tx
+line g1 $y_g1 $tx [expr {$gx - 0.1}]
+line g2 $y_g2 $tx [expr {$gx + 1.75}]
 via1 [expr {$gx - 0.3}] $y_g1
 via1 [expr {$gx + 0.3}] $y_g2
 hbar m1 [expr {$gx - 0.75}] [expr {$gx + 0.75}] $dummy_gate 0.23
-feed blank_b $dummy_gate $gx m3
-feed blank_n [dict get $mg gate] $gx m3
+feed blank_b $dummy_gate [expr {$gx - 0.6}]
+feed join_n [dict get $mg gate] [expr {$gx - 0.6}]
+hbar m1 [expr {$gx - 0.75}] $gx [dict get $mg gate] 0.23
 set y [expr {$dummy_gate - 0.91}]
 rect nwell [expr {$gx - 1.245}] [expr {$y - 0.6}] [expr {$gx + 1.245}] \
     [expr {[dict get $mg top] + 0.3}]
 ntap $gx $y
-tie vdd $gx $y
+mcon $gx $y 0.17 0.6
+via1 $gx $y
+set x [expr {$tx - 10.9}]
+hbar m2 $x $gx $y 0.3
+via2 $x $y
+report mg gx $gx g1 $y_g1 g2 $y_g2
 
 # ------------------------------------------------------------------------------
-# Bias switches, left of the loads
+# Sink holds in the channel beside the sink
 # ------------------------------------------------------------------------------
-# Each switch stands over its half-size dummy, switch gates on blank_b above,
-# dummy gates on blank_n below. MR1 and MR2 are side by side, alike, and MI
-# is below them. The n-well of the loads is widened over all of them.
+# MK2 over MKD sits on the vsink line and MS over MSD1 below it on MC3's ground
+# side. Each switch stands over its half-size dummy and shares its node with it.
 
 proc switch_unit {name dummy device l w_switch w_dummy x y} {
     set s [small $name $device $w_switch $l $x $y top]
@@ -1021,188 +1000,557 @@ proc switch_unit {name dummy device l w_switch w_dummy x y} {
     via1 $x $node_y
     via1 [dict get $s right] $y
     return [dict create node_y $node_y source [dict get $s right] \
-        top_gate [dict get $s gate] bottom_gate [dict get $d gate]]
+        top_gate [dict get $s gate] bottom_gate [dict get $d gate] top [dict get $s top]]
 }
 
-set ux1 [expr {[lindex [dict get $loads ring] 0] - 4.205}]
-set ux2 [expr {$ux1 + 1.6}]
-set ux3 [expr {$ux1 + 0.8}]
-set unit_y [expr {[dict get $loads upper_mid] - 1.48}]
-set unit_y_mi [expr {$unit_y - 4.9}]
-foreach name {mr1 mr2 mi} dummy {mrd1 mrd2 mid} x [list $ux1 $ux2 $ux3] \
-        y [list $unit_y $unit_y $unit_y_mi] {
-    set $name [switch_unit $name $dummy pfet_01v8_lvt $switch_l $switch_w $dummy_w $x $y]
-    via2 $x [dict get [set $name] node_y]
-}
-foreach unit [list $mr1 $mi] last [list $ux2 $ux3] x [list $ux1 $ux3] {
-    foreach gate {top_gate bottom_gate} net {blank_b blank_n} {
-        hbar m1 [expr {$x - 0.75}] $last [dict get $unit $gate] 0.23
-        feed $net [dict get $unit $gate] [expr {$x - 0.6}] m3
-    }
-}
-set vgate_y [dict get $mr1 node_y]
-# inbias runs midway between the feeds of MI and MID, which it passes on the
-# way in, and still lands on the node of MI.
-set inbias_y [expr {([dict get $mi top_gate] + [dict get $mi bottom_gate]) / 2.0}]
-hbar m2 [expr {[dict get $mr1 source] - 0.13}] [expr {[dict get $mr2 source] + 0.13}] \
-    $unit_y 0.3
-rect nwell [expr {$ux1 - 1.0}] [expr {[lindex [dict get $loads ring] 1] - 0.265}] \
-    [lindex [dict get $loads ring] 0] [expr {[lindex [dict get $loads ring] 3] + 0.265}]
-
-# vgate1, vgate2 and inbias on m3 from their resistors
-foreach x [list $r1a_x $r2b_x $r3a_x] y [list $vgate_y $vgate_y $inbias_y] \
-        to [list $ux1 $ux2 $ux3] {
-    terminal $x $ry
-    vbar m1 $x $ry $y 0.36
-    via1 $x $y
-    via2 $x $y
-    hbar m3 [expr {min($x, $to) - 0.2}] [expr {max($x, $to) + 0.2}] $y 0.4
-}
-
-# ------------------------------------------------------------------------------
-# Sink holds and blank buffer, right of MC3
-# ------------------------------------------------------------------------------
-# MS over MSD1 and MK2 over MKD, built as the bias switches are, then the two
-# inverters.
-# blank_n runs up beside them on m1 and blank_b further out on m3. Neither
-# runs along the gate strap of MC3, because every femtofarad from a blank
-# line to vsink, vsinkb or sinkcap moves the output by 0.2 to 0.5 mV when
-# blank falls.
-
-set hx [expr {[lindex [dict get $mc1 ring] 2] + 0.895}]
-set east_x [expr {$hx + 0.75}]
-set blank_b_x [expr {$hx + 2.8}]
+set hx [expr {[lindex [dict get $sink ring] 2] + 2.0}]
 set y_vsink [dict get $sink gatelines vsink]
-
-set y [expr {$y_vsink + 0.39 + $mk2_w / 2.0}]
-set mk [switch_unit mk2 mkd nfet_01v8 $short_l $mk2_w $mkd_w $hx $y]
+set y_mk2 [expr {$y_vsink + 0.39 + $mk2_w / 2.0}]
+set mk [switch_unit mk2 mkd nfet_01v8 $short_l $mk2_w $mkd_w $hx $y_mk2]
 set y [expr {[dict get $mk bottom_gate] - 0.9 - 0.275 - $ms_w / 2.0}]
 set ms [switch_unit ms msd1 nfet_01v8 $short_l $ms_w $msd_w $hx $y]
 tie vss [dict get $ms source] $y 1
-hbar m2 [expr {[lindex [dict get $mc1 plate] 1] - 0.2}] [expr {$hx + 0.13}] \
-    [dict get $ms node_y] 0.3
+hbar m2 [expr {$hx - 0.13}] [expr {[lindex [dict get $mc1 plate] 0] + 0.2}] [dict get $ms node_y] 0.3
+report holds ms [dict get $ms node_y] mk [dict get $mk node_y]
 
-foreach unit [list $ms $mk] gate {top_gate bottom_gate} {
-    hbar m1 [expr {$hx - 0.15}] [expr {$east_x + 0.115}] [dict get $unit $gate] 0.23
-}
-set blank_b_ys {}
-foreach unit [list $ms $mk] gate {bottom_gate top_gate} {
+# gates, each from its rail
+foreach unit [list $ms $ms $mk $mk] gate {top_gate bottom_gate top_gate bottom_gate} \
+        net {blank_n blank_b sink_hold blank_n} {
     set y [dict get $unit $gate]
-    lappend blank_b_ys $y
-    via1 $hx $y
-    hbar m2 [expr {$hx - 0.13}] $blank_b_x $y 0.3
-    via2 $blank_b_x $y
+    hbar m1 [expr {$hx - 0.75}] $hx $y 0.23
+    feed $net $y [expr {$hx - 0.6}]
 }
 
-# vsinkb comes from R4 on m3 under the rails, then down on m4 over the
-# junction strap, well clear of them
-set y_sink_b [expr {$ry + 7.15}]
-set sink_b_x [lindex [lsort -real [strap_xs junction]] 0]
-set y [expr {$y_vsink + 0.39 + $mk2_w / 2.0}]
-vbar m1 $r4b_x $ry $y_sink_b 0.36
-via1 $r4b_x $y_sink_b
-via2 $r4b_x $y_sink_b
-hbar m3 [expr {$r4b_x - 0.2}] [expr {$sink_b_x + 0.25}] $y_sink_b 0.5
-via3 $sink_b_x $y_sink_b
-vbar m4 $sink_b_x $y [expr {$y_sink_b + 0.2}] 0.3
-via23 $sink_b_x $y
-hbar m2 [expr {[dict get $mk source] - 0.13}] [expr {$sink_b_x + 0.13}] $y 0.3
+# vsink across the channel to MC1's strap, which MK2's node sits on
+line vsink $y_vsink $tx [expr {[dict get $mc1 strap_left] + 0.2}]
+via1 [dict get $mc1 strap_left] $y_vsink
 
-# inverters, nfet below and pfet above, drains joined on the left
-proc inverter {name w_n w_p x y} {
-    global short_l
-    set n [small ${name}n nfet_01v8 $w_n $short_l $x [expr {$y - 0.35 - $w_n / 2.0}] bottom]
-    set p [small ${name}p pfet_01v8 $w_p $short_l $x [expr {$y + 0.35 + $w_p / 2.0}] top]
-    vbar m1 [dict get $n left] [expr {[dict get $n top] - 0.05}] \
-        [expr {[dict get $p bottom] + 0.05}] 0.23
-    set xg [expr {$x + 0.75}]
-    foreach d [list $n $p] {
-        hbar m1 [expr {$x - 0.15}] [expr {$xg + 0.115}] [dict get $d gate] 0.23
+# ------------------------------------------------------------------------------
+# Source, g1 and the pin between the column and the blocks beside it
+# ------------------------------------------------------------------------------
+
+# source: from its strap on m4 to the bottom-plate strip of the left column
+set x_source [expr {$tx + 10.1}]
+set y_source [expr {$cc_cy + 14.0}]
+via3 $x_source $y_source
+reach source $x_source $y_source
+hbar m4 [expr {$x_source - 0.2}] [expr {$cc_x1 + 0.45}] $y_source 1.0
+
+# g1: from the pair's g1 line up to the gap between Cc's rows
+set x_g1 [expr {$tx + 6.1}]
+via24 $x_g1 $y_g1
+vbar m4 $x_g1 [expr {$y_g1 - 0.2}] [expr {$cc_cy + 0.3}] 0.4
+hbar m4 $x_g1 $cap_left $cc_cy 0.6
+
+# g1: R1's far end down onto the top plate
+terminal $r1b_x $ry
+via1 $r1b_x [expr {$ry + 0.6}]
+via24 $r1b_x [expr {$ry + 0.6}]
+vbar m4 $r1b_x [expr {$cc_y2 - 1.5}] [expr {$ry + 0.8}] 0.4
+
+# vsink: R4's far end down onto MC1's right strap
+terminal $r4b_x $ry
+via1 $r4b_x [expr {$ry - 0.6}]
+set x [dict get $mc1 strap_right]
+set y [expr {[dict get $mc1 gate_y2] - 0.2}]
+hbar m2 [expr {min($x, $r4b_x) - 0.15}] [expr {max($x, $r4b_x) + 0.15}] [expr {$ry - 0.6}] 0.3
+vbar m2 $x $y [expr {$ry - 0.6}] 0.3
+via1 $x $y
+
+# g2: the pair's g2 line down the channel to R2's far end and MC2's strap
+set x_g2 [expr {$gx + 1.6}]
+set y_g2_bottom [expr {$core_y1 + 1.2}]
+vbar m2 $x_g2 $y_g2_bottom $y_g2 0.3
+terminal $r2b_x $ry2 $y_g2_bottom
+set x [dict get $mc2 strap_left]
+vbar m1 $x $y_g2_bottom [dict get $mc2 gate_y1] 0.3
+via1 $x $y_g2_bottom
+hbar m2 [expr {$x_g2 - 0.15}] [expr {$x + 0.15}] $y_g2_bottom 0.3
+
+# ------------------------------------------------------------------------------
+# Blank logic and the receive latch, at the top of the column's strip
+# ------------------------------------------------------------------------------
+# One column a gate: the nfet below, its columns down to tracks under the row,
+# the pfet above, its columns up to tracks over the row, and the two gates
+# joined through the middle, where the gate tracks run. A net on more than one
+# set of tracks is joined by an m3 riser of its own; a rail net by its rail.
+
+set logic [list \
+    {mb1q  nfet_01v8 0.84 0.15 received   vss          blank_stack mb1pq pfet_01v8 0.84 0.15 vdd         blank_n} \
+    {mb1n  nfet_01v8 0.84 0.15 blank      blank_stack  blank_n     mb1p  pfet_01v8 0.84 0.15 blank_n     vdd} \
+    {mb2n  nfet_01v8 0.84 0.15 blank_n    blank_b      vss         mb2p  pfet_01v8 1.68 0.15 blank_b     vdd} \
+    {mj1n  nfet_01v8 0.42 0.15 blank      join_n       vss         mj1p  pfet_01v8 0.84 0.15 vdd         join_stack} \
+    {mj2n  nfet_01v8 0.42 0.15 received_n vss          join_n      mj2p  pfet_01v8 0.84 0.15 join_stack  join_n} \
+    {mb3n  nfet_01v8 0.84 0.15 join_n     sink_hold    vss         mb3p  pfet_01v8 1.68 0.15 sink_hold   vdd} \
+    {ml1n  nfet_01v8 0.42 0.15 received   received_n   vss         ml1p  pfet_01v8 1.0  0.15 received_n  vdd} \
+    {ml2n  nfet_01v8 0.42 0.5  received_n received     vss         ml2p  pfet_01v8 0.42 1.0  received    vdd} \
+    {{}    {}        0    0    blank      {}           {}          mls   pfet_01v8 0.84 0.15 received    vdd}]
+
+set logic_x1    10.0
+set logic_gap   0.6
+set n_top       120.6
+set track_pitch 0.56
+
+proc pin_add {channel net x edge} {
+    global pins
+    lappend pins [list $channel $net $x $edge]
+}
+set pins {}
+
+# devices, placed left to right
+set x $logic_x1
+set gate_columns {}
+foreach column $logic {
+    lassign $column nname ndev nw nl gnet nleft nright pname pdev pw pl pleft pright
+    set width 0
+    foreach dev [list $ndev $pdev] w [list $nw $pw] l [list $nl $pl] {
+        if {$dev eq {}} continue
+        set probe [draw_cell probe_[string map {. p} ${dev}_${w}_$l] sky130_fd_pr__$dev [mos $dev $w $l 1 1 0]]
+        set width [expr {max($width, [lindex [dict get $probe diff] 2] - [lindex [dict get $probe diff] 0])}]
     }
-    vbar m1 $xg [dict get $n gate] [dict get $p gate] 0.23
-    foreach d [list $n $p] net {vss vdd} yc [list [expr {$y - 0.56}] [expr {$y + 0.77}]] {
-        via1 [dict get $d right] $yc
-        tie $net [dict get $d right] $yc 1
+    set cx [expr {$x + $width / 2.0}]
+    lappend gate_columns [list $cx $gnet $nname $pname]
+    set x [expr {$x + $width + $logic_gap}]
+}
+set logic_x2 $x
+
+# rows
+set gate_ys [dict create]
+set device [dict create]
+foreach column $logic gc $gate_columns {
+    lassign $column nname ndev nw nl gnet nleft nright pname pdev pw pl pleft pright
+    set cx [lindex $gc 0]
+    if {$ndev ne {}} {
+        set d [small $nname $ndev $nw $nl $cx [expr {$n_top - $nw / 2.0}] top]
+        dict set gate_ys $nname [dict get $d gate]
+        dict set device $nname $d
+        foreach net [list $nleft $nright] xc [list [dict get $d left] [dict get $d right]] {
+            pin_add bottom $net $xc [dict get $d bottom]
+        }
     }
-    return [dict create drain [dict get $n left] gate_x $xg \
-        n_gate [dict get $n gate] p_gate [dict get $p gate] p_top [dict get $p top]]
+}
+set n_gate [tcl::mathfunc::max {*}[dict values $gate_ys]]
+set mid_nets {received received_n blank blank_n join_n blank_b sink_hold}
+set mid_ys {}
+foreach net $mid_nets {
+    lappend mid_ys [expr {$n_gate + 0.75 + [llength $mid_ys] * $track_pitch}]
+}
+set p_bottom [expr {[lindex $mid_ys end] + 1.05}]
+set p_top 0
+foreach column $logic gc $gate_columns {
+    lassign $column nname ndev nw nl gnet nleft nright pname pdev pw pl pleft pright
+    set cx [lindex $gc 0]
+    set d [small $pname $pdev $pw $pl $cx [expr {$p_bottom + 0.3 + $pw / 2.0}] bottom]
+    dict set gate_ys $pname [dict get $d gate]
+    dict set device $pname $d
+    set p_top [expr {max($p_top, [dict get $d top])}]
+    foreach net [list $pleft $pright] xc [list [dict get $d left] [dict get $d right]] {
+        pin_add top $net $xc [dict get $d top]
+    }
 }
 
-set y_out [expr {[dict get $mk top_gate] + 2.26}]
-set inv2 [inverter mb2 $mb2n_w $mb2p_w $hx $y_out]
-set inv1 [inverter mb1 $mb1n_w $mb1p_w [expr {$hx + 2.0}] $y_out]
-hbar m1 $east_x [dict get $inv1 drain] $y_out 0.23
-via1 [dict get $inv2 drain] $y_out
-hbar m2 [expr {[dict get $inv2 drain] - 0.13}] $blank_b_x $y_out 0.3
-via2 $blank_b_x $y_out
-lappend blank_b_ys $y_out
-vbar m1 $east_x [expr {[dict get $ms top_gate] - 0.115}] [dict get $inv2 p_gate] 0.23
-set x [expr {[dict get $inv1 gate_x] + 0.55}]
-ntap $x [expr {$y_out + 0.77}]
-tie vdd $x [expr {$y_out + 0.77}]
-rect nwell [expr {$hx - 0.6}] [expr {$y_out + 0.04}] [expr {$x + 0.3}] \
-    [expr {[dict get $inv2 p_top] + 0.6}]
-set blank_x [dict get $inv1 gate_x]
+# one n-well over the pfet row, tapped at both ends onto the vdd track
+set y1 [expr {$p_bottom - 0.95}]
+set y2 [expr {$p_top + 0.35}]
+rect nwell [expr {$logic_x1 - 1.3}] $y1 [expr {$logic_x2 + 0.7}] $y2
+foreach x [list [expr {$logic_x1 - 0.75}] [expr {$logic_x2 + 0.15}]] {
+    ntap $x [expr {$p_top - 0.5}]
+    mcon $x [expr {$p_top - 0.5}] 0.17 0.6
+    dict set device tap$x [dict create left $x right $x top [expr {$p_top - 0.2}]]
+    lappend pins [list top vdd $x [expr {$p_top - 0.2}]]
+}
 
-# blank_b up on m3 and across to its rail, blank_n across on m2
-set y [dict get $mk top_gate]
-vbar m3 $blank_b_x [expr {[tcl::mathfunc::min {*}$blank_b_ys] - 0.2}] \
-    [expr {[tcl::mathfunc::max {*}$blank_b_ys] + 0.2}] 0.3
-dict lappend rail_ys blank_b $y
-via3 [dict get $rail_x blank_b] $y
-hbar m3 $blank_b_x [dict get $rail_x blank_b] $y 0.3
-feed blank_n [expr {[dict get $mk top_gate] + 0.86}] $east_x
-foreach net {blank_n blank_b} {
+# gate tracks in the middle, one a net
+set mid_y [dict create]
+foreach net $mid_nets y $mid_ys {
+    dict set mid_y $net $y
+}
+foreach gc $gate_columns {
+    lassign $gc cx gnet nname pname
+    set ys {}
+    foreach name [list $nname $pname] {
+        if {$name eq {}} continue
+        set y [dict get $gate_ys $name]
+        hbar m1 [expr {$cx - 0.17}] [expr {$cx + 0.17}] $y 0.23
+        lappend ys $y
+    }
+    lappend ys [dict get $mid_y $gnet]
+    vbar m1 $cx [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.23
+    via1 $cx [dict get $mid_y $gnet]
+    pin_add middle $gnet $cx {}
+}
+
+# ------------------------------------------------------------------------------
+# Tracks of the logic
+# ------------------------------------------------------------------------------
+# vss and vdd take the outer tracks. Every other net shares the track next to
+# its row, where no two nets meet at one x, but for the one net on each side
+# whose column sits beside another signal's in one device. Risers stand on a
+# column of their own net.
+
+set n_bottom 1000
+foreach column $logic {
+    set nname [lindex $column 0]
+    if {$nname ne {}} {set n_bottom [expr {min($n_bottom, [dict get $device $nname bottom])}]}
+}
+set track [dict create \
+    bottom [dict create near [expr {$n_bottom - 0.55}] mid [expr {$n_bottom - 1.05}] far [expr {$n_bottom - 1.55}]] \
+    top    [dict create near [expr {$p_top + 0.55}] mid [expr {$p_top + 1.05}] far [expr {$p_top + 1.55}]]]
+# a device whose two columns are both signals puts one of them on the middle track
+set middle_track [dict create bottom blank_n top join_n]
+
+proc column_x {name side} {
+    global device
+    return [dict get $device $name $side]
+}
+set risers [dict create \
+    blank_n    [column_x mb1n right] \
+    blank_b    [column_x mb2n left] \
+    join_n     [column_x mj2n right] \
+    sink_hold  [column_x mb3n left] \
+    received_n [column_x ml1n left] \
+    received   [column_x ml2n left]]
+set outside [dict create blank {10.0} received {26.0} blank_n {26.8} blank_b {28.4}]
+
+# spans of every net on every set of tracks
+set spans [dict create]
+foreach p $pins {
+    lassign $p channel net x edge
+    dict lappend spans $channel,$net $x
+}
+dict for {net x} $risers {
+    foreach channel {bottom middle top} {dict lappend spans $channel,$net $x}
+}
+dict for {net x} $rail_x {dict lappend spans middle,$net $x}
+dict for {net xs} $outside {foreach x $xs {dict lappend spans middle,$net $x}}
+dict lappend spans bottom,vss [expr {$tx - 8.9}]
+dict lappend spans top,vdd [expr {$tx - 10.9}]
+
+proc track_y {channel net} {
+    global track mid_y middle_track
+    if {$channel eq "middle"} {return [dict get $mid_y $net]}
+    if {$net in {vss vdd}} {return [dict get $track $channel far]}
+    if {[dict get $middle_track $channel] eq $net} {return [dict get $track $channel mid]}
+    return [dict get $track $channel near]
+}
+
+dict for {key xs} $spans {
+    lassign [split $key ,] channel net
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    if {$x2 - $x1 > 0.01} {
+        hbar m2 [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] [track_y $channel $net] 0.3
+    }
+}
+foreach p $pins {
+    lassign $p channel net x edge
+    if {$channel ne "middle"} {column_to_line $x $edge [track_y $channel $net]}
+}
+dict for {net x} $risers {
+    set y1 [track_y bottom $net]
+    set y2 [track_y top $net]
+    vbar m3 $x $y1 $y2 0.3
+    foreach channel {bottom middle top} {via2 $x [track_y $channel $net]}
+}
+dict for {net x} $rail_x {via2 $x [dict get $mid_y $net]}
+via2 [expr {$tx - 8.9}] [track_y bottom vss]
+via2 [expr {$tx - 10.9}] [track_y top vdd]
+reach vss [expr {$tx - 8.9}] [track_y bottom vss]
+reach vdd [expr {$tx - 10.9}] [track_y top vdd]
+dict for {net xs} $outside {
+    foreach x $xs {via2 $x [dict get $mid_y $net]}
+}
+set logic_top [expr {[dict get $track top far] + 0.15}]
+report logic x $logic_x1 $logic_x2 n_bottom $n_bottom p_top $p_top mid $mid_ys
+report risers $risers
+dict for {key xs} $spans {report span $key [format %.3f [tcl::mathfunc::min {*}$xs]] [format %.3f [tcl::mathfunc::max {*}$xs]]}
+# ------------------------------------------------------------------------------
+# Rails, from the logic down to their feeds
+# ------------------------------------------------------------------------------
+
+dict for {net x} $rail_x {
     set ys [dict get $rail_ys $net]
-    vbar m4 [dict get $rail_x $net] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
-        [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] 0.4
+    vbar m3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {[dict get $mid_y $net] + 0.2}] 0.3
 }
 
 # ------------------------------------------------------------------------------
-# Deep n-well filter, right of the follower
+# Channel between the column and Cc
 # ------------------------------------------------------------------------------
-# MW stands on end in the channel beside MC2, its gate on the side away from
-# the straps. MCW is folded into two fingers under MC2. One m1 riser joins
-# MCW's gate, MW's drain and the ties of the follower's n-well ring.
+# The pin rises on m3 from the follower's gate line to the corridor over R1,
+# R3 and R4, and vgate2 from R2's near end to MR2. vsinkb comes down on m2
+# from the corridor to the replica's gate and to MK2.
 
-draw_cell mw sky130_fd_pr__pfet_01v8 [mos pfet_01v8 $mw_w $mw_l 1 1 0]
-set riser_x [expr {$right_channel - 0.395}]
-set mw_x [expr {$right_channel + 1.805}]
-set mw_y [expr {[lindex $well_ties 0] - 10.145}]
-box values [i $mw_x] [i $mw_y] [i $mw_x] [i $mw_y]
-getcell gurna_core_mw 90 child 0 0
-# Taps at the source end and halfway up keep the whole 20 um channel within
-# the latch-up distance of a tap.
-set mw_source [expr {$mw_y - 10.145}]
-set tap_y [expr {$mw_source - 0.86}]
-ntap [expr {$mw_x - 0.18}] $tap_y
-rect li [expr {$mw_x - 0.265}] $tap_y [expr {$mw_x - 0.095}] $mw_source
-tie vdd [expr {$mw_x - 0.18}] $tap_y
-ntap [expr {$mw_x - 0.8}] $mw_y
-tie vdd [expr {$mw_x - 0.8}] $mw_y
-rect nwell [expr {$mw_x - 1.1}] [expr {$tap_y - 0.6}] [expr {$mw_x + 0.53}] [expr {$mw_y + 1.0}]
-set y [expr {$mw_y + 3.0}]
-via1 [expr {$mw_x + 0.35}] $y
-via1 [lindex [lsort -real [strap_xs vss]] end] $y
-hbar m2 [lindex [lsort -real [strap_xs vss]] end] [expr {$mw_x + 0.48}] $y $line_w
+set y_corridor [dict create in 131.1 inbias 131.8 vsinkb 132.5 vgate 133.2 inb 133.9 vgate1 134.6]
+proc corridor {net} {
+    global y_corridor
+    return [dict get $y_corridor $net]
+}
 
-set fw [expr {$mcw_w / double($mcw_nf)}]
-set mcw [mos_cap mcw nfet_01v8 $mcw_l $mcw_nf [list [list $fw vss]] [expr {$riser_x + 14.6}] \
-    [expr {[dict get $sink bottom] + 0.8}]]
-vss_stub $vss_right [expr {[lindex [dict get $mcw plate] 0] + 0.5}] \
-    [expr {([dict get $mcw gate_y1] + [dict get $mcw gate_y2]) / 2.0}]
+# pin
+set y_in [dict get $follower gatelines in]
+set x_in [expr {$tx + 11.8}]
+line in $y_in $tx [expr {$x_in + 0.2}]
+via2 $x_in $y_in
+vbar m3 $x_in $y_in [corridor in] 0.3
 
-set band_y [expr {[dict get $mcw gate_y2] - 0.115}]
-hbar m1 [expr {$riser_x - 0.15}] [expr {[dict get $mcw strap_left] + 0.15}] $band_y 0.23
-vbar m1 $riser_x [expr {$band_y - 0.115}] [expr {[lindex $well_ties 0] + 0.2}] 0.3
+# vgate2, which steps onto m2 under the corridor
+set x_vgate2 [expr {$tx + 11.0}]
+set y_vgate2_top 130.4
+terminal $r2a_x $ry2
+set y [expr {$ry2 + 0.5}]
+via1 $r2a_x $y
+via2 $r2a_x $y
+hbar m3 [expr {$x_vgate2 - 0.15}] $r2a_x $y 0.3
+vbar m3 $x_vgate2 [expr {$y - 0.15}] $y_vgate2_top 0.3
+via2 $x_vgate2 $y_vgate2_top
+
+# vsinkb
+set x_sinkb 29.2
+set y_mk2 [expr {$y_vsink + 0.39 + $mk2_w / 2.0}]
+hbar m2 [expr {[dict get $mk source] - 0.13}] [expr {$x_sinkb + 0.15}] $y_mk2 0.3
+vbar m2 $x_sinkb $y_mk2 [corridor vsinkb] 0.3
+via2 $x_sinkb [corridor vsinkb]
+set x [expr {$tx + $px2 - 0.4}]
+via1 $x $replica_gate
+hbar m2 [expr {$x - 0.13}] [expr {$x_sinkb + 0.15}] $replica_gate 0.3
+
+# ------------------------------------------------------------------------------
+# MH1 beside R1's near end
+# ------------------------------------------------------------------------------
+# MH1 ties g1 to vgate1 until received is set. g1 comes off the top plate on
+# m4, vgate1 on m3 from R1's near end, and received down an m3 riser.
+
+set mh1 [small mh1 pfet_01v8_lvt $switch_w $switch_l 26.6 110.3 top]
+set x [dict get $mh1 left]
+via1 $x 110.3
+via24 $x 110.3
+hbar m4 [expr {$x - 0.2}] [expr {$cc_x1 + 2.5}] 110.3 0.4
+vbar m4 [expr {$cc_x1 + 2.5}] [expr {$cc_y2 - 1.2}] 110.5 0.4
+set x [dict get $mh1 right]
+via1 $x 110.3
+vbar m2 $x 110.3 112.0 0.3
+via2 $x 112.0
+terminal $r1a_x $ry
+via1 $r1a_x 112.0
+via2 $r1a_x 112.0
+hbar m3 [expr {$x - 0.15}] [expr {$r1a_x + 0.15}] 112.0 0.3
+vbar m2 $r1a_x 112.0 [corridor vgate1] 0.3
+via2 $r1a_x [corridor vgate1]
+# n-well on vgate1, its tap beside the right column
+rect nwell [expr {[dict get $mh1 left] - 0.9}] [expr {[dict get $mh1 bottom] - 0.6}] \
+    [expr {[dict get $mh1 right] + 1.0}] [expr {[dict get $mh1 gate] + 0.5}]
+ntap [expr {[dict get $mh1 right] + 0.7}] 110.3
+hbar li [dict get $mh1 right] [expr {[dict get $mh1 right] + 0.7}] 110.3 0.17
+set y [dict get $mh1 gate]
+hbar m1 [expr {[dict get $mh1 x] - 0.15}] 26.15 $y 0.23
+via1 26.0 $y
+via2 26.0 $y
+vbar m3 26.0 $y [dict get $mid_y received] 0.3
+
+# ------------------------------------------------------------------------------
+# Corridor over R1, R3 and R4
+# ------------------------------------------------------------------------------
+
+proc stub {x y_from net} {
+    via1 $x $y_from
+    vbar m2 $x $y_from [corridor $net] 0.3
+    via2 $x [corridor $net]
+}
+terminal $r3a_x $ry
+stub $r3a_x [expr {$ry + 0.6}] inbias
+terminal $r3b_x $ry
+stub $r3b_x [expr {$ry + 0.6}] in
+terminal $r4a_x $ry
+stub $r4a_x [expr {$ry + 0.6}] vsinkb
+
+# the pin's pad for the tile, under the corridor
+via24 $r3b_x [expr {[corridor in] - 1.1}]
+rect m4 [expr {$r3b_x - 0.65}] [expr {[corridor in] - 1.75}] [expr {$r3b_x + 0.65}] \
+    [expr {[corridor in] - 0.45}]
+
+set core_x2 [expr {$cc_x2 - 0.15}]
+set corridor_ends [dict create in [list 18.75 $r3b_x] inbias [list 21.2 $r3a_x] \
+    vsinkb [list $x_sinkb $core_x2] vgate [list 25.2 $core_x2] inb [list 18.15 $core_x2] \
+    vgate1 [list 23.6 $r1a_x]]
+dict for {net ends} $corridor_ends {
+    lassign $ends x1 x2
+    hbar m3 [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] [corridor $net] 0.3
+}
+
+# ------------------------------------------------------------------------------
+# Bias switches and MHI, above the corridor
+# ------------------------------------------------------------------------------
+# MI, MR1 and MR2 side by side, each over its half-size dummy, gates on
+# blank_b above and blank_n below. MHI holds the pin on inb until received is
+# set, in an n-well of its own on inb.
+
+set unit_y 138.6
+foreach name {mi mr1 mr2} dummy {mid mrd1 mrd2} x {22.0 24.4 26.8} {
+    set $name [switch_unit $name $dummy pfet_01v8_lvt $switch_l $switch_w $dummy_w $x $unit_y]
+}
+foreach unit [list $mi $mr1 $mr2] x {22.0 24.4 26.8} node {inbias vgate1 {}} source {inb vgate vgate} {
+    set y [dict get $unit node_y]
+    hbar m2 [expr {$x - 0.93}] [expr {$x + 0.13}] $y 0.3
+    if {$node ne {}} {
+        vbar m2 [expr {$x - 0.8}] [corridor $node] $y 0.3
+    }
+    set xs [dict get $unit source]
+    hbar m2 [expr {$xs - 0.13}] [expr {$x + 0.93}] $unit_y 0.3
+    vbar m2 [expr {$x + 0.8}] [corridor $source] $unit_y 0.3
+}
+# MR2's node drops to vgate2 under the corridor
+hbar m2 $x_vgate2 26.15 $y_vgate2_top 0.3
+vbar m2 26.0 $y_vgate2_top [dict get $mr2 node_y] 0.3
+foreach x {21.2 22.8 23.6 25.2 27.6} net {inbias inb vgate1 vgate vgate} {
+    via2 $x [corridor $net]
+}
+
+# gates along the row, fed from the logic's risers on the right
+foreach gate {top_gate bottom_gate} net {blank_b blank_n} x_riser {28.4 26.8} {
+    set y [dict get $mr1 $gate]
+    hbar m1 21.25 [expr {$x_riser + 0.13}] $y 0.23
+    via1 $x_riser $y
+    vbar m2 $x_riser $y_vgate2_top $y 0.3
+    via2 $x_riser $y_vgate2_top
+    vbar m3 $x_riser [dict get $mid_y $net] $y_vgate2_top 0.3
+}
+rect nwell 20.6 [expr {[dict get $mi bottom_gate] - 0.3}] 27.75 [expr {[dict get $mi top_gate] + 0.45}]
+set y [expr {[dict get $mi bottom_gate] + 0.9}]
+ntap 20.95 $y
+mcon 20.95 $y 0.17 0.6
+rect m1 20.37 [expr {$y - 0.36}] 21.065 [expr {$y + 0.36}]
+via1 20.55 $y
+vbar m2 20.55 [dict get $track top far] $y 0.3
+via1 20.55 [dict get $track top far]
+
+# MHI
+set mhi [small mhi pfet_01v8_lvt $switch_w $switch_l 18.45 $unit_y top]
+via1 [dict get $mhi left] $unit_y
+vbar m2 [dict get $mhi left] [corridor inb] $unit_y 0.3
+via2 [dict get $mhi left] [corridor inb]
+via1 [dict get $mhi right] [expr {$unit_y - 0.2}]
+vbar m2 [dict get $mhi right] [corridor in] [expr {$unit_y - 0.2}] 0.3
+via2 [dict get $mhi right] [corridor in]
+set y [dict get $mhi gate]
+set x [dict get $risers received]
+hbar m1 [expr {[dict get $mhi x] - 0.15}] [expr {$x + 0.13}] $y 0.23
+via1 $x $y
+vbar m2 $x $y_vgate2_top $y 0.3
+via2 $x $y_vgate2_top
+vbar m3 $x [track_y top received] $y_vgate2_top 0.3
+rect nwell 17.35 [expr {[dict get $mhi bottom] - 1.2}] 19.3 [expr {$y + 0.45}]
+ntap 18.45 [expr {[dict get $mhi bottom] - 0.6}] 0.3
+mcon 18.45 [expr {[dict get $mhi bottom] - 0.6}] 0.17 0.17
+hbar m1 [dict get $mhi left] 18.45 [expr {[dict get $mhi bottom] - 0.6}] 0.23
+vbar m1 [dict get $mhi left] [expr {[dict get $mhi bottom] - 0.6}] [expr {[dict get $mhi bottom] + 0.1}] 0.23
+
+# ------------------------------------------------------------------------------
+# Deep n-well supply filter, top left
+# ------------------------------------------------------------------------------
+# MCW under the vss shield, MW along the top. well rises from the follower's
+# n-well ring on m4 over the middle of the column, then on m3.
+
+set x_well 17.46
 foreach y $well_ties {
     mcon $well_x $y 0.17 0.6
     via1 $well_x $y
-    via1 $riser_x $y
-    hbar m2 $well_x [expr {$y == [lindex $well_ties 0] ? $mw_x - 0.05 : $riser_x}] $y $line_w
+    hbar m2 [expr {$x_well - 0.2}] [expr {$well_x + 0.13}] $y 0.3
+    via24 $x_well $y
 }
-via1 [expr {$mw_x - 0.18}] [lindex $well_ties 0]
+set y_well_up [expr {[dict get $track bottom far] - 0.9}]
+vbar m4 $x_well [expr {[lindex $well_ties 1] - 0.2}] [expr {$y_well_up + 0.2}] 0.4
+via3 $x_well $y_well_up
 
+set mcw [mos_cap mcw nfet_01v8 $mcw_l 1 [list [list $mcw_w vss]] 8.85 [expr {$logic_top + 1.6}]]
+report mcw [lmap v [dict get $mcw ring] {format %.2f $v}]
+set y [expr {([dict get $mcw gate_y1] + [dict get $mcw gate_y2]) / 2.0}]
+via1 [dict get $mcw strap_right] $y
+hbar m2 [expr {[dict get $mcw strap_right] - 0.13}] [expr {$x_well + 0.15}] $y 0.3
+via2 $x_well $y
+set x [expr {$tx - 8.9}]
+foreach span [dict get $mcw plates] {
+    via2 $x [expr {([lindex $span 1] + [lindex $span 2]) / 2.0}]
+}
+
+draw_cell mw sky130_fd_pr__pfet_01v8 [mos pfet_01v8 $mw_w $mw_l 1 0 1]
+set mw [small mw pfet_01v8 $mw_w $mw_l 12.2 146.9 bottom]
+set y_mw 146.9
+vbar m3 $x_well $y_well_up [expr {$y_mw + 0.15}] 0.3
+set x [dict get $mw right]
+via1 $x $y_mw
+via2 $x $y_mw
+hbar m3 [expr {$x_well - 0.15}] [expr {$x + 0.2}] $y_mw 0.3
+set x [dict get $mw left]
+via1 $x [expr {$y_mw + 0.35}]
+via24 $x [expr {$y_mw + 0.35}]
+set y [dict get $mw gate]
+hbar m1 [expr {$tx - 9.3}] [expr {$tx - 8.5}] $y 0.23
+via1 [expr {$tx - 8.9}] $y
+via2 [expr {$tx - 8.9}] $y
+reach vss [expr {$tx - 8.9}] $y
+rect nwell [expr {[dict get $mw left] - 1.3}] [expr {$y - 0.3}] [expr {[dict get $mw right] + 1.3}] 148.6
+foreach x [list [expr {[dict get $mw left] - 0.8}] [expr {[dict get $mw right] + 0.8}]] \
+        xc [list [dict get $mw left] [dict get $mw right]] net {vdd well} {
+    ntap $x $y_mw
+    mcon $x $y_mw 0.17 0.6
+    if {$net eq "vdd"} {
+        rect m1 [expr {$x - 0.115}] [expr {$y_mw - 0.12}] [expr {$xc + 0.18}] [expr {$y_mw + 0.5}]
+    } else {
+        via1 $x [expr {$y_mw + 0.35}]
+        via24 $x [expr {$y_mw + 0.35}]
+    }
+}
+report mw [dict get $mw left] [dict get $mw right] gate $y
+
+# ------------------------------------------------------------------------------
+# Ties of the rings and plates to vss
+# ------------------------------------------------------------------------------
+
+# MC1's vss plate onto the right vss strap
+set y [expr {$cc_y1 + 5.0}]
+set x [expr {$tx + 8.9}]
+via2 $x $y
+reach vss $x $y
+hbar m2 $x [expr {[lindex [dict get $mc1 plate] 0] + 0.5}] $y 0.46
+
+# R2's ring up onto MC1's plate
+foreach x {40.0 50.0} {
+    mcon $x [lindex $r2_ring 3] 0.6 0.17
+    via1 $x [lindex $r2_ring 3]
+    vbar m2 $x [lindex $r2_ring 3] [expr {$cc_y1 + 0.9}] 0.3
+}
+
+# R1, R3 and R4's ring onto the vss shield
+foreach y {138.0 142.0} {
+    mcon [lindex $r_ring 2] $y 0.17 0.6
+    via1 [lindex $r_ring 2] $y
+    via24 [lindex $r_ring 2] $y
+}
+
+# ------------------------------------------------------------------------------
+# Supply pads and the shield under the rails
+# ------------------------------------------------------------------------------
+# vdd and vss lie under the tile's metal5 rails of the same nets, and the vss
+# shield covers the top of the cell, where the ibias, low_range and blank
+# rails pass. blank lands on a pad in a hole of the shield.
+
+set x_blank 10.0
+set y_blank 133.6
+box values [i 1.0] [i 131.6] [i $core_x2] [i 146.6]
+paint m4
+box values [i [expr {$x_blank - 1.1}]] [i [expr {$y_blank - 1.1}]] [i [expr {$x_blank + 1.1}]] [i [expr {$y_blank + 1.1}]]
+erase m4
+vbar m3 $x_blank [dict get $mid_y blank] $y_blank 0.3
+via3 $x_blank $y_blank
+rect m4 [expr {$x_blank - 0.65}] [expr {$y_blank - 0.65}] [expr {$x_blank + 0.65}] [expr {$y_blank + 0.65}]
+rect m4 1.0 147.0 $core_x2 148.9
+set x [expr {$tx - 10.9}]
+via3 $x 148.0
+reach vdd $x 148.0
+set x [expr {$tx - 8.9}]
+via3 $x 144.0
+reach vss $x 144.0
+reach junction [expr {$tx - 7.7}] [expr {$core_y1 + 0.5}]
 # ------------------------------------------------------------------------------
 # Straps, lines and ties
 # ------------------------------------------------------------------------------
@@ -1219,27 +1567,21 @@ proc pin {name layer x y} {
     port make
 }
 
-proc strap_pin {net side y} {
-    set xs [lsort -real [strap_xs $net]]
-    set x [expr {$side eq "left" ? [lindex $xs 0] : [lindex $xs end]}]
-    pin $net metal1 $x [expr {$y - 0.4}]
-}
-
-strap_pin vdd left [dict get $loads toplines vdd]
-strap_pin vss left [dict get $sink toplines vss]
-strap_pin junction left [dict get $follower toplines junction]
-strap_pin outn left [dict get $loads toplines outn]
-strap_pin outp right [dict get $loads toplines outp]
-strap_pin source left [dict get $follower toplines source]
-pin in metal2 [expr {$left_channel + 0.6}] $y_in
-pin vload metal2 [expr {$column_x1 + 0.3}] [dict get $loads gatelines vload]
-pin blank metal1 $blank_x [expr {$y_out + 0.3}]
-pin inb metal2 [dict get $mi source] $unit_y_mi
-pin vgate metal2 [expr {[dict get $mr1 source] + 0.6}] $unit_y
-pin vsinkb metal1 $r4b_x $ry
-pin g1 metal2 [expr {$left_channel + 0.6}] $y_g1
-pin g2 metal2 [expr {$right_channel - 0.6}] $y_g2
-pin vsink metal2 [lindex [dict get $sink ring] 0] $y_vsink
+pin vdd metal4 40.0 148.0
+pin vss metal4 40.0 140.0
+pin in metal4 $r3b_x [expr {[corridor in] - 1.1}]
+pin outn metal2 [expr {$tx - 3.0}] [dict get $loads bottomlines outn]
+pin outp metal2 [expr {$tx + 3.0}] [dict get $loads bottomlines outp]
+pin vload metal2 [expr {$tx - 3.0}] [dict get $loads gatelines vload]
+pin inb metal3 [expr {$core_x2 - 0.2}] [corridor inb]
+pin vgate metal3 [expr {$core_x2 - 0.2}] [corridor vgate]
+pin vsinkb metal3 [expr {$core_x2 - 0.2}] [corridor vsinkb]
+pin junction metal3 [expr {$tx - 7.7}] [expr {$core_y1 + 0.6}]
+pin blank metal4 $x_blank $y_blank
+pin g1 metal4 $x_g1 [expr {$y_g1 + 2.0}]
+pin g2 metal2 $x_g2 [expr {$y_g2 - 2.0}]
+pin vsink metal2 [expr {$hx - 1.6}] $y_vsink
+pin source metal3 $x_source [expr {$y_source - 2.0}]
 
 # ------------------------------------------------------------------------------
 # Write
