@@ -813,8 +813,9 @@ report replica [lmap v $replica_ring {format %.2f $v}] gate $replica_gate
 # ------------------------------------------------------------------------------
 # Straps over the column
 # ------------------------------------------------------------------------------
-# vdd runs on the left only, which leaves the channel beside Cc to the routes
-# of the gate networks and the pin.
+# vdd runs on the left only, wide enough to shield three of the blank rails
+# that pass over it on m4, and leaves the channel beside Cc to the routes of the
+# gate networks and the pin.
 
 strap vdd      [expr {$tx - 10.9}] 1.6
 strap vss      [expr {$tx - 8.9}] 1.0
@@ -921,22 +922,31 @@ foreach x {64.0 72.0 80.0 88.0} {
     vbar m2 $x [expr {$r2_ring_y2 - 0.1}] [expr {$cc_y1 + 0.9}] 0.5
 }
 # ------------------------------------------------------------------------------
-# Rails down the channel
+# Rails
 # ------------------------------------------------------------------------------
-# blank_n, blank_b, join_n and sink_hold come down on m3 over the middle of the
-# column, from the logic at the top to the switches beside the pair and the
-# sink holds. A feed takes a rail across to a gate on m2.
+# blank_n, blank_b, join_n and sink_hold come down from the logic at the top on
+# m4 over the left vdd and vss straps, which shield the devices below. A feed
+# leaves its rail on m4 in a gap between blocks, where only lines lie, crosses
+# to the channel beside Cc, and drops onto its gate there. No blank line runs
+# over a gate of the stack.
 
-set rail_ys [dict create blank_n {} blank_b {} join_n {} sink_hold {}]
+set rail4_x [dict create join_n 1.8 blank_b 2.4 blank_n 3.0 sink_hold [expr {$tx - 8.9}]]
+set rail4_ys [dict create join_n {} blank_b {} blank_n {} sink_hold {}]
 
-proc feed {net y x} {
-    global rail_x rail_ys
-    set xr [dict get $rail_x $net]
-    dict lappend rail_ys $net $y
-    via2 $xr $y
-    hbar m2 [expr {min($xr, $x) - 0.13}] [expr {max($xr, $x) + 0.13}] $y 0.3
-    via1 $x $y
+proc feed {net y_gap x_drop y_gate x_gate} {
+    global rail4_x rail4_ys
+    set xr [dict get $rail4_x $net]
+    dict lappend rail4_ys $net $y_gap
+    hbar m4 [expr {$xr - 0.15}] [expr {$x_drop + 0.15}] $y_gap 0.3
+    vbar m4 $x_drop [expr {min($y_gap, $y_gate) - 0.15}] [expr {max($y_gap, $y_gate) + 0.15}] 0.3
+    via24 $x_drop $y_gate
+    via1 $x_drop $y_gate
+    hbar m1 [expr {min($x_drop, $x_gate) - 0.13}] [expr {max($x_drop, $x_gate) + 0.13}] $y_gate 0.23
 }
+
+# gaps between blocks, where a feed crosses the column
+set gap_pair [expr {([lindex [dict get $pair ring] 3] + [lindex [dict get $follower ring] 1]) / 2.0}]
+set gap_sink [expr {([lindex [dict get $follower ring] 3] + [lindex [dict get $sink ring] 1]) / 2.0}]
 
 # ------------------------------------------------------------------------------
 # Gate switch, right of the pair
@@ -962,14 +972,13 @@ foreach name {mgd1 mgd2} side {-1 1} {
         [expr {[dict get $mg bottom] + 0.1}] 0.23
     set dummy_gate [dict get $d gate]
 }
-line g1 $y_g1 $tx [expr {$gx - 0.1}]
-line g2 $y_g2 $tx [expr {$gx + 1.75}]
+line g1 $y_g1 $tx [expr {$gx + 3.1}]
+line g2 $y_g2 $tx [expr {$gx + 2.45}]
 via1 [expr {$gx - 0.3}] $y_g1
 via1 [expr {$gx + 0.3}] $y_g2
 hbar m1 [expr {$gx - 0.75}] [expr {$gx + 0.75}] $dummy_gate 0.23
-feed blank_b $dummy_gate [expr {$gx - 0.6}]
-feed join_n [dict get $mg gate] [expr {$gx - 0.6}]
-hbar m1 [expr {$gx - 0.75}] $gx [dict get $mg gate] 0.23
+feed join_n [expr {$gap_pair - 0.3}] [expr {$gx + 0.85}] [dict get $mg gate] $gx
+feed blank_b [expr {$gap_pair + 0.3}] [expr {$gx + 1.5}] $dummy_gate [expr {$gx + 0.75}]
 set y [expr {$dummy_gate - 0.91}]
 rect nwell [expr {$gx - 1.245}] [expr {$y - 0.6}] [expr {$gx + 1.245}] \
     [expr {[dict get $mg top] + 0.3}]
@@ -1003,7 +1012,7 @@ proc switch_unit {name dummy device l w_switch w_dummy x y} {
         top_gate [dict get $s gate] bottom_gate [dict get $d gate] top [dict get $s top]]
 }
 
-set hx [expr {[lindex [dict get $sink ring] 2] + 2.0}]
+set hx [expr {[lindex [dict get $sink ring] 2] + 2.8}]
 set y_vsink [dict get $sink gatelines vsink]
 set y_mk2 [expr {$y_vsink + 0.39 + $mk2_w / 2.0}]
 set mk [switch_unit mk2 mkd nfet_01v8 $short_l $mk2_w $mkd_w $hx $y_mk2]
@@ -1013,12 +1022,11 @@ tie vss [dict get $ms source] $y 1
 hbar m2 [expr {$hx - 0.13}] [expr {[lindex [dict get $mc1 plate] 0] + 0.2}] [dict get $ms node_y] 0.3
 report holds ms [dict get $ms node_y] mk [dict get $mk node_y]
 
-# gates, each from its rail
-foreach unit [list $ms $ms $mk $mk] gate {top_gate bottom_gate top_gate bottom_gate} \
-        net {blank_n blank_b sink_hold blank_n} {
-    set y [dict get $unit $gate]
-    hbar m1 [expr {$hx - 0.75}] $hx $y 0.23
-    feed $net $y [expr {$hx - 0.6}]
+# gates, each from its rail; the drops stand in the order that keeps the
+# feeds from crossing
+foreach unit [list $mk $mk $ms $ms] gate {top_gate bottom_gate top_gate bottom_gate} \
+        net {sink_hold blank_n blank_n blank_b} dy {0.6 0.0 0.0 -0.6} dx {-2.4 -1.75 -1.75 -1.1} {
+    feed $net [expr {$gap_sink + $dy}] [expr {$hx + $dx}] [dict get $unit $gate] $hx
 }
 
 # vsink across the channel to MC1's strap, which MK2's node sits on
@@ -1031,16 +1039,20 @@ via1 [dict get $mc1 strap_left] $y_vsink
 
 # source: from its strap on m4 to the bottom-plate strip of the left column
 set x_source [expr {$tx + 10.1}]
-set y_source [expr {$cc_cy + 14.0}]
+set y_source [expr {$cc_cy + 27.0}]
 via3 $x_source $y_source
 reach source $x_source $y_source
 hbar m4 [expr {$x_source - 0.2}] [expr {$cc_x1 + 0.45}] $y_source 1.0
 
-# g1: from the pair's g1 line up to the gap between Cc's rows
-set x_g1 [expr {$tx + 6.1}]
+# g1: from the pair's g1 line under the bottom-plate strip into the lower
+# top plate. A riser up the channel would run beside the blank feeds.
+set x_g1 [expr {$gx + 2.9}]
+set y_tab [expr {$cc_y1 - 0.6}]
+set x_tab [expr {$left_cx - [lindex $capm 2] + 1.0}]
 via24 $x_g1 $y_g1
-vbar m4 $x_g1 [expr {$y_g1 - 0.2}] [expr {$cc_cy + 0.3}] 0.4
-hbar m4 $x_g1 $cap_left $cc_cy 0.6
+vbar m4 $x_g1 [expr {$y_g1 - 0.2}] [expr {$y_tab + 0.2}] 0.4
+hbar m4 [expr {$x_g1 - 0.2}] [expr {$x_tab + 0.2}] $y_tab 0.4
+vbar m4 $x_tab [expr {$y_tab - 0.2}] [expr {$cc_y1 + 1.5}] 0.4
 
 # g1: R1's far end down onto the top plate
 terminal $r1b_x $ry
@@ -1058,7 +1070,7 @@ vbar m2 $x $y [expr {$ry - 0.6}] 0.3
 via1 $x $y
 
 # g2: the pair's g2 line down the channel to R2's far end and MC2's strap
-set x_g2 [expr {$gx + 1.6}]
+set x_g2 [expr {$gx + 2.3}]
 set y_g2_bottom [expr {$core_y1 + 1.2}]
 vbar m2 $x_g2 $y_g2_bottom $y_g2 0.3
 terminal $r2b_x $ry2 $y_g2_bottom
@@ -1268,9 +1280,20 @@ dict for {key xs} $spans {report span $key [format %.3f [tcl::mathfunc::min {*}$
 # Rails, from the logic down to their feeds
 # ------------------------------------------------------------------------------
 
+# Each rail leaves the logic on m3 and turns onto m4 above the sink replica.
+# The leftmost turns highest, so that no turn crosses another rail.
+set y_turn [dict create sink_hold [expr {[dict get $track bottom far] + 0.2}]]
+dict set y_turn blank_n [expr {[dict get $y_turn sink_hold] + 0.7}]
+dict set y_turn blank_b [expr {[dict get $y_turn blank_n] + 0.7}]
+dict set y_turn join_n [expr {[dict get $y_turn blank_b] + 0.7}]
 dict for {net x} $rail_x {
-    set ys [dict get $rail_ys $net]
-    vbar m3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {[dict get $mid_y $net] + 0.2}] 0.3
+    set y [dict get $y_turn $net]
+    vbar m3 $x [expr {$y - 0.2}] [expr {[dict get $mid_y $net] + 0.2}] 0.3
+    via3 $x $y
+    set xr [dict get $rail4_x $net]
+    hbar m4 [expr {$xr - 0.15}] [expr {$x + 0.2}] $y 0.3
+    set ys [dict get $rail4_ys $net]
+    vbar m4 $xr [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {$y + 0.15}] 0.3
 }
 
 # ------------------------------------------------------------------------------
@@ -1288,13 +1311,13 @@ proc corridor {net} {
 
 # pin
 set y_in [dict get $follower gatelines in]
-set x_in [expr {$tx + 11.8}]
+set x_in [expr {$tx + 11.0}]
 line in $y_in $tx [expr {$x_in + 0.2}]
 via2 $x_in $y_in
 vbar m3 $x_in $y_in [corridor in] 0.3
 
 # vgate2, which steps onto m2 under the corridor
-set x_vgate2 [expr {$tx + 11.0}]
+set x_vgate2 [expr {$tx + 11.8}]
 set y_vgate2_top 130.4
 terminal $r2a_x $ry2
 set y [expr {$ry2 + 0.5}]
@@ -1447,19 +1470,17 @@ vbar m1 [dict get $mhi left] [expr {[dict get $mhi bottom] - 0.6}] [expr {[dict 
 # ------------------------------------------------------------------------------
 # Deep n-well supply filter, top left
 # ------------------------------------------------------------------------------
-# MCW under the vss shield, MW along the top. well rises from the follower's
-# n-well ring on m4 over the middle of the column, then on m3.
+# MCW under the vss shield, MW along the top. well rises on m3 from the
+# follower's n-well ring over the middle of the column.
 
 set x_well 17.46
 foreach y $well_ties {
     mcon $well_x $y 0.17 0.6
     via1 $well_x $y
     hbar m2 [expr {$x_well - 0.2}] [expr {$well_x + 0.13}] $y 0.3
-    via24 $x_well $y
+    via2 $x_well $y
 }
-set y_well_up [expr {[dict get $track bottom far] - 0.9}]
-vbar m4 $x_well [expr {[lindex $well_ties 1] - 0.2}] [expr {$y_well_up + 0.2}] 0.4
-via3 $x_well $y_well_up
+set y_well_up [expr {[lindex $well_ties 1] - 0.15}]
 
 set mcw [mos_cap mcw nfet_01v8 $mcw_l 1 [list [list $mcw_w vss]] 8.85 [expr {$logic_top + 1.6}]]
 report mcw [lmap v [dict get $mcw ring] {format %.2f $v}]
@@ -1550,12 +1571,30 @@ reach vdd $x 148.0
 set x [expr {$tx - 8.9}]
 via3 $x 144.0
 reach vss $x 144.0
+
+# vload down to the bottom edge on m3, across the output lines
+set x_vload 7.1
+via2 $x_vload [dict get $loads gatelines vload]
+vbar m3 $x_vload [expr {$core_y1 + 0.35}] [dict get $loads gatelines vload] 0.3
 reach junction [expr {$tx - 7.7}] [expr {$core_y1 + 0.5}]
 # ------------------------------------------------------------------------------
 # Straps, lines and ties
 # ------------------------------------------------------------------------------
 
 draw_straps
+
+# vss plate over the follower and the sink
+# The blank feeds cross the column in the gaps beside the follower, whose gate
+# is the pin, and beside the sink. The plate lies between them and the gates,
+# joins the vss straps over the sink, and leaves a slot for the well riser.
+set plate_low [list [expr {$tx - 7.1}] [expr {$gap_pair + 0.3}] [expr {$tx + 7.1}] [expr {$gap_sink + 0.25}]]
+set plate_high [list [expr {$tx - 9.4}] [expr {$gap_sink - 0.15}] [expr {$tx + 9.4}] \
+    [expr {[lindex [dict get $sink ring] 3] + 0.3}]]
+foreach plate [list $plate_low $plate_high] {
+    lassign $plate x1 y1 x2 y2
+    rect m3 $x1 $y1 [expr {$x_well - 0.59}] $y2
+    rect m3 [expr {$x_well + 0.59}] $y1 $x2 $y2
+}
 
 # ------------------------------------------------------------------------------
 # Labels
@@ -1570,15 +1609,15 @@ proc pin {name layer x y} {
 pin vdd metal4 40.0 148.0
 pin vss metal4 40.0 140.0
 pin in metal4 $r3b_x [expr {[corridor in] - 1.1}]
-pin outn metal2 [expr {$tx - 3.0}] [dict get $loads bottomlines outn]
-pin outp metal2 [expr {$tx + 3.0}] [dict get $loads bottomlines outp]
-pin vload metal2 [expr {$tx - 3.0}] [dict get $loads gatelines vload]
+pin outn metal2 [expr {$tx - 2.0}] [dict get $loads bottomlines outn]
+pin outp metal2 [expr {$tx + 2.0}] [dict get $loads bottomlines outp]
+pin vload metal3 $x_vload [expr {$core_y1 + 0.5}]
 pin inb metal3 [expr {$core_x2 - 0.2}] [corridor inb]
 pin vgate metal3 [expr {$core_x2 - 0.2}] [corridor vgate]
 pin vsinkb metal3 [expr {$core_x2 - 0.2}] [corridor vsinkb]
 pin junction metal3 [expr {$tx - 7.7}] [expr {$core_y1 + 0.6}]
 pin blank metal4 $x_blank $y_blank
-pin g1 metal4 $x_g1 [expr {$y_g1 + 2.0}]
+pin g1 metal4 $x_g1 [expr {$y_g1 + 0.4}]
 pin g2 metal2 $x_g2 [expr {$y_g2 - 2.0}]
 pin vsink metal2 [expr {$hx - 1.6}] $y_vsink
 pin source metal3 $x_source [expr {$y_source - 2.0}]
