@@ -29,10 +29,12 @@ set msw_w         1.0
 set msw_l         0.5
 
 # Resistors: length and runs. R1, R4 and R2 are stacked in one column of six
-# runs, bottom up, and R3 and R5 follow it to the right. R1 to R4 are drawn
-# 0.35 um wide at the resistance of the earlier 0.69 um devices.
-set resistors     {R1 {45 6} R4 {75.3 6} R2 {77.2 6} R3 {148.7 4} R5 {1850 48}}
+# runs, bottom up, and R3 and R5 follow it to the right, 63 runs across the
+# cell. R1 to R4 are drawn 0.35 um wide at the resistance of the earlier
+# 0.69 um devices.
+set resistors     {R1 {45 6} R4 {75.3 6} R2 {77.2 6} R3 {148.7 5} R5 {1850 52}}
 set stack         {R1 R4 R2}
+set stack_gap     0.50
 
 # ------------------------------------------------------------------------------
 # Drawing rules of this script
@@ -185,6 +187,12 @@ proc diode {cell side} {
     rect m1 [expr {$x - 0.115 * ($side eq "left" ? 1 : -1)}] $y1 $edge $y2
 }
 
+# mcon strip and metal1 pad on a resistor's contact head
+proc head {x y1 y2} {
+    rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.06}] [expr {$x + 0.085}] [expr {$y2 - 0.06}]
+    rect m1 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
+}
+
 proc pring {x1 y1 x2 y2} {
     box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
     sky130::subconn_guard_draw
@@ -218,8 +226,8 @@ set msw       [device msw       sky130_fd_pr__nfet_01v8 [mos $msw_w $msw_l 0 1]]
 
 # The generator's l is per run. Its end contacts take 2.08 um from each end
 # run and every turn adds 0.13 um, so l is set for the extracted length to
-# equal the schematic's. Every resistor has an even run count, so both its
-# ends lie at the bottom.
+# equal the schematic's. An even run count puts both ends of a resistor at
+# its bottom. R3 has five runs, so its vss end lies at its top.
 set snakes {}
 foreach {name spec} $resistors {
     lassign $spec total runs
@@ -234,14 +242,13 @@ load gurna_bias_draft -silent
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# From the bottom: the port stubs, the nfet row, the pfet rail in deep n-well
-# with the follower replica's isolated p-well at its left end, and the
-# resistors on top. MAR and MCL stand in a column left of the deep n-well,
-# and MSW right of it, under the far end of R5.
+# From the bottom: the nfet row, the pfet rail in deep n-well with the
+# follower replica's isolated p-well at its left end, and the resistors on
+# top across the full width. MAR and MCL stand in a column left of the deep
+# n-well, and MSW right of it, under the far end of R5.
 
-set n_y           5.90
-set dnw_y1        11.10
-set res_y         27.60
+set n_y           4.70
+set dnw_y1        9.50
 set res_x0        1.10
 set column_x1     0.80
 
@@ -264,7 +271,6 @@ set window_x2 [expr {$window_x1 + $window_w}]
 set p_x0      [expr {$window_x2 + 0.7}]
 set dnw_x2    [expr {$p_x0 + $p_span + 0.8}]
 set msw_x     [expr {$dnw_x2 + 0.8 + [width_of $msw] / 2.0}]
-set ring_x2   [expr {$msw_x + [width_of $msw] / 2.0 + 0.5}]
 
 # pfet rows: the lower two have their gate contacts above, the top row below,
 # sharing the contacts of the middle row
@@ -273,16 +279,31 @@ set row_y1   [expr {$row_y0 + $p_finger_w + 0.9}]
 set row_y2   [expr {$row_y1 + $p_finger_w + 0.64}]
 set dnw_y2   [expr {$row_y2 + $p_finger_w / 2.0 + 0.7}]
 
-# Run centres: the stack takes runs 0 to 5, R3 runs 6 to 9, R5 the rest.
+# The resistors' contact heads keep 0.48 um of poly to the deep n-well's
+# tap ring and their implant 0.2 um from its n+ implant.
+set res_y    [expr {$dnw_y2 + 1.0}]
+
+# Run centres: the stack takes runs 0 to 5, R3 runs 6 to 10, R5 the rest.
 proc run_x {index} {
     global res_x0 res_pitch
     return [expr {$res_x0 + $index * $res_pitch}]
 }
-set vcm_x [run_x 10]
+set stack_runs [lindex [dict get $resistors [lindex $stack 0]] 1]
+set run_count  $stack_runs
+foreach {name spec} $resistors {
+    if {$name ni $stack} {incr run_count [lindex $spec 1]}
+}
+set ring_x2 [expr {[run_x [expr {$run_count - 1}]] + 0.8}]
+set r3_runs [lindex [dict get $resistors R3] 1]
+set vcm_x   [run_x [expr {$stack_runs + $r3_runs}]]
 
-# metal3 trunks: outputs down to the bottom ports, vbp to the nfet row
-set port_y  0.80
-set trunk_x [dict create inb [expr {$vcm_x - 0.8}] vcm $vcm_x vgate 12.0 vbp 20.0 itail 30.0 vsinkb 36.0]
+# Metal3 trunks and edge pins. inb, vgate and vsinkb rise to the left edge,
+# and the one that leaves lowest stands furthest left, so that no pin line
+# crosses another trunk. Their heights meet the core's pins in straight
+# lines when the bottom edge of this cell lies at y 86.5 in the tile.
+set trunk_x [dict create itail 4.0 vsinkb 6.2 vgate 7.0 inb 7.8 vcm $vcm_x vbp 20.0]
+set side_y  [dict create vsinkb 46.0 vgate 46.7 inb 47.4]
+set top_x   [dict create vss 12.0 vdd 14.0 ibias 16.0 low_range 18.0]
 
 # ------------------------------------------------------------------------------
 # Nfet mirror MB0, MB1, MB2
@@ -332,7 +353,7 @@ foreach dummy [list $n_left $n_right] {
 }
 
 foreach net {vss itail vbp ibias} {
-    set x1 [expr {$net in {vss ibias} ? 0.0 : [dict get $first left]}]
+    set x1 [expr {$net eq "vss" ? $ring_inset : [dict get $first left]}]
     set x2 [expr {$net eq "vss" ? [dict get $n_right right] : [dict get $last right]}]
     hwire m2 $x1 $x2 $n_line($net) $line_w
 }
@@ -457,7 +478,7 @@ hwire li $wx1 [dict get $mfr_cell left] $row_y1 0.17
 # turned a quarter so that its 8 um gate stands in the column above MAR,
 # with its gate contact on the right, clamp at the top and vcm at the bottom.
 
-set vgate_y 11.0
+set vgate_y [expr {$dnw_y1 + 0.1}]
 set mar_cell [put mar $mar [expr {$column_x1 + [width_of $mar] / 2.0}] \
     [expr {$vgate_y + 0.32 + $mar_w / 2.0}]]
 diode $mar_cell left
@@ -476,9 +497,10 @@ set mcl_tap   [expr {$column_x1 + 0.2}]
 stack $mcl_tap $mcl_vcm {via1 via2}
 rect m1 [expr {$mcl_tap - 0.19}] [expr {$mcl_vcm - 0.19}] $mcl_strip [expr {$mcl_oy - $px2 + 0.3}]
 
-set msw_cell [put msw $msw $msw_x 25.0]
-rect m1 [dict get $msw_cell right] [expr {25.0 - 0.115}] $ring_x2 [expr {25.0 + 0.115}]
-via mcon $ring_x2 25.0
+set msw_y    [expr {$dnw_y2 - 1.0}]
+set msw_cell [put msw $msw $msw_x $msw_y]
+rect m1 [dict get $msw_cell right] [expr {$msw_y - 0.115}] $ring_x2 [expr {$msw_y + 0.115}]
+via mcon $ring_x2 $msw_y
 set range_tap [expr {[dict get $msw_cell gate_y] - 0.3}]
 vwire m1 $msw_x $range_tap [dict get $msw_cell gate_y] 0.26
 stack $msw_x $range_tap {via1 via2}
@@ -486,13 +508,14 @@ stack $msw_x $range_tap {via1 via2}
 # ------------------------------------------------------------------------------
 # Resistors
 # ------------------------------------------------------------------------------
-# Every head gets an mcon strip and a metal1 pad; vss heads reach a metal2
-# line below the band, those of the upper stack through metal2 over it.
+# Every head gets an mcon strip and a metal1 pad. The stack's vss heads
+# reach a metal2 line below the band, R1 on metal1 and R4 and R2 on metal2.
 
 set vss_y  [expr {$res_y - 0.55}]
 set heads  {}
 set bottom $res_y
-set index  0
+set index  $stack_runs
+set res_top 0.0
 foreach {name spec} $resistors {
     set snake [dict get $snakes $name]
     set runs  [dict get $snake runs]
@@ -502,85 +525,89 @@ foreach {name spec} $resistors {
     set x_first [run_x $first]
     set x_last  [run_x [expr {$first + $runs - 1}]]
     place [string tolower $name] [expr {($x_first + $x_last) / 2.0}] [expr {$y + $run / 2.0}]
-    foreach x [list $x_first $x_last] {
-        rect mcon [expr {$x - 0.085}] [expr {$y + 0.08}] [expr {$x + 0.085}] [expr {$y + 2.08}]
-        rect m1 [expr {$x - 0.145}] [expr {$y + 0.02}] [expr {$x + 0.145}] [expr {$y + 2.14}]
+    head $x_first [expr {$y + 0.02}] [expr {$y + 2.14}]
+    if {$runs % 2 == 0} {
+        head $x_last [expr {$y + 0.02}] [expr {$y + 2.14}]
+        set y_last [expr {$y + 1.2}]
+    } else {
+        head $x_last [expr {$y + $run - 2.14}] [expr {$y + $run - 0.02}]
+        set y_last [expr {$y + $run - 1.2}]
     }
-    dict set heads $name [list $x_first $x_last [expr {$y + 1.2}]]
+    dict set heads $name [list $x_first $x_last [expr {$y + 1.2}] $y_last]
+    set res_top [expr {max($res_top, $y + $run)}]
     if {$name in $stack} {
-        set bottom [expr {$y + $run + 1.0}]
-        set index [expr {max($index, $runs)}]
+        set bottom [expr {$y + $run + $stack_gap}]
     } else {
         incr index $runs
     }
 }
-set res_top 0.0
-dict for {name snake} $snakes {
-    set res_top [expr {max($res_top, $res_y + [dict get $snake run])}]
-}
+set cell_h [expr {$res_top + 0.9}]
+set ring_y2 [expr {$cell_h - $ring_inset}]
 
-# vss ends: R1 and R3 drop on metal1, R4 and R2 come down on metal2
-foreach name {R1 R3} side {0 0} {
-    set x [lindex [dict get $heads $name] $side]
-    vwire m1 $x $vss_y [expr {$res_y + 0.3}] 0.29
-    via via1 $x $vss_y
-}
+# vss ends: R1 drops on metal1, R4 and R2 come down on metal2, R3 rises to
+# the outer ring
+lassign [dict get $heads R1] x
+vwire m1 $x $vss_y [expr {$res_y + 0.3}] 0.29
+via via1 $x $vss_y
 foreach name {R4 R2} drop [list [run_x 4] [run_x 3]] {
     lassign [dict get $heads $name] x_first x_last y
     hwire m1 $drop $x_last $y 0.29
     via via1 $drop $y
     vwire m2 $drop $vss_y $y $line_w
 }
-hwire m2 $ring_inset $ring_x2 $vss_y $line_w
+hwire m2 $ring_inset [expr {[run_x 4] + 0.3}] $vss_y $line_w
 stack $ring_inset $vss_y {mcon via1}
-stack $ring_x2 $vss_y {mcon via1}
+
+lassign [dict get $heads R3] x_first x_last y y_last
+vwire m1 $x_last $y_last $ring_y2 0.29
+via mcon $x_last $ring_y2
 
 # ------------------------------------------------------------------------------
 # Outer substrate ring
 # ------------------------------------------------------------------------------
 
-set cell_h [expr {$res_top + 1.2}]
-pring $ring_inset $ring_inset $ring_x2 [expr {$cell_h - $ring_inset}]
+pring $ring_inset $ring_inset $ring_x2 $ring_y2
 stack $ring_inset [expr {$n_y - 3.0}] {mcon via1}
 
 # ------------------------------------------------------------------------------
 # Routes
 # ------------------------------------------------------------------------------
-# Vertical metal3 trunks carry the outputs from both outer pfet rows down to
-# the ports on the bottom edge. vbp drops to the nfet row, vcm also rises to
-# R3 and R5.
 
-set rail_top [dict create vcm [expr {$res_y + 1.2}] vbp [dict get [lindex $p_line 1] vbp] \
-    itail $n_line(itail)]
-dict for {net x} $trunk_x {
-    if {$net eq "vbp"} {
-        set bottom $n_line(vbp)
-        via via2 $x $n_line(vbp)
-    } else {
-        set bottom $port_y
-        via via2 $x $port_y
-        vwire m2 $x 0.0 $port_y $line_w
-    }
-    foreach r {0 1 2} {
-        if {[dict exists [lindex $p_line $r] $net]} {
-            via via2 $x [dict get [lindex $p_line $r] $net]
-        }
-    }
-    if {$net eq "itail"} {via via2 $x $n_line(itail)}
-    set top [expr {[dict exists $rail_top $net] ? [dict get $rail_top $net] : \
-        [dict get [lindex $p_line 2] $net]}]
-    vwire m3 $x $bottom $top $trunk_w
-}
+# vbp: the middle row's line down to the nfet row
+set x [dict get $trunk_x vbp]
+via via2 $x $n_line(vbp)
+via via2 $x [dict get [lindex $p_line 1] vbp]
+vwire m3 $x $n_line(vbp) [dict get [lindex $p_line 1] vbp] $trunk_w
 
-# vcm: R3 and R5 joined at their heads, and down the column to MCL
-set r3_last [lindex [dict get $heads R3] 1]
-hwire m1 $r3_last $vcm_x [expr {$res_y + 1.2}] 0.3
-stack $vcm_x [expr {$res_y + 1.2}] {via1 via2}
-set vcm_y 10.4
+# itail: the nfet row's line down to the bottom edge
+set x [dict get $trunk_x itail]
+via via2 $x $n_line(itail)
+vwire m3 $x 0.0 $n_line(itail) $trunk_w
+
+# vcm: bottom edge, both outer rows, MCL and the heads of R3 and R5
+set vcm_y [expr {$n_y + 3.8}]
+set vcm_top [expr {$res_y + 1.2}]
 via via2 $vcm_x $vcm_y
+foreach r {0 2} {
+    via via2 $vcm_x [dict get [lindex $p_line $r] vcm]
+}
+vwire m3 $vcm_x 0.0 $vcm_top $trunk_w
+hwire m1 [lindex [dict get $heads R3] 0] $vcm_x $vcm_top 0.3
+stack $vcm_x $vcm_top {via1 via2}
 hwire m2 $mcl_tap $vcm_x $vcm_y $line_w
 via via2 $mcl_tap $vcm_y
 vwire m3 $mcl_tap $vcm_y $mcl_vcm $trunk_w
+
+# inb, vgate and vsinkb: both outer rows up to the left edge
+dict for {net y} $side_y {
+    set x [dict get $trunk_x $net]
+    foreach r {0 2} {
+        via via2 $x [dict get [lindex $p_line $r] $net]
+    }
+    set bottom [dict get [lindex $p_line 0] $net]
+    if {$net eq "vgate"} {set bottom $vgate_y}
+    path m3 $trunk_w [list $x $bottom $x $y [expr {$trunk_w / 2.0}] $y]
+}
 
 # vgate along the foot of the deep n-well to the MAR gate
 set vgate_x [dict get $trunk_x vgate]
@@ -590,10 +617,31 @@ hwire m2 $mar_tap $vgate_x $vgate_y $line_w
 via via1 $mar_tap $vgate_y
 
 # inb into the isolated p-well to the MFR drain
-set inb_y 17.0
+set inb_y [expr {$row_y1 - 1.7}]
 set mfr_drain [dict get $mfr_cell right]
-path m3 $trunk_w [list [dict get $trunk_x inb] $inb_y $mfr_drain $inb_y]
-stack $mfr_drain $inb_y {via1 via2}
+via via1 $mfr_drain $inb_y
+hwire m2 $mfr_drain [dict get $trunk_x inb] $inb_y $line_w
+via via2 [dict get $trunk_x inb] $inb_y
+
+# vdd and ibias up to the top edge
+set x [dict get $top_x vdd]
+foreach lines $p_line {
+    via via2 $x [dict get $lines vdd]
+}
+vwire m3 $x [dict get [lindex $p_line 0] vdd] $cell_h $trunk_w
+set x [dict get $top_x ibias]
+via via2 $x $n_line(ibias)
+vwire m3 $x $n_line(ibias) $cell_h $trunk_w
+
+# vss from the outer ring to the top edge
+set x [dict get $top_x vss]
+stack $x $ring_y2 {mcon via1 via2}
+vwire m3 $x [expr {$ring_y2 - 0.4}] $cell_h $trunk_w
+
+# low_range up the right side to MSW, along the top of the band
+set route_y [expr {$res_top - 0.5}]
+path m3 $trunk_w [list $msw_x $range_tap $msw_x $route_y \
+    [dict get $top_x low_range] $route_y [dict get $top_x low_range] [expr {$cell_h - $trunk_w / 2.0}]]
 
 # replica_source: R1 down onto the top of the isolated p-well's ring
 lassign [dict get $heads R1] x_first r1_x y
@@ -607,30 +655,26 @@ stack $clamp_x $y {via1 via2}
 path m3 $trunk_w [list $clamp_x $y $clamp_x $mcl_clamp]
 stack $clamp_x $mcl_clamp {via1 via2}
 
-# replica_junction: R2 down beside the clamp to the MAR source
+# replica_junction: R2 down beside the clamp to the MAR source. It passes
+# under the left edge's pin lines on metal2.
 lassign [dict get $heads R2] x_first x_last y
 set junction_x  [expr {$x_first + $res_pitch}]
+set junction_y2 [expr {[dict get $side_y vsinkb] - 0.8}]
 set mar_source  [dict get $mar_cell right]
 set junction_y  [expr {([dict get $mar_cell y1] + [dict get $mar_cell y2]) / 2.0}]
-stack $x_first $y {via1 via2}
-path m3 $trunk_w [list $x_first $y $junction_x $y $junction_x $junction_y $mar_source $junction_y]
+hwire m1 $x_first $junction_x $y 0.29
+via via1 $junction_x $y
+vwire m2 $junction_x $junction_y2 $y $line_w
+via via2 $junction_x $junction_y2
+path m3 $trunk_w [list $junction_x $junction_y2 $junction_x $junction_y $mar_source $junction_y]
 stack $mar_source $junction_y {via1 via2}
 
-# lowered: R5's far head to the MSW drain
+# lowered: R5's far head to the MSW drain on metal2, under low_range
 lassign [dict get $heads R5] x_first r5_x y
 set msw_drain [dict get $msw_cell left]
-stack $r5_x $y {via1 via2}
-path m3 $trunk_w [list $r5_x $y $msw_drain $y $msw_drain 25.0]
-stack $msw_drain 25.0 {via1 via2}
-
-# low_range from the left edge under the nfet row, up the right side to MSW
-set range_y 1.55
-hwire m2 0.0 $msw_x $range_y $line_w
-via via2 $msw_x $range_y
-vwire m3 $msw_x $range_y $range_tap $trunk_w
-
-# vdd from the left edge to the deep n-well ring
-hwire m2 0.0 $ring_left [dict get [lindex $p_line 1] vdd] $line_w
+via via1 $r5_x $y
+path m2 $line_w [list $r5_x $y $msw_drain $y $msw_drain $msw_y]
+via via1 $msw_drain $msw_y
 
 # ------------------------------------------------------------------------------
 # Top cell and labels
@@ -639,21 +683,22 @@ hwire m2 0.0 $ring_left [dict get [lindex $p_line 1] vdd] $line_w
 flatten gurna_bias
 load gurna_bias
 
-pin vdd       m2 0.2 [dict get [lindex $p_line 1] vdd] 1
-pin vss       m2 0.2 $n_line(vss)   2
-pin ibias     m2 0.2 $n_line(ibias) 3
-pin inb       m2 [dict get $trunk_x inb]    0.2 4
-pin vgate     m2 [dict get $trunk_x vgate]  0.2 5
-pin vsinkb    m2 [dict get $trunk_x vsinkb] 0.2 6
-pin vcm       m2 [dict get $trunk_x vcm]    0.2 7
-pin itail     m2 [dict get $trunk_x itail]  0.2 8
-pin low_range m2 0.2 $range_y 9
+set top_pin [expr {$cell_h - 0.1}]
+pin vdd       m3 [dict get $top_x vdd]       $top_pin 1
+pin vss       m3 [dict get $top_x vss]       $top_pin 2
+pin ibias     m3 [dict get $top_x ibias]     $top_pin 3
+pin inb       m3 0.1 [dict get $side_y inb]    4
+pin vgate     m3 0.1 [dict get $side_y vgate]  5
+pin vsinkb    m3 0.1 [dict get $side_y vsinkb] 6
+pin vcm       m3 $vcm_x 0.1 7
+pin itail     m3 [dict get $trunk_x itail] 0.1 8
+pin low_range m3 [dict get $top_x low_range] $top_pin 9
 
 pin vbp              m2 [expr {[dict get $trunk_x vbp] + 1.0}] $n_line(vbp)
 pin replica_source   m3 $r1_x [expr {$wy2 + 1.0}]
 pin replica_junction m3 $junction_x [expr {$junction_y + 2.0}]
 pin clamp            m3 $clamp_x [expr {$mcl_clamp + 1.0}]
-pin lowered          m3 $msw_drain 26.0
+pin lowered          m2 $msw_drain [expr {$msw_y + 1.0}]
 
 select top cell
 puts "gurna_bias: [magic::i2u [box width]] x [magic::i2u [box height]] um"
