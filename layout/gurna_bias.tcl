@@ -303,7 +303,7 @@ set vcm_x   [run_x [expr {$stack_runs + $r3_runs}]]
 # lines when the bottom edge of this cell lies at y 86.5 in the tile.
 set trunk_x [dict create itail 4.0 vsinkb 6.2 vgate 7.0 inb 7.8 vcm $vcm_x vbp 20.0]
 set side_y  [dict create vsinkb 46.0 vgate 46.7 inb 47.4]
-set top_x   [dict create vss 12.0 vdd 14.0 ibias 16.0 low_range 18.0]
+set top_x   [dict create vss 11.0 vdd 14.0 ibias 17.0 low_range 23.0]
 
 # ------------------------------------------------------------------------------
 # Nfet mirror MB0, MB1, MB2
