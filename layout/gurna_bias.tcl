@@ -247,8 +247,10 @@ load gurna_bias_draft -silent
 # top across the full width. MAR and MCL stand in a column left of the deep
 # n-well, and MSW right of it, under the far end of R5.
 
+# The deep n-well starts 4.8 um above the nfet row's centre, the least that
+# keeps its tap ring clear of the row's gate contacts.
 set n_y           4.70
-set dnw_y1        9.50
+set dnw_y1        [expr {$n_y + 4.8}]
 set res_x0        1.10
 set column_x1     0.80
 
@@ -478,6 +480,8 @@ hwire li $wx1 [dict get $mfr_cell left] $row_y1 0.17
 # turned a quarter so that its 8 um gate stands in the column above MAR,
 # with its gate contact on the right, clamp at the top and vcm at the bottom.
 
+# MAR's gate contact sits level with the foot of the deep n-well, clear of
+# the gate of the nfet row's left dummy.
 set vgate_y [expr {$dnw_y1 + 0.1}]
 set mar_cell [put mar $mar [expr {$column_x1 + [width_of $mar] / 2.0}] \
     [expr {$vgate_y + 0.32 + $mar_w / 2.0}]]
@@ -638,7 +642,7 @@ set x [dict get $top_x vss]
 stack $x $ring_y2 {mcon via1 via2}
 vwire m3 $x [expr {$ring_y2 - 0.4}] $cell_h $trunk_w
 
-# low_range up the right side to MSW, along the top of the band
+# low_range from MSW up the right side and along the top of the band
 set route_y [expr {$res_top - 0.5}]
 path m3 $trunk_w [list $msw_x $range_tap $msw_x $route_y \
     [dict get $top_x low_range] $route_y [dict get $top_x low_range] [expr {$cell_h - $trunk_w / 2.0}]]
