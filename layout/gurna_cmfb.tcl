@@ -23,20 +23,22 @@ set average_l       26.68
 set reference_w     0.35
 set reference_l     1990.0
 set reference_runs  51
-set miller_side     34.0
-set hold_side       40.0
+set miller_area     1156.0
+set hold_area       1600.0
 
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# R3 lies under C2 on the left and the transistors and R1/R2 under C1 on the
-# right. The channel between them carries the vertical metal1 runs.
+# R3 lies under C2 on the left. The transistor column holds the pair at the
+# bottom, the mirror above it and the tail on top, with R1/R2 standing beside
+# the mirror and the tail, all under C1. The channel between R3 and the column
+# carries the vertical metal1 runs, and the MIMs' top plates drop to metal2
+# in the gap between the two bottom plates.
 
-set channel       3.15
+set channel       2.5
 set row_gap       1.0
-set well_gap      1.4
 set column_gap    1.0
-set edge_margin   0.2
+set edge_margin   0.45
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -163,20 +165,30 @@ set mirror_size [device gurna_cmfb_mirror sky130_fd_pr__nfet_01v8 [dict create \
     w $mirror_finger l $mirror_l nf [llength $mirror_fingers] viagl 100 viagr 100]]
 
 set average_size [device gurna_cmfb_average sky130_fd_pr__res_high_po_1p41 [dict create \
-    w $average_w l [expr {$average_l / 2.0}] nx 4 viagb 100]]
+    w $average_w l [expr {$average_l / 2.0}] nx 4 viagl 100 viagr 100]]
 
 # R3 is snaked by the generator with its own run length, which keeps the
 # extracted length within 0.2 % of the schematic's. Its ring carries metal1
-# only on the lower right side, where the substrate tie is taken, and both
-# ends leave across the bare ring.
+# only on the lower 60 % of its right side, which the upside-down placement
+# turns to the top, and both ends leave across the bare ring.
 set reference_run [format %.2f [expr {$reference_l / $reference_runs}]]
 set reference_size [device gurna_cmfb_reference sky130_fd_pr__res_high_po_0p35 [dict create \
     w $reference_w l $reference_run nx $reference_runs snake 1 viagr +60]]
 
+# Both MIMs are as tall as R3 and keep the schematic's areas (34 x 34 and
+# 40 x 40 um), so their widths follow from the height.
+set plate_l  [format %.2f [expr {2.0 * [lindex $reference_size 1] - 0.4}]]
+set miller_w [format %.2f [expr {$miller_area / $plate_l}]]
+set hold_w   [format %.2f [expr {$hold_area / $plate_l}]]
+foreach {width area} [list $miller_w $miller_area $hold_w $hold_area] {
+    if {abs($width * $plate_l - $area) > 0.001 * $area} {
+        error "MIM of $width x $plate_l um misses its area of $area um2"
+    }
+}
 set miller_size [device gurna_cmfb_miller sky130_fd_pr__cap_mim_m3_1 [dict create \
-    w $miller_side l $miller_side]]
+    w $miller_w l $plate_l]]
 set hold_size [device gurna_cmfb_hold sky130_fd_pr__cap_mim_m3_1 [dict create \
-    w $hold_side l $hold_side]]
+    w $hold_w l $plate_l]]
 
 # ------------------------------------------------------------------------------
 # Placement
@@ -193,31 +205,49 @@ lassign $mirror_size    mirror_hx mirror_hy
 lassign $average_size   average_hx average_hy
 
 set reference_x [on_cut_grid $reference_hx]
-set reference_y [on_cut_grid [expr {max($reference_hy, $hold_hy) + $edge_margin}]]
+set reference_y [on_cut_grid $reference_hy]
+set left_edge   0.0
 set column_x    [expr {$reference_x + $reference_hx + $channel}]
 
+# R3 ends, with reference at the lower right and vcm at the upper left
+set reference_pitch [expr {$reference_w + 0.48}]
+set first_run [expr {$reference_x - ($reference_runs - 1) / 2.0 * $reference_pitch}]
+set last_run  [expr {$reference_x + ($reference_runs - 1) / 2.0 * $reference_pitch}]
+set end_low   [expr {$reference_run / 2.0 - 2.08}]
+set end_high  [expr {$reference_run / 2.0 - 0.08}]
+set reference_exit [on_cut_grid [expr {$reference_y - ($end_low + $end_high) / 2.0}]]
+set vcm_y          [on_cut_grid [expr {$reference_y + ($end_low + $end_high) / 2.0}]]
+
+# The pair's B bar sits level with the reference end of R3.
+set pair_x  [on_cut_grid [expr {$column_x + $pair_hx}]]
+set pair_y  [on_cut_grid [expr {$reference_exit + $pair_finger / 2.0 + 0.4}]]
+set sense_y [on_cut_grid [expr {$pair_y + $pair_finger / 2.0 + 0.4}]]
 set mirror_x [on_cut_grid [expr {$column_x + $mirror_hx}]]
-set mirror_y [on_cut_grid [expr {$edge_margin + $mirror_hy}]]
-set pair_x   [on_cut_grid [expr {$column_x + $pair_hx}]]
-set pair_y   [on_cut_grid [expr {$mirror_y + $mirror_hy + $row_gap + $pair_hy}]]
+set mirror_y [on_cut_grid [expr {$pair_y + $pair_hy + $row_gap + $mirror_hy}]]
 set tail_x   [on_cut_grid [expr {$column_x + $tail_hx}]]
-set tail_y   [on_cut_grid [expr {$pair_y + $pair_hy + $well_gap + $tail_hy}]]
+set tail_y   [on_cut_grid [expr {$mirror_y + $mirror_hy + $row_gap + $tail_hy}]]
+set average_x [on_cut_grid [expr {$mirror_x + $mirror_hx + $column_gap + $average_hx}]]
+set average_y [on_cut_grid [expr {$pair_y + $pair_hy + $row_gap + $average_hy}]]
 
-# R1/R2 beside the pair, vsense level with its gates
-set pad_top     [expr {$average_l / 4.0 + 2.05}]
-set pad_bottom  [expr {$average_l / 4.0 - 0.055}]
-set pad_middle  [expr {($pad_top + $pad_bottom) / 2.0}]
-set sense_y     [on_cut_grid [expr {$pair_y + $pair_finger / 2.0 + 0.4}]]
-set average_x   [on_cut_grid [expr {$pair_x + $pair_hx + $column_gap + $average_hx}]]
-set average_y   [on_cut_grid [expr {$sense_y - $pad_middle}]]
-set right_edge  [expr {$average_x + $average_hx}]
+# MIMs and the drop column between them
+# The generator puts each bottom-plate contact on the right, which leaves the
+# capm 0.73 um left of its box centre. A metal3 landing must keep 1.2 um from
+# a bottom plate (capm grown by 0.14 um), and 50 nm more is kept for rounding.
+set mim_offset 0.73
+set plate_keepout [expr {0.14 + 1.2 + 0.05}]
 
-set hold_x   [on_cut_grid $hold_hx]
-set hold_y   $reference_y
+set hold_x [on_cut_grid $hold_hx]
+set hold_y $reference_y
+set hold_capm_right [expr {$hold_x + $mim_offset + $hold_w / 2.0}]
+set drop_x [on_cut_grid [expr {$hold_capm_right + $plate_keepout + 0.3}]]
+
+set miller_capm_left [expr {$drop_x + 0.3 + $plate_keepout}]
+set right_edge [expr {max($miller_capm_left - 0.2 + 2.0 * $miller_hx,
+                          $average_x + $average_hx + $edge_margin)}]
 set miller_x [on_cut_grid [expr {$right_edge - $miller_hx}]]
-set miller_y [on_cut_grid [expr {$hold_y + $hold_hy - $miller_hy}]]
+set miller_y $reference_y
 
-place gurna_cmfb_reference $reference_x $reference_y
+place gurna_cmfb_reference $reference_x $reference_y v
 place gurna_cmfb_mirror    $mirror_x    $mirror_y
 place gurna_cmfb_pair      $pair_x      $pair_y
 place gurna_cmfb_tail      $tail_x      $tail_y
@@ -228,18 +258,18 @@ place gurna_cmfb_miller    $miller_x    $miller_y
 # ------------------------------------------------------------------------------
 # Channel tracks
 # ------------------------------------------------------------------------------
-# Vertical metal1 runs from left to right: reference, ndiode, vload, common.
+# Vertical metal1 runs from left to right: ndiode, vload, common.
 
-set reference_track [expr {$reference_x + $reference_hx + 0.55}]
-set ndiode_track    [expr {$reference_track + 0.65}]
-set vload_track     [expr {$ndiode_track + 0.65}]
-set common_track    [expr {$vload_track + 0.65}]
+set ndiode_track [expr {$reference_x + $reference_hx + 0.55}]
+set vload_track  [expr {$ndiode_track + 0.65}]
+set common_track [expr {$vload_track + 0.65}]
 
 # ------------------------------------------------------------------------------
 # Mirror M3/M4
 # ------------------------------------------------------------------------------
 # Fingers A B B A share the sources. The outer drains are ndiode, the middle
-# one is vload, and all gates join ndiode along the top pad row.
+# one is vload, and all gates join ndiode along the top pad row. The vss and
+# vload runs cross R1/R2 to the right edge, and ndiode stays on the left.
 
 set mirror_pitch [expr {$mirror_l + $finger_gap}]
 set mirror_count [llength $mirror_fingers]
@@ -252,9 +282,9 @@ rect m1 [expr {$left_strip - 0.115}] $gate_bottom [expr {$right_strip + 0.115}] 
 rect m1 [expr {$left_strip - 0.115}] [expr {$mirror_y + $half_w - 0.1}] [expr {$left_strip + 0.115}] $gate_top
 rect m1 [expr {$right_strip - 0.115}] [expr {$mirror_y + $half_w - 0.1}] [expr {$right_strip + 0.115}] $gate_top
 
-set mirror_ndiode [expr {$mirror_y + 0.3 * $mirror_finger}]
+set mirror_vss    [expr {$mirror_y + 0.3 * $mirror_finger}]
 set mirror_vload  $mirror_y
-set mirror_vss    [expr {$mirror_y - 0.3 * $mirror_finger}]
+set mirror_ndiode [expr {$mirror_y - 0.3 * $mirror_finger}]
 set ring_left     [expr {$mirror_x - $mirror_hx + $ring_inset}]
 set ring_right    [expr {$mirror_x + $mirror_hx - $ring_inset}]
 
@@ -328,7 +358,7 @@ via via1 [expr {([finger_gate pair $first_b] + [finger_gate pair $last_b]) / 2.0
 hwire m2 $ndiode_track $ring_right $pair_ndiode
 hwire m2 $vload_track  $ring_right $pair_vload
 hwire m2 $common_track $ring_right $pair_common
-hwire m2 $reference_track [finger_gate pair $last_b] $bar_y
+hwire m2 $drop_x [finger_gate pair $last_b] $bar_y
 
 vwire m1 $ndiode_track $mirror_ndiode $pair_ndiode
 vwire m1 $vload_track  $mirror_vload  $pair_vload
@@ -341,15 +371,16 @@ via via1 $vload_track  $pair_vload
 # Tail M5 and diode M6
 # ------------------------------------------------------------------------------
 # One row of equal fingers, M6 in the middle, a dummy at each end. Every
-# active gate joins itail along the top pad row through the M6 drain.
+# active gate joins itail along the top pad row through the M6 drain. The vdd
+# run passes above R1/R2 to the right edge, and itail leaves to the left edge.
 
 set tail_pitch [expr {$tail_l + $finger_gap}]
 set half_w [expr {$tail_finger / 2.0}]
 set pad_half [expr {$tail_l / 2.0 - 0.02}]
 
-set tail_common [expr {$tail_y + 0.25 * $tail_finger}]
+set tail_vdd    [expr {$tail_y + 0.25 * $tail_finger}]
 set tail_itail  $tail_y
-set tail_vdd    [expr {$tail_y - 0.25 * $tail_finger}]
+set tail_common [expr {$tail_y - 0.25 * $tail_finger}]
 set ring_left   [expr {$tail_x - $tail_hx + $ring_inset}]
 set ring_right  [expr {$tail_x + $tail_hx - $ring_inset}]
 set pad_low     [expr {$tail_y + $half_w + 0.205}]
@@ -380,7 +411,7 @@ via via1 $ring_right $tail_vdd
 
 hwire m2 $common_track $last_common $tail_common
 hwire m2 $ring_left    $right_edge  $tail_vdd
-hwire m2 $diode_strip  $right_edge  $tail_itail
+hwire m2 $left_edge    $diode_strip $tail_itail
 
 vwire m1 $common_track $pair_common $tail_common
 via via1 $common_track $pair_common
@@ -390,8 +421,8 @@ via via1 $common_track $tail_common
 # Averaging resistors R1/R2
 # ------------------------------------------------------------------------------
 # Segments A B B A from left to right, two in series for each resistor. The
-# top ends carry outp, outn and vsense (inner B and outer A together). At the
-# bottom, A joins A over metal2 and B joins B on metal1.
+# bottom ends carry vsense (outer A and inner B together), outn and outp. At
+# the top, A joins A over metal2 and B joins B on metal1.
 
 set average_pitch [expr {$average_w + 0.48}]
 set pad_half [expr {$average_w / 2.0 - 0.05}]
@@ -399,61 +430,48 @@ proc segment {k} {
     global average_x average_pitch
     return [expr {$average_x + ($k - 1.5) * $average_pitch}]
 }
-set top_low     [expr {$average_y + $pad_bottom}]
-set top_high    [expr {$average_y + $pad_top}]
-set bottom_mid  [expr {$average_y - $pad_middle}]
+set pad_top    [expr {$average_l / 4.0 + 2.05}]
+set pad_bottom [expr {$average_l / 4.0 - 0.055}]
+set pad_middle [expr {($pad_top + $pad_bottom) / 2.0}]
+set top_mid    [expr {$average_y + $pad_middle}]
 
-rect m1 [expr {[segment 2] - $pad_half}] $top_low [expr {[segment 3] + $pad_half}] $top_high
-via via1 [expr {([segment 2] + [segment 3]) / 2.0}] $sense_y
-rect m1 [expr {[segment 1] - $pad_half}] [expr {$average_y - $pad_top}] [expr {[segment 2] + $pad_half}] [expr {$average_y - $pad_bottom}]
-via via1 [segment 0] $bottom_mid
-via via1 [segment 3] $bottom_mid
-hwire m2 [segment 0] [segment 3] $bottom_mid
+rect m1 [expr {[segment 1] - $pad_half}] [expr {$average_y + $pad_bottom}] [expr {[segment 2] + $pad_half}] [expr {$average_y + $pad_top}]
+via via1 [segment 0] $top_mid
+via via1 [segment 3] $top_mid
+hwire m2 [segment 0] [segment 3] $top_mid
 
-set ring_top [expr {$average_y + $average_hy}]
-set outp_y   [expr {$ring_top + 0.8}]
-set outn_y   [expr {$ring_top + 1.6}]
-vwire m1 [segment 0] $sense_y $outp_y 0.5
-vwire m1 [segment 1] $sense_y $outn_y 0.5
-via via1 [segment 0] $outp_y
-via via1 [segment 1] $outn_y
-hwire m2 [segment 0] $right_edge $outp_y
-hwire m2 [segment 1] $right_edge $outn_y
+set outp_y  [expr {$average_y - $pad_top + 0.4}]
+set outn_y  [expr {$average_y - $pad_bottom - 0.4}]
+set sense_x [expr {([segment 0] + [segment 1]) / 2.0}]
+rect m1 [expr {[segment 0] - $pad_half}] [expr {$average_y - $pad_top}] [expr {[segment 1] + $pad_half}] [expr {$average_y - $pad_bottom}]
+via via1 $sense_x [expr {$average_y - $pad_middle}]
+vwire m2 $sense_x $sense_y [expr {$average_y - $pad_middle}]
+via via1 [segment 2] $outn_y
+via via1 [segment 3] $outp_y
+hwire m2 [segment 2] $right_edge $outn_y
+hwire m2 [segment 3] $right_edge $outp_y
 
-# substrate tie to the vss track
-set ring_bottom [expr {$average_y - $average_hy + $ring_inset}]
-vwire m1 $average_x $mirror_vss $ring_bottom
-via via1 $average_x $mirror_vss
+# substrate ties on the vss run
+via via1 [expr {$average_x - $average_hx + $ring_inset}] $mirror_vss
+via via1 [expr {$average_x + $average_hx - $ring_inset}] $mirror_vss
 
 # ------------------------------------------------------------------------------
 # Reference resistor R3
 # ------------------------------------------------------------------------------
-# With an odd run count, vcm is at the bottom of the first run and reference
-# at the top of the last. Each end gets a metal1 strip over its contact.
+# Each end gets a metal1 strip over its contact. Reference leaves to the
+# right into the drop column, and vcm to the left edge.
 
-set reference_pitch [expr {$reference_w + 0.48}]
-set first_run [expr {$reference_x - ($reference_runs - 1) / 2.0 * $reference_pitch}]
-set last_run  [expr {$reference_x + ($reference_runs - 1) / 2.0 * $reference_pitch}]
-set end_low   [expr {$reference_run / 2.0 - 2.08}]
-set end_high  [expr {$reference_run / 2.0 - 0.08}]
-
-foreach {x sign} [list $first_run -1 $last_run 1] {
+foreach {x sign} [list $first_run 1 $last_run -1] {
     set y1 [expr {$reference_y + $sign * $end_low}]
     set y2 [expr {$reference_y + $sign * $end_high}]
     rect m1 [expr {$x - 0.145}] [expr {$y1 - 0.06 * $sign}] [expr {$x + 0.145}] [expr {$y2 + 0.06 * $sign}]
     rect mcon [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
 }
 
-set reference_exit [expr {$reference_y + ($end_low + $end_high) / 2.0}]
-set vcm_y          [expr {$reference_y - ($end_low + $end_high) / 2.0}]
-set left_edge      [expr {$reference_x - $reference_hx - 0.4}]
-hwire m1 $last_run $reference_track $reference_exit
+hwire m1 $last_run $drop_x $reference_exit
 hwire m1 $left_edge $first_run $vcm_y
 
-vwire m1 $reference_track $bar_y $reference_exit
-via via1 $reference_track $bar_y
-
-# substrate tie and vss track
+# substrate tie and vss run
 set ring_right [expr {$reference_x + $reference_hx - $ring_inset}]
 via via1 $ring_right $mirror_vss
 hwire m2 $ring_right $right_edge $mirror_vss
@@ -462,17 +480,24 @@ hwire m2 $ring_right $right_edge $mirror_vss
 # Capacitors
 # ------------------------------------------------------------------------------
 # Metal3 is the bottom plate, so only metal1 and metal2 run under the MIMs.
-# Each top plate leaves on metal4 into the gap between the two bottom plates
-# and drops there to metal2.
+# Each top plate leaves on metal4 into the gap between the bottom plates and
+# drops there to metal2. The junction plate of C2 drops to metal2 in its
+# contact strip on the left edge and runs along the bottom to the right edge.
 
-set hold_plate_right [expr {$hold_x + $hold_side / 2.0 + 0.535}]
-hwire m4 [expr {$hold_plate_right - 0.4}] $reference_track $reference_exit 0.6
-stack $reference_track $reference_exit {via1 via2 via3}
+set hold_plate_right [expr {$hold_capm_right - 0.195}]
+hwire m4 [expr {$hold_plate_right - 0.4}] $drop_x $reference_exit 0.6
+stack $drop_x $reference_exit {via1 via2 via3}
 
-set miller_plate_left [expr {$miller_x - $miller_side / 2.0 - 0.535}]
-hwire m4 $ndiode_track [expr {$miller_plate_left + 0.4}] $sense_y 0.6
-stack $ndiode_track $sense_y {via2 via3}
-hwire m2 $ndiode_track [segment 3] $sense_y
+set miller_plate_left [expr {$miller_capm_left + 0.195}]
+hwire m4 $drop_x [expr {$miller_plate_left + 0.4}] $sense_y 0.6
+stack $drop_x $sense_y {via2 via3}
+hwire m2 $drop_x $sense_x $sense_y
+
+set hold_capm_left [expr {$hold_capm_right - $hold_w}]
+set junction_x [expr {$hold_capm_left - 0.8}]
+set junction_y [expr {$reference_y - $reference_hy + 0.45}]
+via via2 $junction_x $junction_y
+hwire m2 $junction_x $right_edge $junction_y
 
 # ------------------------------------------------------------------------------
 # Top cell and labels
@@ -481,21 +506,25 @@ hwire m2 $ndiode_track [segment 3] $sense_y
 flatten gurna_cmfb
 load gurna_cmfb
 
-set strip_x [expr {$hold_x - $hold_side / 2.0 - 0.67}]
-set edge_x  [expr {$right_edge - 0.15}]
+set edge_x   [expr {$right_edge - 0.15}]
+set inner_x  [expr {$left_edge + 0.15}]
 
-pin vdd      m2 $edge_x $tail_vdd       1
-pin vss      m2 $edge_x $mirror_vss     2
-pin outp     m2 $edge_x $outp_y         3
-pin outn     m2 $edge_x $outn_y         4
-pin vcm      m1 [expr {$left_edge + 0.15}] $vcm_y 5
-pin junction m4 $strip_x $hold_y        6
-pin vload    m2 $edge_x $mirror_vload   7
-pin miller   m4 [expr {$miller_x + $miller_side / 2.0 + 0.67}] $miller_y 8
-pin itail    m2 $edge_x $tail_itail     9
+# The tile routes each pin straight out from its label, so miller is labelled
+# on its strip level with the pair, clear of every metal2 pin.
+set strip_x  [expr {$miller_capm_left + $miller_w + 1.4}]
 
-pin vsense    m2 [expr {$ndiode_track + 0.9}] $sense_y
-pin reference m1 $reference_track [expr {($bar_y + $reference_exit) / 2.0}]
+pin vdd      m2 $edge_x  $tail_vdd       1
+pin vss      m2 $edge_x  $mirror_vss     2
+pin outp     m2 $edge_x  $outp_y         3
+pin outn     m2 $edge_x  $outn_y         4
+pin vcm      m1 $inner_x $vcm_y          5
+pin junction m2 $edge_x  $junction_y     6
+pin vload    m2 $edge_x  $mirror_vload   7
+pin miller   m4 $strip_x $pair_y         8
+pin itail    m2 $inner_x $tail_itail     9
+
+pin vsense    m2 [expr {$drop_x + 0.9}] $sense_y
+pin reference m1 [expr {($last_run + $drop_x) / 2.0}] $reference_exit
 pin common    m1 $common_track [expr {($pair_common + $tail_common) / 2.0}]
 pin ndiode    m1 $ndiode_track [expr {($mirror_ndiode + $pair_ndiode) / 2.0}]
 
