@@ -210,7 +210,8 @@ set by MC1 (3,200 um2, note 11), the four bias resistors of 1.2 MOhm and
 300 kOhm (about 3,200 um2, held by the noise of the gate networks) and MC2
 (900 um2). The Cc MIMs (3,600 um2) cover MC1 only, because Cc and MC1 are of
 equal size; the resistors and MC2 lie beside them. The CMFB is set by its two
-MIMs (2,756 um2), which cover its devices and its 2 MOhm resistor.
+MIMs (2,756 um2), which cover its devices and its 2 MOhm resistor. Note 37
+gives the cells as redrawn for the tile.
 
 15. Tools
 ---------
@@ -527,3 +528,108 @@ between them, the recovery and modelhd2 cuts give about 640 s; the benches
 that did not change (hd2, hd2long, echo, model) ran about 900 s faster in the
 second run, which was made in a later session and may have had another
 machine of the same kind, so that part is not counted as a saving.
+
+34. Start-up under blank
+------------------------
+
+A system may power the channel up with blank high and keep it high for its
+first milliseconds. While blank is high the gates and the pin float, so they
+start from whatever the supply ramp left on them and begin to relax only
+when blank falls, g1 through Cc and g2 through MC2 with time constants that
+differ over the corners. With the start-up run of the startup testbench
+(supply ramp with blank high, blank falling 10 us after it) the schematic
+gave 86 to 98 us at the four locked corners, against the 100 us of the row
+startup_blank. These attempts did not hold it:
+
+- gating the internal blank with a latch alone, so that the switches kept
+  receive positions until blank first fell, still left the gate networks to
+  settle from power-up through their 1.2 MOhm;
+- a faster sink filter: 78 to 107 us;
+- joining the gates by MG with no hold: the pin still settled alone;
+- holding the gates and the pin but not the sink, or dropping the sink hold:
+  61 to 100 us.
+
+The kept circuit is a receive latch in the core. ML1 and ML2 form the latch,
+whose sizes (ML1P outdrives ML2P) put received low as the supply rises, and
+MLS sets it while blank is low. Until received is set, MH1 ties g1 past R1 to
+vgate1 and MHI ties the pin past R3 to inb, MG joins g2 to g1, and blank has
+no effect, because the blank buffer is a NAND of blank and received (MB1,
+MB1Q) and MG's gate a NOR (MJ). So the gates and the pin follow their
+replicas at low impedance until the first receive. The start-up capacitors
+first drawn on the latch were removed, because the latch reset correctly
+without them after supply ramps of 1 us, 100 us and 1 ms at every locked
+corner. blank_start_us then reads 8.3, 63.4, 58.7 and 10.0 us at tt,
+slow_cold, slow_hot and fast_hot (startup bench, extracted core, bias cell
+schematic, commit 8e97ba1), with recovery_blank and its pedestal unchanged.
+
+35. Sink replica beside the sink
+--------------------------------
+
+The sink replica moved from the bias cell into the core, so that only its
+current crosses the tile (review finding G1). At 4.3/2 um its threshold
+sigma of 1.16 mV set most of the channel's gain spread, which was 0.083 dB
+sigma at tt. A single long device of 12/8 um matched well but tracked the
+sink poorly over the corners, with 178 uA of stack current at slow_cold and
+362 uA at fast_hot (schematic). The replica is now three parallel branches
+of three 4.85/2 um devices in series, 87 um2 at the sink's own length, drawn
+on the sink's top vss line. The stack draws 241 uA at tt, and the 5 MHz
+gain sigma over 30 samples at tt fell to 0.046 dB (psrr bench's gain,
+extracted core, commit 8e97ba1).
+
+36. Blank feeds in the redrawn core
+-----------------------------------
+
+The first redraw of the core for the tile (commit bb959f9) ran the blank
+buffer's outputs on metal2 and metal3 over the column. The recovery bench
+then read blank_us 1000 us with a pedestal of 3.07 mV at tt, because the
+feeds coupled onto vsink, g1 and the pin (vsink to blank_n 2.7 fF). Moving the
+feeds to metal4 left -2.21 mV, from a g1 riser beside the blank_b drop
+(0.97 fF to g1 against 0.21 fF to g2). Joining g1 at Cc's lower plate left
+-0.755 mV, from the feeds' fringe onto the follower's gate, where each fF
+costs about 2 mV. A metal3 vss plate over the follower and the sink brought
+the pedestal to -0.19 mV (in to blank_b 0.20 fF, recovery bench, extracted
+core, commit 8247f00). The same redraw had lowered the nominal supply
+rejection to 62.9 and 62.0 dB, and the plate restored 67.1 and 65.2 dB
+(psrr bench, tt). On 30 samples its worst is 58.74 dB against 59.23 dB for
+the old layout in the same run, and 100 schematic samples give the same mean
+either way (67.07 against 66.97 dB), so the loss is the drawn core's
+coupling, not the circuit.
+
+37. Area of the tile
+--------------------
+
+The area of note 14 had to close inside one 150 um tile.
+The gate-network resistors and MC2 could not go under MIMs: the core's only
+MIM is Cc, and MC1 and MC3 already fill the area under it, so a resistor moved
+there would push the same area of MOS capacitance out. The area was won by
+packing instead. The core became a 93 x 145 um column, 13,443 um2 with the
+sink replica, the receive latch and their switches added. The CMFB's width is
+now set by the 1.2 um that metal3 must keep from a MIM's bottom plate rather
+than by its devices, and its MIMs were made as tall as its reference
+resistor, which gives 75.1 x 40.7 um (3,056 um2). The bias cell's resistors
+take 1,823 um2 of poly at the minimum pitch, most of it R5, and the cell
+measures 53.6 x 62.0 um (3,321 um2). Its first arrangement, 51.3 x 67.2 um,
+did not leave room for the CMFB and the channels in the tile's right
+column.
+
+38. Bias cell drawn
+-------------------
+
+- R1 to R4 of the bias cell were made 0.35 um wide at their old resistance to
+  save area. The width bias of narrow poly at the process corners moved vcm
+  by -9, -9 and +10 mV at slow_cold, slow_hot and fast_hot, with tt
+  unchanged, and every margin of the levels bench stayed positive
+  (make levels, schematic, commit 7042616).
+- The extracted mirror gave 1.3 % less output current than the schematic at
+  tt, because the kit's threshold depends on the finger width and one 16 um
+  device does not simulate like four 4 um fingers. The schematic now writes
+  each mirror device as its drawn unit times mult (bias bench, commit
+  042392f).
+- Four dummies floated although LVS passed, because LVS drops shorted
+  dummies; only the net names of the extracted netlist showed it. Their row
+  lines now run over them.
+- The cell's DRC traps were metal1 slivers where bars snapped to the 10 nm
+  grid beside the generator's 5 nm metal, poly.9 between the resistors and
+  the ring's tap, licon.14 between the nfet row's gate contacts and the deep
+  n-well's ring, and metal3 paths that ran half a width past the cell's edge
+  and so changed its size.
