@@ -6,18 +6,17 @@
 # Placement
 # ------------------------------------------------------------------------------
 # Each cell is placed by the point where its own origin lands and by Magic's
-# orientation (0, 90, 180 or 270, clockwise). This placement is provisional:
-# today's core does not fit a 150 um tile, so the tile is larger and the core
-# is turned so that its Cc array lies under the tile's centre.
+# orientation (0, 90, 180 or 270, clockwise). The core is drawn in tile
+# coordinates. The CMFB is turned so that its pin edge faces the bottom
+# channel, and the bias cell's left pins meet the core's right pins.
 
-set tile        248.0
-set bias_side   55.0
+set tile        150.0
 
 set placement {
-    core   gurna_core    71.42  153.0  180
-    cmfb   gurna_cmfb     4.0     1.0    0
-    range  gurna_range  100.0    14.0    0
-    bias   gurna_bias   193.0   193.0    0
+    core   gurna_core      0.0     0.0     0
+    cmfb   gurna_cmfb     95.2    79.12   90
+    range  gurna_range   143.205  10.13    0
+    bias   gurna_bias     96.3    86.5     0
 }
 
 # ------------------------------------------------------------------------------
@@ -28,40 +27,35 @@ set placement {
 # the cell's own frame, and the metal found there.
 
 set taps {
-    core   outp       -17.195    0.4     m2
-    core   outn         1.595    0.4     m2
-    core   vdd          0.395    0.4     m2
-    core   vss         20.595  -24.15    m2
-    core   vload       32.295    0.0     m2
-    core   vgate        0.88     0.0     m2
-    core   junction    26.495    0.4     m2
-    core   in          12.595    0.005   m2
-    core   blank        0.0      1.05    m1
     range  vss          0.005   -9.145   m1
     range  vdd          0.005   -0.005   m1
     range  low_range   -0.005    0.005   m1
 }
 
-# Until the bias cell is drawn its pins are taken at these distances along the
-# bottom edge of its box, so that every route is drawn.
-set bias_pins {
-    inb 3  vgate 7  vsinkb 11  vcm 15  itail 19  vdd 27  vss 31  ibias 35  low_range 39
-}
-
 # ------------------------------------------------------------------------------
 # Rails and pad
 # ------------------------------------------------------------------------------
-# The five rails run edge to edge, on metal5 along the top and on metal4 along
-# the right, listed from the tile's edge inwards. ibias lies between vss and
-# low_range, so that the 37 fF between neighbouring rails does not couple the
-# supply's ripple into the reference current.
+# Each rail is a metal5 line along the top and a metal4 line along the right,
+# both edge to edge: net, metal5 y from and to, metal4 x from and to. ibias
+# lies between vss and low_range, so that the coupling between neighbouring
+# rails does not bring the supply's ripple into the reference current.
 
-set rails        {vdd vss ibias low_range blank}
-set rail_width   2.0
-set band_pitch   3.6
-set strip_pitch  2.8
-set rail_inset   1.4
-set pad_side     30.0
+set rails {
+    vdd         147.0  150.0   147.0  150.0
+    vss         142.4  145.4   143.2  146.2
+    ibias       139.2  140.8   141.4  142.4
+    low_range   136.0  137.6   139.6  140.6
+    blank       132.8  134.4   137.8  138.8
+}
+
+# The core's supply plates lie under the metal5 lines of their nets and are
+# joined to them by a row of via4 at these x.
+set plate_vias {
+    vdd   148.0   {5 15 25 35 45 55 65 75 85}
+    vss   143.9   {5 15 25 35 45 55 65 75 85}
+}
+
+set pad_side    30.0
 
 # ------------------------------------------------------------------------------
 # Routes
@@ -69,37 +63,43 @@ set pad_side     30.0
 # A route starts at a pin and makes straight moves, each to a new x or y, on
 # metal3 for x and metal4 for y unless a layer is named. A move to another pin
 # takes that pin's x or y, and a route that ends on a pin drops to its layer.
-# "x rail" ends on the net's metal4 rail, and "join m4" drops onto a route of
-# the same net.
+# "x rail" ends on the net's metal4 rail, and "join" stacks vias at the point
+# reached, onto a route of the same net.
+#
+# The bottom channel (y 0 to 4) holds four metal3 tracks: vload_core and then
+# vss at y 3.3, outp at 2.6, outn at 1.9, junction and then vdd at 1.2. The
+# CMFB's pins sit under its MIM strips, so they come down on metal2 to their
+# tracks. The range shunt's outputs also come down on metal2, through the gap
+# beside the CMFB, because metal3 must keep 1.34 um from a MIM there. The
+# outputs leave at the bottom edge beside the range shunt, and the routes from
+# the CMFB to the bias cell cross the channel at y 79 to 86.5.
 
 set routes {
-    {outp        {core outp}        {y 44.0} {x 90.5} {y 0}}
-    {outp        {cmfb outp}        {m2 x 89.0} {x 90.5} {join m4}}
-    {outp        {range outp}       {m2 x 93.3} {x 90.5} {join m4}}
-    {outn        {core outn}        {y 43.2} {x 92.0} {y 0}}
-    {outn        {cmfb outn}        {m2 x 89.0} {x 92.0} {join m4}}
-    {outn        {range outn}       {m2 x 93.3} {x 92.0} {join m4}}
-    {vload_core  {core vload}       {y 46.4} {x 88.2} {y cmfb.miller} {m4 x cmfb.miller}}
-    {vload_ota   {cmfb vload}       {m2 x 88.6}}
-    {junction    {core junction}    {y 44.8} {x 3.0} {y cmfb.junction} {m4 x cmfb.junction}}
-    {vcm         {cmfb vcm}         {m1 x 1.2} {y 48.0} {x bias.vcm} {y bias.vcm}}
-    {itail       {cmfb itail}       {m2 x 89.0} {x bias.itail} {y bias.itail}}
-    {inb         {core inb}         {m2 x 77.42} {y 45.6} {x bias.inb} {y bias.inb}}
-    {vgate       {core vgate}       {y 47.2} {x bias.vgate} {y bias.vgate}}
-    {vsinkb      {core vsinkb}      {x bias.vsinkb} {y bias.vsinkb}}
-    {in          {core in}          {m5 x 110.0}}
-    {vdd         {core vdd}         {x rail}}
-    {vss         {core vss}         {y 157.5} {x rail}}
-    {blank       {core blank}       {y 158.3} {x rail}}
-    {vdd         {cmfb vdd}         {m2 x 89.0} {x rail}}
-    {vss         {cmfb vss}         {m2 x 89.0} {x rail}}
+    {outp        {core outp}        {y 2.6} {x 136.2} {y 0.3}}
+    {outp        {cmfb outp}        {m2 y 2.6} {join m3}}
+    {outp        {range outp}       {m2 x 136.2} {m2 y 2.6} {join m3}}
+    {outn        {core outn}        {y 1.9} {x 136.85} {y 0.3}}
+    {outn        {cmfb outn}        {m2 y 1.9} {join m3}}
+    {outn        {range outn}       {m2 x 136.85} {m2 y 1.9} {join m3}}
+    {vload_core  {core vload}       {y 3.3} {x cmfb.miller} {y cmfb.miller}}
+    {vload_ota   {cmfb vload}       {m2 y 3.0}}
+    {junction    {core junction}    {y 1.2} {x cmfb.junction} {m2 y cmfb.junction}}
+    {vss         {cmfb vss}         {m2 y 3.3} {x rail}}
+    {vdd         {cmfb vdd}         {m2 y 1.2} {x rail}}
+    {itail       {cmfb itail}       {m2 y 80.2} {x bias.itail} {y bias.itail}}
+    {vcm         {cmfb vcm}         {m1 y 81.2} {x bias.vcm} {y bias.vcm}}
+    {inb         {core inb}         {x bias.inb}}
+    {vgate       {core vgate}       {x bias.vgate}}
+    {vsinkb      {core vsinkb}      {x bias.vsinkb}}
+    {in          {core in}          {m5 y 75.0}}
+    {blank       {core blank}       {join m5}}
     {vdd         {range vdd}        {x rail}}
     {vss         {range vss}        {x rail}}
     {low_range   {range low_range}  {x rail}}
-    {vdd         {bias vdd}         {y 190.0} {x rail}}
-    {vss         {bias vss}         {y 189.2} {x rail}}
-    {ibias       {bias ibias}       {y 188.4} {x rail}}
-    {low_range   {bias low_range}   {y 187.6} {x rail}}
+    {vdd         {bias vdd}         {join m5}}
+    {vss         {bias vss}         {y 143.9} {join m5}}
+    {ibias       {bias ibias}       {y 140.0} {join m5}}
+    {low_range   {bias low_range}   {y 136.8} {join m5}}
 }
 
 # ports, in the order of the subcircuit
@@ -110,10 +110,14 @@ set ports {vdd vss in outp outn low_range blank ibias vload_ota vload_core}
 # ------------------------------------------------------------------------------
 
 set layers  {m1 m2 m3 m4 m5}
-set widths  {m1 0.3 m2 0.3 m3 0.4 m4 0.4 m5 1.6}
+set widths  {m1 0.3 m2 0.4 m3 0.3 m4 0.3 m5 1.6}
 set magic_layers {metal1 m1 metal2 m2 metal3 m3 metal4 m4 metal5 m5}
 set contact_layers {viali m1 via1 m2 via2 m3 via3 m4 via4 m5}
 set via_sizes {via1 0.26 via2 0.28 via3 0.32 via4 1.18}
+
+# The outputs end this far inside the bottom edge, so that a mirrored
+# neighbour's outputs keep their spacing instead of joining these.
+set edge_inset  0.3
 
 proc on_grid {value} {
     return [format %.2f [expr {round($value * 100.0) / 100.0}]]
@@ -131,12 +135,12 @@ proc centred {x y side} {
         [format %.3f [expr {$x + $half}]]um [format %.3f [expr {$y + $half}]]um
 }
 
-# a wire from one point to the other, with square ends inside the tile
+# a wire from one point to the other, with square ends
 proc segment {layer x1 y1 x2 y2} {
-    global widths tile
+    global widths
     set half [expr {[dict get $widths $layer] / 2.0}]
-    rect $layer [expr {max(min($x1, $x2) - $half, 0)}] [expr {max(min($y1, $y2) - $half, 0)}] \
-        [expr {min(max($x1, $x2) + $half, $tile)}] [expr {min(max($y1, $y2) + $half, $tile)}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
 }
 
 # Vias from one metal to another at a point on the 10 nm grid. Metal3 and
@@ -192,8 +196,7 @@ proc label_layers {cell} {
 set placed {}
 foreach {instance cell x y orientation} $placement {
     if {![file exists $cell.mag]} {
-        puts "gurna_lna_open: $cell is not drawn yet, its box stays empty"
-        continue
+        error "gurna_lna_open: $cell.mag is missing"
     }
     box ${x}um ${y}um ${x}um ${y}um
     getcell $cell $orientation child 0 0
@@ -219,14 +222,9 @@ proc turn {dx dy orientation} {
 
 # x, y and metal of a pin's tap in the tile
 proc pin {instance name} {
-    global placed taps placement bias_pins
-    if {![dict exists $placed $instance]} {
-        if {$instance ne "bias" || ![dict exists $bias_pins $name]} {
-            error "no pin $instance/$name"
-        }
-        foreach {i cell x y o} $placement {
-            if {$i eq "bias"} {return [list [expr {$x + [dict get $bias_pins $name]}] $y m2]}
-        }
+    global placed taps
+    if {![dict exists $placed $instance pins $name]} {
+        error "no pin $instance/$name"
     }
     set layer [dict get $placed $instance pins $name]
     box 0 0 0 0
@@ -249,16 +247,20 @@ proc pin {instance name} {
 # Rails
 # ------------------------------------------------------------------------------
 
-set k 0
-foreach net $rails {
-    set band_y($net)  [expr {$tile - $rail_inset - $k * $band_pitch}]
-    set strip_x($net) [expr {$tile - $rail_inset - $k * $strip_pitch}]
-    set half [expr {$rail_width / 2.0}]
-    rect m5 0 [expr {$band_y($net) - $half}] $tile [expr {$band_y($net) + $half}]
-    rect m4 [expr {$strip_x($net) - $half}] 0 [expr {$strip_x($net) + $half}] $tile
-    centred $strip_x($net) $band_y($net) 1.6
+foreach {net y1 y2 x1 x2} $rails {
+    set band_y($net)  [expr {($y1 + $y2) / 2.0}]
+    set strip_x($net) [expr {($x1 + $x2) / 2.0}]
+    rect m5 0 $y1 $tile $y2
+    rect m4 $x1 0 $x2 $tile
+    set side [expr {max(1.18, min($y2 - $y1, $x2 - $x1) - 0.4)}]
+    centred $strip_x($net) $band_y($net) $side
     sky130::via4_draw
-    incr k
+}
+
+foreach {net y xs} $plate_vias {
+    foreach x $xs {
+        stack $x $y m4 m5
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -292,6 +294,7 @@ foreach route $routes {
         if {[lindex $move 0] eq "join"} {
             stack $x $y $layer [lindex $move 1]
             set layer [lindex $move 1]
+            set last {}
             continue
         }
         if {[llength $move] == 3} {
@@ -314,8 +317,8 @@ foreach route $routes {
             segment $metal $x $y $x $target
             set mark [list $metal $x [expr {($y + $target) / 2.0}]]
             set y $target
-            if {$y == 0} {
-                dict set edge $net $x
+            if {$y <= $edge_inset} {
+                dict set edge $net [list $metal $x $y]
             }
         }
         set layer $metal
@@ -349,7 +352,10 @@ foreach net $ports {
     switch -- $net {
         in          {name in metal5 $centre $centre}
         outp        -
-        outn        {name $net metal4 [dict get $edge $net] 0.5}
+        outn        {
+            lassign [dict get $edge $net] metal x y
+            name $net [dict get $reverse $metal] $x [expr {$y + 0.2}]
+        }
         vload_ota   -
         vload_core  {
             lassign [dict get $label_points $net] metal x y
@@ -369,10 +375,12 @@ puts "gurna_lna_open: $tile x $tile um"
 # boxes that the layout's picture marks
 set pad_low  [expr {$centre - $pad_side / 2.0}]
 set pad_high [expr {$centre + $pad_side / 2.0}]
-set corner   [expr {$tile - $bias_side}]
+select cell bias
+set corner [lmap value [box values] {magic::i2u $value}]
+select clear
 set handle [open gurna_lna_open.marks w]
 puts $handle "in $pad_low $pad_low $pad_high $pad_high"
-puts $handle "gurna_bias $corner $corner $tile $tile"
+puts $handle "gurna_bias $corner"
 close $handle
 
 save gurna_lna_open
