@@ -96,14 +96,17 @@ $(BUILD)/tile/$(TILE).spice: spice/gurna_lna.spice $(CELLS:%=$(BUILD)/xschem/%.s
 	grep -q '^\.ends $(TILE)' $@.tmp || { echo "spice/gurna_lna.spice has no $(TILE)" >&2; rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@
 
-# Route capacitances: the tile extracted by cell, whose top-level nets are the
-# routes, written as one subcircuit of capacitors for spice/gurna_lna.spice
-$(ROUTES): $(BUILD)/layout/$(TILE).gds layout/routes.tcl gurna/routes.py
+# Route capacitances: the flat tile's capacitance less that of its cells
+# extracted alone, written as one subcircuit of capacitors for
+# spice/gurna_lna.spice
+$(ROUTES): $(BUILD)/layout/$(TILE).gds $(BUILD)/tile/$(TILE).spice layout/routes.tcl gurna/routes.py
 	@mkdir -p $(BUILD)/routes
-	rm -f $(BUILD)/routes/$(TILE).spice
+	rm -f $(BUILD)/routes/*.spice
 	cd $(BUILD)/routes && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/routes.tcl) < /dev/null > routes.log 2>&1
-	test -s $(BUILD)/routes/$(TILE).spice || { echo "the tile was not extracted, see $(BUILD)/routes/routes.log" >&2; exit 1; }
-	$(PYTHON) -m gurna.routes $(BUILD)/routes/$(TILE).spice --out $@
+	for cell in $(TILE) $(DRAWN); do \
+	  test -s $(BUILD)/routes/$$cell.spice || { echo "$$cell was not extracted, see $(BUILD)/routes/routes.log" >&2; exit 1; }; \
+	done
+	$(PYTHON) -m gurna.routes $(BUILD)/routes/$(TILE).spice --schematic $(BUILD)/tile/$(TILE).spice --out $@
 
 # Pictures of the drawn cells and the tile for the datasheet, the tile's with
 # its pad and bias corner outlined; the committed PNGs are its output

@@ -66,8 +66,11 @@ set pad_side    30.0
 # "x rail" ends on the net's metal4 rail, and "join" stacks vias at the point
 # reached, onto a route of the same net.
 #
-# The bottom channel (y 0 to 4) holds four metal3 tracks: vload_core and then
-# vss at y 3.3, outp at 2.6, outn at 1.9, junction and then vdd at 1.2. The
+# The bottom channel (y 0 to 4) holds five metal3 tracks: vload_core and then
+# vss at y 3.4, outp at 2.7, outn at 2.0, a second vload_core line at 1.3, and
+# junction and then vdd at 0.6. The second vload_core line gives outn the same
+# coupling to the load gates as outp has, so that the common-mode loop's node
+# and the supply ripple on it do not reach the outputs differentially. The
 # CMFB's pins sit under its MIM strips, so they come down on metal2 to their
 # tracks. The range shunt's outputs also come down on metal2, through the gap
 # beside the CMFB, because metal3 must keep 1.34 um from a MIM there. The
@@ -75,17 +78,18 @@ set pad_side    30.0
 # the CMFB to the bias cell cross the channel at y 79 to 86.5.
 
 set routes {
-    {outp        {core outp}        {y 2.6} {x 136.2} {y 0.3}}
-    {outp        {cmfb outp}        {m2 y 2.6} {join m3}}
-    {outp        {range outp}       {m2 x 136.2} {m2 y 2.6} {join m3}}
-    {outn        {core outn}        {y 1.9} {x 136.85} {y 0.3}}
-    {outn        {cmfb outn}        {m2 y 1.9} {join m3}}
-    {outn        {range outn}       {m2 x 136.85} {m2 y 1.9} {join m3}}
-    {vload_core  {core vload}       {y 3.3} {x cmfb.miller} {y cmfb.miller}}
-    {vload_ota   {cmfb vload}       {m2 y 3.0}}
-    {junction    {core junction}    {y 1.2} {x cmfb.junction} {m2 y cmfb.junction}}
-    {vss         {cmfb vss}         {m2 y 3.3} {x rail}}
-    {vdd         {cmfb vdd}         {m2 y 1.2} {x rail}}
+    {outp        {core outp}        {y 2.7} {x 136.2} {y 0.3}}
+    {outp        {cmfb outp}        {m2 y 2.7} {join m3}}
+    {outp        {range outp}       {m2 x 136.2} {m2 y 2.7} {join m3}}
+    {outn        {core outn}        {y 2.0} {x 136.85} {y 0.3}}
+    {outn        {cmfb outn}        {m2 y 2.0} {join m3}}
+    {outn        {range outn}       {m2 x 136.85} {m2 y 2.0} {join m3}}
+    {vload_core  {core vload}       {y 3.4} {x cmfb.miller} {y cmfb.miller}}
+    {vload_core  {core vload}       {y 1.3} {x 99.0}}
+    {vload_ota   {cmfb vload}       {m2 y 3.5}}
+    {junction    {core junction}    {y 0.6} {x cmfb.junction} {m2 y cmfb.junction}}
+    {vss         {cmfb vss}         {m2 y 3.4} {x rail}}
+    {vdd         {cmfb vdd}         {m2 y 0.6} {x rail}}
     {itail       {cmfb itail}       {m2 y 80.2} {x bias.itail} {y bias.itail}}
     {vcm         {cmfb vcm}         {m1 y 81.2} {x bias.vcm} {y bias.vcm}}
     {inb         {core inb}         {x bias.inb}}

@@ -1,18 +1,21 @@
 # ==============================================================================
-# routes.tcl   extraction of the tile by cell, for its routes
+# routes.tcl   flat extraction of the tile and of its cells
 # ==============================================================================
 
-# Each cell keeps its own extraction, so the tile's own netlist holds only
-# the capacitance of the routes, rails and pad, with the corrections where they
-# pass over or beside a cell.
+# The tile and each of its cells are flattened and extracted alone, so that
+# the routes' capacitance is the tile's less that of its cells. Extraction by
+# cell is not used: its corrections where the rails and the pad cover a cell
+# gave negative capacitance on some routes.
 
 addpath ../layout
-load gurna_lna_open -silent
-extract path .
-extract all
-
-ext2spice hierarchy on
-ext2spice cthresh 0
-ext2spice format ngspice
-ext2spice -o gurna_lna_open.spice
+foreach cell {gurna_lna_open gurna_core gurna_cmfb gurna_range gurna_bias} {
+    load $cell -silent
+    flatten ${cell}_flat
+    load ${cell}_flat -silent
+    extract path .
+    extract all
+    ext2spice cthresh 0
+    ext2spice format ngspice
+    ext2spice -o $cell.spice
+}
 quit -noprompt
