@@ -16,7 +16,7 @@ set placement {
     core   gurna_core      0.0     0.0     0
     cmfb   gurna_cmfb     95.2    79.12   90
     range  gurna_range   143.205  10.13    0
-    bias   gurna_bias     96.3    86.5     0
+    bias   gurna_bias     96.2    86.5     0
 }
 
 # ------------------------------------------------------------------------------
