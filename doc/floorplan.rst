@@ -240,9 +240,9 @@ x 82.4, y 130.0) through one via4.
 outp and outn leave the tile at its bottom edge on metal4, at x = 136.2 um
 (outp) and 136.85 um (outn), beside the range shunt. They end 0.15 um inside
 the edge, so that a tile mirrored below keeps its own outputs apart. The
-vload ports of the open loop are labelled where they leave the CMFB:
-vload_ota on the metal2 stub below its vload pin (x 115.7) and vload_core on
-its track.
+vload ports of the open loop are labelled where they leave their cells:
+vload_ota on the metal2 stub below the CMFB's vload pin (x 115.7) and
+vload_core on the metal4 drop below the core's vload pin (x 7.1).
 
 5. Pins of the core
 -------------------
