@@ -22,9 +22,10 @@ xbias   vdd vss ibias inb vgate vsinkb vcm itail low_range            gurna_bias
 * ------------------------------------------------------------------------------
 * Routes
 * ------------------------------------------------------------------------------
-* The routes between the cells, the rails and the pad, extracted from the
-* drawn tile by cell (make layout). Each cell's own wiring comes from its own
-* extraction, and coupling from a route into a cell is lumped to vss.
+* The routes between the cells, the rails and the pad, written by make layout
+* as the flat tile's capacitance less that of its cells extracted alone. Each
+* cell's own wiring comes from its own extraction, and coupling from a route
+* into a cell is lumped to vss.
 
 xroutes vdd vss in outp outn low_range blank ibias vload_ota vload_core inb vgate vsinkb vcm itail junction  gurna_lna_routes
 .ends gurna_lna_open
