@@ -163,7 +163,7 @@ DATASHEET_SIM   = signoff sim $(DATASHEET) -j $(DATASHEET_JOBS)
 LOCKED_CORNERS := tt,slow_cold,slow_hot,fast_hot
 SIM_RUNS       := $(BUILD)/signoff/datasheet.sim
 COMMIT          = $$(git describe --always --dirty --abbrev=7)
-VIEWS          := extracted core, CMFB and range shunt, bias cell schematic
+VIEWS          := every cell extracted, routes from the tile
 
 PSRR_RUN       := $(SIM_RUNS).psrr/spec/psrr
 PSRR_SAMPLES   := $(SIM_RUNS).psrr_mismatch/spec/psrr

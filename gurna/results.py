@@ -107,13 +107,14 @@ def status(spec, found, pending):
 
 
 def source(spec, by_corner, extracted=()):
-    # the view behind a row's values; signoff names a run "schematic" while any
-    # cell is one, though the drawn cells were extracted
+    # the view behind a row's values; signoff names a run "configured" when
+    # every cell takes the view its configuration gives, which for drawn cells
+    # is their extraction
     netlists = sorted({netlist for corner in by_corner.values() for _, netlist in corner})
     if not netlists:
         return "none"
-    if extracted and netlists == ["schematic"]:
-        netlists = ["extracted, bias schematic"]
+    if extracted and netlists == ["configured"]:
+        netlists = ["extracted"]
     if spec.get("figure", "").startswith("model"):
         return "model against " + ", ".join(netlists)
     return ", ".join(netlists)

@@ -189,7 +189,7 @@ def verdict(difference, past):
 def document(results, commit, corner_names, command="make sweeps (python3 -m gurna.sweeps)", schematic=False,
              minutes=None):
     cells = "schematics of the core, CMFB, range shunt and bias" if schematic else \
-        "the extracted core, CMFB and range shunt with the bias schematic"
+        "the extracted core, CMFB, range shunt and bias"
     channel = "the schematic channel" if schematic else "the extracted channel"
     frequencies = ", ".join(f"{frequency / 1e6:g}" for frequency in model.FREQUENCIES)
     method = [

@@ -32,13 +32,13 @@ def test_crossing_worst_of_an_upper_limit(order):
 
 
 def test_table_names_the_source_and_the_run():
-    found = {"gain_high": {"tt": [(18.15, "schematic")]}, "model_gain_high": {"tt": [(0.12, "schematic")]}}
-    crossed = {"gain_high": {"cold": [(16.58, "schematic")], "hot": [(19.9, "schematic")]}}
+    found = {"gain_high": {"tt": [(18.15, "configured")]}, "model_gain_high": {"tt": [(0.12, "configured")]}}
+    crossed = {"gain_high": {"cold": [(16.58, "configured")], "hot": [(19.9, "configured")]}}
     text = characteristics([GAIN, MODEL, HD2], found, crossed, ["gurna_core"], "the CI run of commit abc")
     assert "from the CI run of commit abc" in text
     assert "   * - gain_high\n     - differential gain at 5 MHz, high range\n     - ≥ 16 and ≤ 20 dB\n" \
-           "     - 18.15\n     - 18.15\n     - 18.15\n     - 19.9\n     - extracted, bias schematic" in text
-    assert "     - model against extracted, bias schematic" in text
+           "     - 18.15\n     - 18.15\n     - 18.15\n     - 19.9\n     - extracted" in text
+    assert "     - model against extracted" in text
     assert "hd2_high_mismatch" not in text
 
 

@@ -62,10 +62,10 @@ def test_garbled_values(tmp_path):
 
 def test_extracted_label(tmp_path):
     path = tmp_path / "values.csv"
-    path.write_text(HEADER + "gain_high,tt,18.2,dB,schematic\n")
+    path.write_text(HEADER + "gain_high,tt,18.2,dB,configured\n")
     table = markdown([{"name": "gain_high", "min": 16, "max": 20, "unit": "dB"}], values(path), set(),
                      extracted=["gurna_core"])
-    assert "| extracted, bias schematic | met |" in table
+    assert "| extracted | met |" in table
 
 
 def test_rows_and_drawn_cells_through_includes(tmp_path):
@@ -106,12 +106,12 @@ def test_model_column(tmp_path, gains):
     assert sorted(model["gain_high"]) == [17.47, 18.19]
     assert model["gain_low"] == [10.1, 10.1]
     assert "hd2_high" not in model
-    found = {"gain_high": {"tt": [(18.15, "schematic")]}, "model_gain_high": {"tt": [(0.04, "schematic")]}}
+    found = {"gain_high": {"tt": [(18.15, "configured")]}, "model_gain_high": {"tt": [(0.04, "configured")]}}
     specs = [{"name": "gain_high", "figure": "ac.gain_high_db", "min": 16, "max": 20, "unit": "dB"},
              {"name": "model_gain_high", "figure": "model.gain_error_high_db", "max": 0.5, "unit": "dB"}]
     table = markdown(specs, found, set(), ["gurna_core"], model)
-    assert "| gain_high | ≥ 16 and ≤ 20 dB | 18.15 |  |  |  | 17.47 to 18.19 | extracted, bias schematic | met |" in table
-    assert "| 0.04 |  |  |  | 17.47 to 18.19 | model against extracted, bias schematic | met |" in table
+    assert "| gain_high | ≥ 16 and ≤ 20 dB | 18.15 |  |  |  | 17.47 to 18.19 | extracted | met |" in table
+    assert "| 0.04 |  |  |  | 17.47 to 18.19 | model against extracted | met |" in table
 
 
 def test_model_column_missing_runs(tmp_path):
@@ -124,9 +124,11 @@ def test_model_column_missing_runs(tmp_path):
 
 
 def test_source_of_model_rows():
-    found = {"tt": [(1.45, "schematic")]}
+    found = {"tt": [(1.45, "configured")]}
     assert source({"figure": "modelhd2.hd2_error_high_db"}, found, ["gurna_core"]) \
-        == "model against extracted, bias schematic"
-    assert source({"figure": "hd2.high_dbc"}, found, ["gurna_core"]) == "extracted, bias schematic"
-    assert source({"figure": "hd2.high_dbc"}, found) == "schematic"
+        == "model against extracted"
+    assert source({"figure": "hd2.high_dbc"}, found, ["gurna_core"]) == "extracted"
+    assert source({"figure": "hd2.high_dbc"}, found) == "configured"
+    schematic = {"tt": [(1.45, "schematic")]}
+    assert source({"figure": "hd2.high_dbc"}, schematic, ["gurna_core"]) == "schematic"
     assert source({"figure": "model.gain_error_high_db"}, {}) == "none"

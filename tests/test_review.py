@@ -72,7 +72,7 @@ def test_crossing_rows(samples):
              "gain_high_typical": {"cold": [(16.58, "schematic")]},
              "hd2_low": {"cold": samples, "hot": [(-45.0, "schematic")]}}
     text = rst(SPECS, found, ["cold", "hot"], "abc1234", extracted=["gurna_core"])
-    assert "at commit abc1234, with the drawn cells extracted" in text
+    assert "at commit abc1234, with every cell extracted" in text
     assert "     - gain_high\n     - ≥ 16 and ≤ 20 dB\n     - 16.58\n     - met" in text
     assert "gain_high_typical" not in text
     assert "   * - cold\n     - hd2_low\n     - ≤ -40 dBc\n     - -39.5\n     - missed" in text
