@@ -633,3 +633,36 @@ column.
   the ring's tap, licon.14 between the nfet row's gate contacts and the deep
   n-well's ring, and metal3 paths that ran half a width past the cell's edge
   and so changed its size.
+
+39. Routes of the tile
+----------------------
+
+- The first route extraction took the tile by cell in Magic, whose top-level
+  nets are the routes. Its corrections where the rails and the pad cover a
+  cell came out negative on some routes (vdd -23.5 fF, vsinkb -4.4 fF,
+  junction -1.3 fF to vss). The routes are now the flat tile's capacitance
+  less that of each cell extracted alone, pair by pair, which leaves no
+  negative pair (vdd 58.8, vsinkb 0.65 fF). A pair below -0.01 fF stops the
+  build with its name.
+- The flat extraction ends some capacitor lines with a comment, and the first
+  parser dropped those lines, so vss to itail read -6.6 fF. Comments are now
+  stripped, and a capacitor line that cannot be read fails the build.
+- With four tracks in the bottom channel, outp saw 10.0 fF from vload_core
+  against 0.6 fF for outn, which turns common-mode swing on the load gates
+  into a differential signal. A second vload_core line on the far side of
+  the outputs evens it to 14.5 and 14.3 fF. In the first placement vcm beside
+  junction took 7.7 fF and ibias beside vdd 37.6 fF, until the tracks were
+  reordered.
+- DRC traps met while placing: metal3 within 1.34 um of a MIM's bottom plate
+  (capm.11, capm.2b_a), which brought the range shunt's outputs down on
+  metal2 beside the CMFB; metal4 outputs at 0.5 um pitch (m4.2); a 5 nm step
+  where the tile's metal2, snapped to 10 nm, met the range shunt's line on a
+  5 nm grid; output routes whose square ends reached past the tile's edge;
+  and the bias cell's p implant 0.13 um from the tile's right edge, which
+  fails psdm spacing against a mirrored neighbour. The tile's edges were
+  checked once by hand against mirrored copies (a 3 x 3 arrangement of
+  mirrored tiles, KLayout's deck on the seams and Magic's full DRC on the
+  whole), which CI does not repeat.
+- The routes cost 0.013 dB of high-range gain and 0.67 MHz of bandwidth at
+  tt (ac bench, every cell extracted, with the route file and with its
+  capacitors set to zero, commit 42c8845).
