@@ -27,9 +27,10 @@ The features are listed below.
 - About 0.55 mW at 1.8 V with the reference current, within 0.65 mW.
 - 1.62 to 1.98 V supply, 0 to 85 C.
 - Drives one NMOS sampling switch into 1 pF on each output at 40 MHz.
-- Core, common-mode feedback and range shunt drawn in Magic and judged after
-  extraction; a Verilog-A model, fitted per corner from block runs, carries
-  the long harmonic sweeps.
+- The whole channel drawn as one 150 x 150 um tile, half a wavelength at
+  5 MHz, with its input pad at the centre, and judged after extraction; a
+  Verilog-A model, fitted per corner from block runs, carries the long
+  harmonic sweeps.
 
 2. Pins and block diagram
 -------------------------
@@ -89,12 +90,13 @@ The channel and its cells are shown below.
                                   MK sink ◄── vsink (filtered)
     vss ──────────────────────────────┴──────────────────────────
 
-The cells are gurna_core (MK, MF, M1, M2, M5, M6, Cc, the gate networks,
-the vsink filter, the blanking switches with their buffer and the deep
-n-well's supply filter), gurna_cmfb (Ravg, the OTA, Cm and the reference from vcm
-and the junction), gurna_range (the shunt halves, the transmission gate and
-its buffer) and gurna_bias (the mirror from ibias and the replicas for in,
-vgate, vsink and vcm).
+The cells are gurna_core (MK with its replica MKR, MF, M1, M2, M5, M6, Cc,
+the gate networks, the vsink filter, the blanking switches with their buffer
+and receive latch, and the deep n-well's supply filter), gurna_cmfb (Ravg,
+the OTA, Cm and the reference from vcm and the junction), gurna_range (the
+shunt halves, the transmission gate and its buffer) and gurna_bias (the
+mirror from ibias, the replicas for in, vgate and vcm, and the current that
+feeds the sink replica).
 
 3. Electrical characteristics
 -----------------------------
@@ -260,6 +262,15 @@ settle to a latched state that op also finds. With the CMFB's sense
 inverted, that figure reads 790 to 1,130 mV over the corners (startup
 bench, schematic, commit 22568e9).
 
+The channel may also be powered up with blank high. Until blank has been low
+once after power-up, a receive latch in the core keeps every blanking switch in
+its receive position and ties the gates and the pin to their replicas past
+their 1.2 MOhm, so they settle at low impedance whatever blank does. The
+startup bench's second run ramps the supply with blank high and lets it fall
+10 us later, and the row startup_blank holds the time from that fall until
+the output common mode lies within 50 mV of vcm and the differential output
+stays within 1 mV of its final value to 100 us at every corner (section 3).
+
 5.4 Input coupling
 ~~~~~~~~~~~~~~~~~~
 
@@ -293,6 +304,11 @@ following table.
      - at least 1.5 us
      - the element rings down with 2 Lm / Rm = 0.162 us, so the pin's
        residual is about 0.13 mV by then
+   * - blank during start-up
+     - any level
+     - blank takes effect only once it has been low after power-up, so the
+       first transmit must follow a low period of blank; until then the
+       channel settles as with blank low (row startup_blank, section 5.3)
    * - recovery after blank falls, to within 1 mV
      - at most 2 us
      - at most 0.001 us at every corner and 0 us on every mismatch sample
@@ -378,124 +394,136 @@ Both views are shown below.
 6. Layout
 ---------
 
-The core, the CMFB and the range shunt are drawn by one Magic Tcl script each
-(layout/CELL.tcl, built by ``make layout``) and simulated from their
-extraction (capacitance only). The bias cell stays a schematic and is placed
-beside the core. The area of each drawn cell, signoff's figure from its own
+The whole channel is drawn as one tile, gurna_lna_open, 150 x 150 um, so that
+one channel sits under one element of a 2D array at half a wavelength in
+tissue at 5 MHz (154 um). Each cell is drawn by one Magic Tcl script
+(layout/CELL.tcl, built by ``make layout``), and the tile's script places the
+four cells and draws the rails, the in pad and every route between them.
+Nothing of the channel remains a schematic. The tile leaves out the strap
+between vload_ota and vload_core, so that the common-mode loop keeps its
+probe point, and gurna_lna adds it in SPICE. The floorplan gives the cells'
+boxes, the channels, the rails' widths and their drop.
+
+The tile is shown below (``make plots``, from the GDS, with the MIM layers
+hidden), with the in pad and the bias corner outlined.
+
+.. image:: layout_gurna_lna_open.png
+
+The placement of the cells in the tile is given in the following table, in
+um from the tile's lower-left corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20 44
+
+   * - Cell
+     - x
+     - y
+     - Orientation and what sets its size
+   * - gurna_core
+     - 0.76 to 93.52
+     - 4.25 to 149.16
+     - unrotated; MC1 and MC3 on vsink (27 pF of nfet_01v8_lvt gate) under
+       Cc, which lies under the in pad, the gate-network resistors above and
+       below Cc, and the stack in a column at the left
+   * - gurna_cmfb
+     - 95.20 to 135.88
+     - 4.00 to 79.12
+     - turned 90 degrees clockwise; its two MIMs side by side, with the
+       1.2 um that metal3 keeps from a MIM's bottom plate
+   * - gurna_range
+     - 137.00 to 149.41
+     - 4.00 to 24.25
+     - unrotated; the shunt halves and the transmission gate
+   * - gurna_bias
+     - 96.20 to 149.77
+     - 86.50 to 148.50
+     - unrotated, in the top-right corner; its five resistors (1,823 um2 of
+       poly at the minimum pitch, most of it R5)
+
+The area of each cell and of the tile, signoff's figure from each cell's own
 configuration in the closing CI run named in section 3, is given in the
 following table.
 
 .. include:: datasheet_areas.rst
 
-The outline of each cell, as its script draws it, and what sets its area are
-given in the following table.
+The pins of the tile are given in the following table. The five through
+nets run from edge to edge in two bands, one along the top edge on metal5
+and one along the right edge on metal4, joined by via4 where a net's lines
+cross, so that tiles abut in both directions. Four tiles mirrored about
+their shared edges bring their bias corners together, and their pads stay
+on a 150 um grid.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 16 70
+   :widths: 18 14 68
 
-   * - Cell
-     - Width x height
-     - What sets it
-   * - gurna_core
-     - 131.3 x 106.2 um
-     - MC1 and MC3 on vsink (27 pF of nfet_01v8_lvt gate, 3,200 um2), kept
-       for HD2; the four bias resistors of the gate networks and the vsink
-       filter (about 3,200 um2), held by their noise; MC2 on g2 (900 um2).
-       The Cc MIMs (3,600 um2) lie over MC1 and MC3. The blanking switches,
-       their buffer and the deep n-well filter fit in free space, so the
-       cell kept its size.
-   * - gurna_cmfb
-     - 83.9 x 40.6 um
-     - its two MIMs (Cm and the junction capacitor, 2,756 um2), over the
-       devices and the 2 MOhm reference resistor
-   * - gurna_range
-     - 12.4 x 20.3 um
-     - the shunt halves and the transmission gate
+   * - Pin
+     - Layer
+     - Place, in um from the tile's lower-left corner
+   * - in
+     - metal5
+     - pad of 30 x 30 um centred at (75, 75), over Cc's top plates (g1),
+       which shield every other node from it
+   * - vdd
+     - metal5, metal4
+     - y 147.0 to 150.0 across the top; x 147.0 to 150.0 down the right edge
+   * - vss
+     - metal5, metal4
+     - y 142.4 to 145.4; x 143.2 to 146.2
+   * - ibias
+     - metal5, metal4
+     - y 139.2 to 140.8; x 141.4 to 142.4
+   * - low_range
+     - metal5, metal4
+     - y 136.0 to 137.6; x 139.6 to 140.6
+   * - blank
+     - metal5, metal4
+     - y 132.8 to 134.4; x 137.8 to 138.8
+   * - outp, outn
+     - metal4
+     - x 136.2 and 136.85 at the bottom edge, ending 0.15 um inside it
+   * - vload_ota, vload_core
+     - metal2, metal4
+     - (115.65, 3.83) and (7.10, 3.95), in the bottom channel, for the strap
+       of the level above
 
 The matching that each cell carries is listed below.
 
 - gurna_core: the pair and the loads in common centroid, ABBA over BAAB in
   units of two fingers, with a dummy at each end of every row; the follower
   in its own deep n-well with its body on its source, the well tied to the
-  filtered net well; Cc as a 2 x 2 MIM array; MG's two dummies side by side
-  and mirrored about MG, and MR1 and MR2 with their dummies as two identical
-  units side by side.
+  filtered net well; the sink replica MKR, three branches of three devices in
+  series, on the sink's own vss line; Cc as a 2 x 2 MIM array; the blanking
+  switches with their dummies side by side.
 - gurna_cmfb: the input pair ABBA with a dummy finger at each end, the
   averaging resistors interleaved ABBA, and the tail row with M6 in the
   middle and a dummy at each end.
 - gurna_range: the shunt halves interleaved ABBA with a dummy at each end.
+- gurna_bias: the nfet mirror as one row A B C B A of 8/8 um fingers (MB0,
+  MB1, MB2) and the pfet rail in three rows B C D E over A A A A over
+  E D C B of 4/8 um fingers (MP0 to MP4), each with dummies, so that every
+  output's centroid lies on its diode's.
 
-The ports of each drawn cell are given in the following table, in um from
-the lower left corner of the cell, each as a label on metal.
+The tile's own configuration judges it extracted flat (capacitance only):
+zero DRC errors in KLayout's and Magic's rules with the density rules, an
+LVS match, the echo gains and the common-mode loop's phase margins at tt,
+slow_hot and fast_hot, and a planted fault that crosses the core's outputs on
+their way into the tile's routes, which LVS must catch. Antenna rules are not
+run. The locked rows of section 3 are judged on the four cells extracted
+alone with the routes' capacitance from the tile (the flat tile's
+capacitance less that of its cells, written by ``make layout``), so that the
+model bench still fits from the cells' own runs.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Port
-     - Layer
-     - x
-     - y
-   * - gurna_core
-     - vdd, outn, outp
-     - metal1
-     - 67.9, 71.1, 97.5
-     - 103.9, 104.7, 105.5
-   * - gurna_core
-     - vss, junction
-     - metal1
-     - 68.7, 70.3
-     - 25.2, 52.2
-   * - gurna_core
-     - vsinkb, blank
-     - metal1
-     - 9.9, 66.5
-     - 67.1, 18.6
-   * - gurna_core
-     - in, vload
-     - metal2
-     - 66.7, 67.6
-     - 39.5, 94.5
-   * - gurna_core
-     - inb, vgate
-     - metal2
-     - 74.0, 73.8
-     - 93.0, 97.9
-   * - gurna_cmfb
-     - vdd, outp, outn, vload, itail, vss
-     - metal2
-     - 83.7 (right edge)
-     - 29.2, 26.3, 27.1, 5.0, 31.7, 2.6
-   * - gurna_cmfb
-     - vcm
-     - metal1
-     - 0.2 (left edge)
-     - 1.9
-   * - gurna_cmfb
-     - junction, miller
-     - metal4
-     - 0.7, 83.6
-     - 20.3, 23.3
-   * - gurna_range
-     - outp, outn
-     - metal2
-     - 0.3 (left edge)
-     - 10.9, 9.8
-   * - gurna_range
-     - vdd, vss, low_range
-     - metal1
-     - 3.0, 1.5, 1.0
-     - 14.4, 11.0, 13.0
-
-The drawn cells are shown below (``make plots``, from the GDS, with the MIM
-layers hidden).
+The drawn cells are shown below.
 
 .. image:: layout_gurna_core.png
 
 .. image:: layout_gurna_cmfb.png
 
 .. image:: layout_gurna_range.png
+
+.. image:: layout_gurna_bias.png
 
 7. Model
 --------
@@ -667,20 +695,25 @@ The limits below are known and are not hidden by any row.
 - Blanking. Samples taken while blank is high are not valid, and the edge
   of blank itself can put about 1 mV on the output for under 1 ns
   (section 5.5).
-- Area. The three drawn cells take 17,597 um2 against the
-  10,000 um2 aimed at (section 6). Halving MC1 would cost 3 to 4 dB of
-  low-range HD2 (design notes, note 11).
-- Estimates. The routes between cells are estimated wire loads in the top
-  level (20 fF on each output and 3 to 25 fF elsewhere), and the bias cell is
-  a schematic. Noise with the samplers clocked is estimated from .noise with
-  them tracking, because ngspice has no periodic noise analysis and its
-  devices are silent in transient.
+- Area. The tile closes at 150 x 150 um, but its cells fill 89 % of it and
+  none of the gate-network or bias resistors lies under a MIM, because Cc
+  already covers MC1 and MC3 (section 6; design notes, note 37). Halving MC1
+  would cost 3 to 4 dB of low-range HD2 (design notes, note 11).
+- Noise. Noise with the samplers clocked is estimated from .noise with them
+  tracking, because ngspice has no periodic noise analysis and its devices
+  are silent in transient.
+- Routes. The locked rows are judged on the four cells extracted alone with
+  the routes' capacitance taken from the tile, in which coupling from a route
+  into a cell is lumped to vss; the tile's own rows judge the flat tile
+  (section 6). Capacitance-only extraction sees no rail drop, and the tile's
+  rails' drop is estimated by hand (floorplan, section 3.1).
 - The model's HD2 holds only within the range given in section 7.4: 5 of
   the 14 checkpoints below the saturation marks miss its 3 dB (by 3.4 to
   12.4 dB, near HD2 notches and below the high range's full input), and
   they stay in signoff/pending. It has no compression, so the HD2 curves
   past the saturation marks are transistor points.
-- Not yet drawn. The bias cell and the whole channel as one tile at half a
-  wavelength (154 um at most, 150 um aimed at) are the second part of
-  release 1.1 and stand in signoff/pending until then; the release after it
-  places four channels as a 2 x 2 subarray with one shared bias.
+- Next release. Four channels as a 2 x 2 subarray with one shared bias,
+  drawn at exactly two tile pitches, is the next release. The tile is laid
+  out for it: its bias sits in one corner and its rails run from edge to
+  edge, so four tiles mirrored about their shared edges bring their bias
+  corners together at the quad's centre.
