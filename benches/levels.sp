@@ -105,7 +105,9 @@ let ov_mb0 = @m.xdut.xchannel.xbias.xmb0.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut
 let ov_mp0 = abs(@m.xdut.xchannel.xbias.xmp0.msky130_fd_pr__pfet_01v8[vgs]) - abs(@m.xdut.xchannel.xbias.xmp0.msky130_fd_pr__pfet_01v8[vth])
 let ov_mfr = @m.xdut.xchannel.xbias.xmfr.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xchannel.xbias.xmfr.msky130_fd_pr__nfet_01v8[vth]
 let ov_mar = @m.xdut.xchannel.xbias.xmar.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xchannel.xbias.xmar.msky130_fd_pr__nfet_01v8[vth]
-let ov_mkr = @m.xdut.xchannel.xcore.xmkr.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xchannel.xcore.xmkr.msky130_fd_pr__nfet_01v8[vth]
+* MKR is three branches of three in series; its overdrive is read at the
+* bottom of one branch, whose source is on vss
+let ov_mkr = @m.xdut.xchannel.xcore.xmkra3.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xchannel.xcore.xmkra3.msky130_fd_pr__nfet_01v8[vth]
 echo "ov_mb0 = $&ov_mb0"
 echo "ov_mp0 = $&ov_mp0"
 echo "ov_mfr = $&ov_mfr"
