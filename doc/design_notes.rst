@@ -291,7 +291,8 @@ through the shared caches. With the old deck one hd2 run took 99 s of CPU
 among eight and 70 s beside four others, and with the new deck 35 s alone and
 39 s beside three others. A clean-clone CI with four runs at once took 7,365 s
 of CPU, 2.3 % over the 2 hours, so signoff now runs at most two at once, as a
-2-core machine would, and the same CI took 7,189 s.
+2-core machine would, and the same CI took 7,189 s. Note 40 revisits the
+step against a 0.1 ns reference.
 
 20. A latched common-mode loop voided its benches
 -------------------------------------------------
@@ -666,3 +667,35 @@ column.
 - The routes cost 0.013 dB of high-range gain and 0.67 MHz of bandwidth at
   tt (ac bench, every cell extracted, with the route file and with its
   capacitors set to zero, commit 42c8845).
+
+40. Cost of CI with the tile
+----------------------------
+
+The first clean-clone CI run with the tile (commit 5d677fd, eight signoff
+jobs on 8 cores, /usr/bin/time -v) passed but took 9,049 s of CPU and
+28 min 43 s of wall time, over the two hours. By the times of their run
+folders the 124 hd2 runs took 5,034 s (40.6 s each, against about 30 s in
+the CI run of commit 84d52c1), the recovery runs 679 s, hd2long 506 s,
+modelhd2 408 s and the echo runs 352 s, with the tile's own configuration
+about 300 s more. Two causes were found. On this machine one hd2 run of
+commit d4bb172 took 38.5 s of CPU alone, so the machine ran about 1.3 times
+slower than the one of the earlier CI. The redrawn core, with the sink
+replica's nine devices and the receive latch, and the extracted bias cell
+added about 13 % (43.7 s for the same run of commit 5d677fd, both by hand
+with one ngspice thread).
+
+The hd2 testbench's maximum step, 0.2 ns, set most of its 13,300 time
+points a run. Eight runs (tt, slow_cold and fast_hot nominal, and the worst
+sample of each range at each corner in that CI run) were repeated at 0.1,
+0.2, 0.4 and 0.5 ns, and at 0.4 ns with Gear integration (by hand, with
+signoff's start-up file). Against 0.1 ns the 0.2 ns step moved HD2 by up to
+0.32 dB, 0.4 ns by up to 0.95 dB, and 0.5 ns by up to 0.19 dB, each at its
+largest where HD2 lies far below the limit (-52 to -65 dBc). 0.5 ns divides
+the 40 MHz clock's half period, while 0.4 ns does not. On the worst samples
+(-43.3 dBc high, fast_hot; -44.7 dBc low, slow_cold) the 0.5 ns step moved
+HD2 by 0.00 and 0.02 dB. The hd2 testbench now steps 0.5 ns and changes the
+tone and the range by alter in place of alterparam and a reset, which gave
+the same figures to 0.01 dB, at 23.3 s a run among eight. The echo
+testbench at 0.5 ns gave the same gains to 0.01 dB and the power within
+0.2 % of 0.1 ns at tt, slow_hot and fast_hot, at 45 s a run against 70 s.
+hd2long keeps 0.2 ns, because its gate drift is a charge balance (note 19).

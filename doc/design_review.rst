@@ -280,13 +280,13 @@ bias cell schematic) unless a row names another run.
    * - X3
      - F3: a flat tile merges vload_ota and vload_core, so cmloop loses its probe point, and listing a parent cell may hide the leaves' layouts from the model bench.
      - medium
-     - Open: it concerns the tile, which is the next issue (release 1.1, part 2). Until then the channel is the leaf cells with estimated routes, and cmloop breaks the loop in gurna_lna_open's SPICE.
-     - None yet; listed in signoff/pending (gurna_lna_open).
+     - Closed with the tile: see row F3 of section 7.
+     - See row F3 of section 7.
    * - X4
      - F4: the 150 um tile does not close with the drawn cells, the bias resistors, the well filter, the switches and the pad.
      - medium
-     - Partly built: the deep n-well filter's resistor is MW, a 0.42/20 um triode pfet (1.2 to 2.4 MOhm), with MCW a 1 pF MOS capacitor, in place of a 1 MOhm res_high_po of about 880 um2; the blanking devices and the filter fit inside the core's earlier outline. The floorplan, the resistors under the MIMs and the tile are open with the tile (release 1.1, part 2).
-     - signoff area of gurna_core in the same run: 13,943 um2, as before the blank pin. The tile's area: not yet drawn.
+     - Closed with the tile: see row F4 of section 7.
+     - See row F4 of section 7.
    * - X5
      - F5: the new recovery, pedestal and psrr runs add 34 or more long transients to a CI run that took 65 minutes at two jobs.
      - high
@@ -312,3 +312,52 @@ bias cell schematic) unless a row names another run.
      - medium
      - The tables are written by their generators from the runs that they name: python3 -m gurna.datasheet from the closing CI run (characteristics, power, model and agreement), python3 -m gurna.runs from the CI run (blanking) and from make psrr and make recovery, and python3 -m gurna.sweeps for the HD2 sweeps. The hand tables of the model section were removed.
      - The generated tables in doc/ name their generator and run in their first line: datasheet_characteristics, _power, _model, _model_hd2, _agreement, _areas and _blank from the CI run of commit 84d52c1 (make tables), datasheet_psrr, _overload and _overload_echo from make psrr and make recovery at commit a607f0e, sweeps.rst from make sweeps at commit 9d99fa1 and crossings_table.rst from make crossings at commit 47f259b. The layout's outlines and port positions stay written by hand from the layout scripts, and prose figures name their runs.
+
+7. Findings on the tile
+-----------------------
+
+The tile (release 1.1, part 2) closed F3 and F4 and met two cases of its own
+review, Y1 and Y2, and it was laid out for G1 and G4 of the four-channel plan
+(design review, section 6). Each is listed with the same columns. Figures are
+from the closing clean-clone CI run named in the README (commit 321f05c, every
+cell extracted, the routes from the tile), unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test and figure
+   * - F3
+     - A flat tile merges vload_ota and vload_core, so cmloop loses its probe point, and listing a parent cell may hide the leaves' layouts from the model bench.
+     - medium
+     - The tile is drawn as gurna_lna_open without the vload strap, which gurna_lna adds in SPICE. Its own configuration judges the flat tile, while gurna.toml keeps the four leaf cells listed and takes the routes' capacitance from the tile (the flat tile's less that of its cells, written by make layout), so spice/gurna_lna.spice carries no estimate. A signoff sim of each configuration showed the flat tile in the tile's echo run and the four extracted leaves in the model bench (design notes, note 39).
+     - Tile configuration in the same run: cmloop on the flat tile reads 72.24 and 72.08 degrees at tt, 72.59 and 72.42 at slow_hot and 70.50 and 70.31 at fast_hot (high and low range), and the echo gains 17.62, 17.21 and 17.19 dB (high) and 9.95, 10.28 and 9.50 dB (low). The planted fault tile_outputs_crossed (the core's outputs crossed on their way into the tile's routes) is caught by LVS. On the leaves the same run gives 72.25 and 72.09 degrees and 17.61 and 9.95 dB at tt.
+   * - F4
+     - The 150 um tile did not close with the drawn cells, the bias resistors, the well filter, the switches and the pad.
+     - medium
+     - The floorplan was written before drawing. The gate-network resistors could not go under a MIM, because MC1 and MC3 fill the area under Cc (design notes, note 37), so the area was won by packing: the core became a 93 x 145 um column, the CMFB's MIMs were made as tall as its reference resistor, and the bias cell was re-shaped to fit the corner.
+     - Tile configuration in the same run: 150 x 150 um (22,500 um2), DRC clean with the density rules, LVS matched. The cells take 13,443 (core), 3,056 (CMFB), 3,321 (bias) and 251 um2 (range shunt), 20,071 um2 in all.
+   * - Y1
+     - Powered up with blank high, the channel leaves the gates and the pin floating until blank falls, and then g1 and g2 relax differently: -436 mV at the output 25 us after blank fell, 58 mV off 60 us after it at tt.
+     - high
+     - A receive latch in the core, reset as the supply rises and set while blank is low. Until it is set, blank has no effect and the gates and the pin are tied to their replicas past their 1.2 MOhm (design notes, note 34).
+     - Row startup_blank (startup bench, supply ramp with blank high and blank falling 10 us after it): 8.09, 63.05, 58.00 and 10.60 us at tt, slow_cold, slow_hot and fast_hot against 100 us. recovery_blank stays at 0 to 0.0012 us and 0 us on all 30 samples.
+   * - Y2
+     - The tile's DRC, LVS, extraction and three corners of rows, and startup_blank at four corners, had to fit in about 1,100 s of CPU left under two hours.
+     - high
+     - The new runs were counted (design notes, notes 33 and 40). The first CI with the tile took 9,049 s on a machine about 1.3 times slower than the one of the earlier count, so the hd2 and echo testbenches now step 0.5 ns, which divides the clock's half period and stays within 0.2 dB of HD2 and 0.01 dB of gain at a 0.1 ns step, and the hd2 testbench changes its tone and range without a reset.
+     - Closing clean-clone CI on 8 cores at eight jobs (/usr/bin/time -v): 19 min 43 s of wall time and 5,841 s of CPU. The tile's configuration took about 170 s of run time, startup with its second run 43 s at four corners.
+   * - G1
+     - The sink's bias crossed the tile as a voltage, so a millivolt of vss between the bias cell and the core moved the gain by about 0.08 dB, which capacitance-only extraction cannot see.
+     - high
+     - MKR moved into the core beside MK, on the sink's own vss line, fed by a current from the bias cell; it is three branches of three 4.85/2 um devices, 87 um2, for matching (design notes, note 35). The floorplan (section 3.1) gives the rails' widths and their drop.
+     - Floorplan: 0.45 mV along one tile on the metal5 supply line and below 0.2 mV between MKR's and MK's sources. The 5 MHz gain on the 30 samples of the psrr bench at tt in the same run spans 17.92 to 18.14 dB (sigma 0.054 dB), against a sigma of 0.083 dB with MKR in the bias cell. gain_spread itself is a row of the four-channel release.
+   * - G4
+     - A quad of 308 um would break the elements' 150 um grid.
+     - medium
+     - The tile is exactly 150 um with the in pad at its centre, the bias in its top-right corner and the five through nets running from edge to edge, so that four tiles mirrored about their shared edges make a 300 um quad with the bias at its centre.
+     - Tile configuration in the same run: 150 x 150 um, pad centred at (75, 75). A 3 x 3 arrangement of mirrored tiles was checked once by hand, outside CI, with KLayout's deck on the seams and Magic's full DRC on the whole, with no error (design notes, note 39). The quad itself is the next release.
