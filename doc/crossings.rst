@@ -53,27 +53,27 @@ crossings/crossings.toml, listed in the following table.
 2. Results
 ----------
 
-Every row is met at every crossing, with the core (its blanking devices and
-the deep n-well filter included), the CMFB and the range shunt extracted and
-the bias cell as a schematic (``make crossings`` at commit 47f259b, with
-blank held low). The thinnest margins are the high range's echo gain with
-fast transistors at 85 C and 1.62 V with low resistors, 16.57 dB against its
-16 dB floor, and HD2 on mismatch in the high range at the same crossing,
--41.73 dBc. With slow transistors at 0 C and 1.62 V with low resistors the
+Every row is met at every crossing, with every cell extracted and the
+routes taken from the tile (``make crossings`` at commit 3825f1d, with blank
+held low in every bench but the start-up under blank). The thinnest margins
+are with slow transistors at 0 C and 1.62 V with low resistors, where the
 reference gives about 25 % more current than at slow_cold while the stack's
-levels stay put, and there the low range's echo gain is 8.68 dB, the high
-range's 5 MHz gain 16.91 dB and the low range's HD2 on mismatch -42.85 dBc.
-Before the low-range vcm offset of design note 9 that HD2 read -39.4 dBc and
-missed its limit. The new row startup_level reads at most 4.0 mV over the
-crossings.
+levels stay put: the high range's echo gain is 16.50 dB against its 16 dB
+floor, the low range's 8.61 dB, and the low range's HD2 on mismatch
+-42.32 dBc. With fast transistors at 85 C and 1.62 V with low resistors the
+high range's echo gain is 16.68 dB and its HD2 on mismatch -43.01 dBc. Before
+the low-range vcm offset of design note 9 the low range's HD2 on mismatch
+read -39.4 dBc and missed its limit. startup_level reads at most 4.0 mV and
+startup_blank at most 61.3 us over the crossings.
 
 Two crossings stay in CI as rows of signoff/gurna_crossing.toml, each at its
 own corner: hd2_low_mismatch_crossing with slow transistors at 0 C and low
 resistors, and echo_high_crossing, the thinnest echo gain, with fast
 transistors at 85 C and 1.62 V.
 
-The run of commit fb3c8fa took 7,167 s of user CPU time (1,964 s on four
-cores); that of commit 47f259b took about 13 minutes of wall time on eight
-cores. The table below is written by the run.
+The run of commit 3825f1d took 4,474 s of user CPU time and 11 min 22 s
+of wall time on eight cores. The echo gain at 16.50 dB is now thinner than
+the one that echo_high_crossing holds in CI (16.68 dB), and the CI row was
+not moved in this run. The table below is written by the run.
 
 .. include:: crossings_table.rst

@@ -113,11 +113,12 @@ Crossings is the worst over the crossings of section 3.2. The column From
 says which view gave each figure.
 
 The table is written by ``python3 -m gurna.datasheet`` (``make tables``)
-from the clean-clone CI run of commit 84d52c1 (``.ci/run``, in which gurna
+from the clean-clone CI run of commit 321f05c (``.ci/run``, in which gurna
 ended SIGNOFF OPEN on the pending row psrr_mismatch alone and every other
-configuration SIGNOFF PASS) and from ``make crossings`` at commit 47f259b. Every transistor figure is from
-the extracted core, CMFB and range shunt with the bias cell as a schematic,
-and the model rows compare the model with them.
+configuration SIGNOFF PASS) and from ``make crossings`` at commit e0518ff.
+Every transistor figure is from the four cells extracted alone, with the
+routes between them taken from the drawn tile, and the model rows compare
+the model with them. The flat tile's own rows are given in section 6.
 
 .. include:: datasheet_characteristics.rst
 
@@ -441,9 +442,10 @@ um from the tile's lower-left corner.
      - unrotated, in the top-right corner; its five resistors (1,823 um2 of
        poly at the minimum pitch, most of it R5)
 
-The area of each cell and of the tile, signoff's figure from each cell's own
-configuration in the closing CI run named in section 3, is given in the
-following table.
+The area of each cell, signoff's figure from each cell's own configuration
+in the closing CI run named in section 3, is given in the following table.
+The tile's own configuration gives 22,500 um2 in the same run, so the cells
+fill 89 % of it.
 
 .. include:: datasheet_areas.rst
 
@@ -510,7 +512,12 @@ zero DRC errors in KLayout's and Magic's rules with the density rules, an
 LVS match, the echo gains and the common-mode loop's phase margins at tt,
 slow_hot and fast_hot, and a planted fault that crosses the core's outputs on
 their way into the tile's routes, which LVS must catch. Antenna rules are not
-run. The locked rows of section 3 are judged on the four cells extracted
+run. In the closing CI run named in section 3 the flat tile gives echo gains
+of 17.62, 17.21 and 17.19 dB in the high range and 9.95, 10.28 and 9.50 dB in
+the low range, and phase margins of 72.24, 72.59 and 70.50 degrees (high) and
+72.08, 72.42 and 70.31 degrees (low), at tt, slow_hot and fast_hot, within
+0.01 dB and 0.01 degree of the cells with extracted routes at the same
+corners. The locked rows of section 3 are judged on the four cells extracted
 alone with the routes' capacitance from the tile (the flat tile's
 capacitance less that of its cells, written by ``make layout``), so that the
 model bench still fits from the cells' own runs.
@@ -625,15 +632,15 @@ The second-order parameters at the other corners come from the HD2 sweeps
 
 The model against the transistors in the channel's own ac and noise
 testbenches at each corner, from the closing CI run named in section 3
-(extracted core, CMFB and range shunt, bias cell schematic), is given in the
+(every cell extracted, with the routes from the tile), is given in the
 following table. The rows model_gain_high and model_gain_low hold the 5 MHz
 gain within 0.5 dB, and the project's row model_noise holds the noise within
 1 dB.
 
 .. include:: datasheet_agreement.rst
 
-At tt the model's HD2 in the hd2 testbench is -58.04 dBc in the high range
-and -51.50 dBc in the low range against -60.07 and -51.83 dBc from the
+At tt the model's HD2 in the hd2 testbench is -57.84 dBc in the high range
+and -50.90 dBc in the low range against -59.62 and -51.15 dBc from the
 transistors (modelhd2 bench in the same run), within the 3 dB of the rows
 model_hd2_high and model_hd2_low. In a transient
 at tt with 60 mVpp at 5 MHz and the samplers tracking, the model reads the

@@ -177,7 +177,8 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the run's name, as the tables will cite it")
     parser.add_argument("--model", default="model/gurna_lna.va")
     parser.add_argument("--reports", default="build/signoff", help="folder of the drawn cells' sign-off reports")
-    parser.add_argument("--cells", default="gurna_core,gurna_cmfb,gurna_range", help="drawn cells, with commas")
+    parser.add_argument("--cells", default="gurna_core,gurna_cmfb,gurna_range,gurna_bias",
+                        help="drawn leaf cells, with commas")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
     try:
