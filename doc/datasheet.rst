@@ -115,7 +115,7 @@ says which view gave each figure.
 The table is written by ``python3 -m gurna.datasheet`` (``make tables``)
 from the clean-clone CI run of commit 321f05c (``.ci/run``, in which gurna
 ended SIGNOFF OPEN on the pending row psrr_mismatch alone and every other
-configuration SIGNOFF PASS) and from ``make crossings`` at commit e0518ff.
+configuration SIGNOFF PASS) and from ``make crossings`` at commit 3825f1d.
 Every transistor figure is from the four cells extracted alone, with the
 routes between them taken from the drawn tile, and the model rows compare
 the model with them. The flat tile's own rows are given in section 6.
@@ -312,7 +312,7 @@ following table.
        channel settles as with blank low (row startup_blank, section 5.3)
    * - recovery after blank falls, to within 1 mV
      - at most 2 us
-     - at most 0.001 us at every corner and 0 us on every mismatch sample
+     - at most 0.0012 us at every corner and 0 us on every mismatch sample
        in the CI run (section 3); only the edge of blank itself, for about
        1 ns, exceeds 1 mV
 
@@ -701,7 +701,11 @@ The limits below are known and are not hidden by any row.
   pending (section 5.6, design notes, note 31).
 - Blanking. Samples taken while blank is high are not valid, and the edge
   of blank itself can put about 1 mV on the output for under 1 ns
-  (section 5.5).
+  (section 5.5). The pedestal that blank leaves is -0.71 to -0.79 mV over
+  the corners and -0.85 mV on the worst sample at tt, within the 1 mV of
+  recovery_blank by only 0.15 mV, because the tile's blank line couples
+  0.29 fF onto in (design notes, note 41). Moving that line away from the
+  core is left for the next release.
 - Area. The tile closes at 150 x 150 um, but its cells fill 89 % of it and
   none of the gate-network or bias resistors lies under a MIM, because Cc
   already covers MC1 and MC3 (section 6; design notes, note 37). Halving MC1

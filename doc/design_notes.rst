@@ -699,3 +699,23 @@ the same figures to 0.01 dB, at 23.3 s a run among eight. The echo
 testbench at 0.5 ns gave the same gains to 0.01 dB and the power within
 0.2 % of 0.1 ns at tt, slow_hot and fast_hot, at 45 s a run against 70 s.
 hd2long keeps 0.2 ns, because its gate drift is a charge balance (note 19).
+
+41. Blank pedestal through the tile's top band
+----------------------------------------------
+
+In the closing CI run (commit 321f05c) the pedestal that a toggle of blank
+leaves on the output reads -0.71 to -0.79 mV at the locked corners and
+-0.85 mV on the worst of 30 samples at tt, against -0.19 mV on the redrawn
+core with estimated routes (note 36). recovery_blank still reads 0 us,
+because the step stays inside its 1 mV, but with 0.15 mV to spare. The
+route file gives 0.287 fF from in to blank, and the recovery bench at tt
+with that one capacitor removed gave -0.185 mV (by hand, on the CI clone),
+so the whole rise comes from it. The coupling lies where the core's in pin
+and its in wiring meet the tile's metal5 blank line, the innermost line of
+the top band, 2.8 um above the pin. Bringing the pad's stub down to metal4
+below y 112 um cut it only to 0.198 fF (by hand, not kept), because the rest
+comes from the core's own in wiring under the band. The fix is to move the
+blank line away from the core (the band's order) or the core's in pin lower,
+both changes to the tile's top edge that the four-channel release redraws,
+so it was left for that release and is listed in the datasheet's known
+limits.

@@ -361,3 +361,8 @@ cell extracted, the routes from the tile), unless a row names another run.
      - medium
      - The tile is exactly 150 um with the in pad at its centre, the bias in its top-right corner and the five through nets running from edge to edge, so that four tiles mirrored about their shared edges make a 300 um quad with the bias at its centre.
      - Tile configuration in the same run: 150 x 150 um, pad centred at (75, 75). A 3 x 3 arrangement of mirrored tiles was checked once by hand, outside CI, with KLayout's deck on the seams and Magic's full DRC on the whole, with no error (design notes, note 39). The quad itself is the next release.
+   * - T1
+     - Found in the closing CI run: the tile's metal5 blank line, the innermost of the top band, couples 0.287 fF onto in, and the pedestal that blank leaves grew from -0.19 to -0.76 mV at tt (-0.85 mV on the worst sample), 0.15 mV inside the 1 mV of recovery_blank.
+     - medium
+     - Not fixed in this release. A metal4 stub for the pad cut the coupling only to 0.198 fF, because most of it lies over the core's own in wiring. The blank line moves away from the core, or the core's in pin lower, when the four-channel release redraws the tile's top edge (design notes, note 41).
+     - Recovery bench at tt by hand on the CI clone, with the route file's in-to-blank capacitor removed: pedestal -0.185 mV against -0.759 mV with it. recovery_blank in the closing run: 0 to 0.0012 us at the corners and 0 us on all 30 samples.
