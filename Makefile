@@ -162,7 +162,9 @@ DATASHEET_JOBS ?= 1
 DATASHEET_SIM   = signoff sim $(DATASHEET) -j $(DATASHEET_JOBS)
 LOCKED_CORNERS := tt,slow_cold,slow_hot,fast_hot
 SIM_RUNS       := $(BUILD)/signoff/datasheet.sim
-COMMIT          = $$(git describe --always --dirty --abbrev=7)
+# The commit is read once, before any target rewrites its tables, so that a
+# chain of targets names the tree it started from.
+COMMIT         := $(shell git describe --always --dirty --abbrev=7)
 VIEWS          := every cell extracted, routes from the tile
 
 PSRR_RUN       := $(SIM_RUNS).psrr/spec/psrr
@@ -206,7 +208,7 @@ datasheet: psrr recovery echo
 	$(DATASHEET_SIM) recovery --corner $(LOCKED_CORNERS) --samples 0
 	$(DATASHEET_SIM) offset --corner tt
 	$(DATASHEET_SIM) cmloop --corner tt --samples 0
-	$(PYTHON) -m gurna.figures --out doc --commit $$(git describe --always --dirty --abbrev=7) \
+	$(PYTHON) -m gurna.figures --out doc --commit $(COMMIT) \
 	  --curves $(CURVES_RUN) --psrr $(PSRR_RUN) --recovery $(RECOVERY_RUN) --blank $(BLANK_RUN) \
 	  --offset $(OFFSET_RUN) --echo $(BUILD)/echo_tt.png $(ECHO_RUN) --cmloop $(CMLOOP_RUN)
 
