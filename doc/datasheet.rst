@@ -55,7 +55,7 @@ The pins of gurna_lna are listed in the following table.
      - transducer element, DC-biased inside at about 0.9 V through 1.2 MOhm
    * - outp, outn
      - output
-     - differential output, common mode 0.64 V (slow_cold) to 0.81 V (fast_hot)
+     - differential output, common mode 0.63 V (slow_cold) to 0.81 V (fast_hot)
        in the high range and about 38 mV lower in the low range
    * - low_range
      - input
@@ -150,15 +150,14 @@ echo gain with fast transistors at 85 C, 1.62 V and low resistors.
 
 The curves below are drawn by gurna/figures.py (``make datasheet``) and
 gurna/sweeps.py (``make sweeps``) from the run folders that each caption
-names. Every transistor curve is from the extracted core, CMFB and range shunt
-with the bias cell as a schematic, in the same testbench surroundings as
-section 3.
+names. Every transistor curve is from the four cells extracted, with the
+routes from the tile, in the same testbench surroundings as section 3.
 
 4.1 Gain against frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The differential gain from the pin in both ranges at the four locked corners
-(curves bench, ``make datasheet`` at commit 1922a72) is shown below.
+(curves bench, ``make datasheet`` at commit 3d0811c) is shown below.
 The gain falls by less than 0.3 dB from 100 kHz to 5 MHz, and the high range
 rolls off first because its outputs see the larger resistance.
 
@@ -185,7 +184,7 @@ transistor points are the figures to use.
 
 The input-referred noise density in the high range from 100 kHz to 100 MHz,
 from .noise with the samplers held tracking (``make datasheet`` at commit
-1922a72), is shown below. ngspice has no periodic noise
+3d0811c), is shown below. ngspice has no periodic noise
 analysis, so with the samplers clocked these curves are an estimate. The
 flicker noise of the pair and the follower lifts the density to about
 60 nV/rtHz at 100 kHz, while from 3 to 100 MHz it stays between 10 and
@@ -199,7 +198,7 @@ flicker noise of the pair and the follower lifts the density to about
 The loop gain and phase of the common-mode loop at tt, read by the Tian probe
 between the CMFB output and the load gates in both ranges with the samplers
 tracking and holding (cmloop bench, ``make datasheet`` at commit
-1922a72), are shown below.
+3d0811c), are shown below.
 
 .. image:: datasheet_cmloop.png
 
@@ -217,7 +216,7 @@ rises at 5 us.
 ~~~~~~~~~~
 
 The untrimmed offset at the pair's gates over the 30 mismatch samples at tt
-(offset bench, ``make datasheet`` at commit 1922a72) is shown below.
+(offset bench, ``make datasheet`` at commit 3d0811c) is shown below.
 
 .. image:: datasheet_offset.png
 
@@ -343,8 +342,8 @@ Receive power is unchanged, since every switch is static while blank is low.
 The deep n-well's supply filter (section 5.6) is not switched.
 
 A 1 Vpp, 1 us, 5 MHz burst at the pin under blank is shown below (recovery
-bench, ``make datasheet`` at commit 5da24c1, extracted core, CMFB and range
-shunt, bias cell schematic). During blank the output still swings, because
+bench, ``make datasheet`` at commit 3d0811c, every cell extracted, routes
+from the tile). During blank the output still swings, because
 MG joins the gates with kOhms against 7 pF, so the samples taken then must
 be discarded.
 
@@ -384,7 +383,7 @@ that transfer.
 .. include:: datasheet_psrr.rst
 
 The row psrr_mismatch asks for 60 dB on the worst sample and is missed by
-0.8 dB on one sample of 30 (design notes, note 31). The remaining ripple
+1.1 dB on two samples of 30 (design notes, notes 31 and 36). The remaining ripple
 enters through the loads' supply, puts about half of itself on the outputs'
 common mode at 5 MHz, and is turned differential mostly by the pair's and
 the averaging resistors' mismatch.
@@ -697,8 +696,9 @@ The limits below are known and are not hidden by any row.
   and the 9 nV/rtHz would need the pair's gm nearly doubled, which the power
   row does not allow (design notes, note 12).
 - Supply rejection on mismatch. The row psrr_mismatch misses its 60 dB on
-  one of 30 samples at tt (59.2 dB) after three recorded attempts and stays
-  pending (section 5.6, design notes, note 31).
+  two of 30 samples at tt (58.9 dB, against 59.2 dB before the core was
+  redrawn for the tile) after three recorded attempts and stays pending
+  (section 5.6, design notes, notes 31 and 36).
 - Blanking. Samples taken while blank is high are not valid, and the edge
   of blank itself can put about 1 mV on the output for under 1 ns
   (section 5.5). The pedestal that blank leaves is -0.71 to -0.79 mV over
