@@ -416,20 +416,15 @@ def wire_load(routes=ROOT / ROUTES, nodes=("outp", "outn")):
     """Route capacitance on each output as the differential signal sees it, in F:
     each capacitor from the output once, the one between the outputs twice."""
     try:
-        text = Path(routes).read_text()
+        pairs = routes_module.capacitors(Path(routes).read_text(), str(routes))
     except OSError:
         raise ModelError(f"{routes} is missing; run make layout") from None
+    except routes_module.RoutesError as error:
+        raise ModelError(str(error)) from None
     found = {}
-    for line in text.splitlines():
-        match = re.match(r"^c\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", line, re.I)
-        if not match or not {match[1], match[2]} & set(nodes):
-            continue
-        try:
-            value = routes_module.farads(match[3])
-        except routes_module.RoutesError as error:
-            raise ModelError(f"{routes}: {error}") from None
-        weight = 2 if {match[1], match[2]} == set(nodes) else 1
-        for node in {match[1], match[2]} & set(nodes):
+    for pair, value in pairs.items():
+        weight = 2 if set(pair) == set(nodes) else 1
+        for node in set(pair) & set(nodes):
             found[node] = found.get(node, 0.0) + weight * value
     if set(found) != set(nodes):
         raise ModelError(f"{routes}: no route capacitance on {', '.join(sorted(set(nodes) - set(found)))}")
