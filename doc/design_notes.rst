@@ -699,6 +699,12 @@ the same figures to 0.01 dB, at 23.3 s a run among eight. The echo
 testbench at 0.5 ns gave the same gains to 0.01 dB and the power within
 0.2 % of 0.1 ns at tt, slow_hot and fast_hot, at 45 s a run against 70 s.
 hd2long keeps 0.2 ns, because its gate drift is a charge balance (note 19).
+The closing clean-clone CI runs then took 5,841 s of CPU and 19 min 43 s
+(commit 321f05c) and 7,144 s and 23 min 26 s (commit fec342e, the same
+figures), because this machine's speed varies by about a fifth; at its
+slower speed the run keeps only 56 s under two hours. Steps of 0.625 and
+1.25 ns saved a further 10 and 25 % but moved HD2 by up to 0.38 and 0.78 dB
+against 0.1 ns (same eight runs), so they were not taken.
 
 41. Blank pedestal through the tile's top band
 ----------------------------------------------

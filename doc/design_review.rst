@@ -350,7 +350,7 @@ cell extracted, the routes from the tile), unless a row names another run.
      - The tile's DRC, LVS, extraction and three corners of rows, and startup_blank at four corners, had to fit in about 1,100 s of CPU left under two hours.
      - high
      - The new runs were counted (design notes, notes 33 and 40). The first CI with the tile took 9,049 s on a machine about 1.3 times slower than the one of the earlier count, so the hd2 and echo testbenches now step 0.5 ns, which divides the clock's half period and stays within 0.2 dB of HD2 and 0.01 dB of gain at a 0.1 ns step, and the hd2 testbench changes its tone and range without a reset.
-     - Closing clean-clone CI on 8 cores at eight jobs (/usr/bin/time -v): 19 min 43 s of wall time and 5,841 s of CPU. The tile's configuration took about 170 s of run time, startup with its second run 43 s at four corners.
+     - Clean-clone CI on 8 cores at eight jobs (/usr/bin/time -v): 19 min 43 s of wall time and 5,841 s of CPU at commit 321f05c, and 23 min 26 s and 7,144 s at commit fec342e with the same figures, on the same machine at a slower spell (design notes, note 40). The tile's echo and cmloop runs took 150 to 160 s, startup with its second run 43 s at four corners.
    * - G1
      - The sink's bias crossed the tile as a voltage, so a millivolt of vss between the bias cell and the core moved the gain by about 0.08 dB, which capacitance-only extraction cannot see.
      - high

@@ -54,7 +54,10 @@ through Cc, and g2 is held at the same DC level).
 Every row of the specification is listed below with its limit and its figure
 at each corner. The figures come from the CI run of commit 321f05c (`.ci/run`
 on a clean clone with an empty HOME, whose `make test` runs `signoff run` on
-every configuration in `signoff/`). Six configurations ended SIGNOFF PASS,
+every configuration in `signoff/`). The closing clean-clone run of commit
+fec342e, whose later changes are documents, benches and targets outside CI,
+the datasheet targets' commit label and the model's reading of the route
+file, gave the same figures. Six configurations ended SIGNOFF PASS,
 and gurna ended SIGNOFF OPEN (not signed off): all that failed there is the
 row psrr_mismatch, which stands in `signoff/pending` after three recorded
 attempts. The locked rows are judged on the four cells (core, CMFB, range
@@ -197,16 +200,20 @@ the netlists, layouts and the compiled model first. `make test` runs signoff
 on every configuration in `signoff/`, with as many runs at once as the
 machine has cores (`SIGNOFF_JOBS`, from `nproc`). CI runs `.ci/run`, which
 installs make, checks for the tools, runs `make test` and prints
-`signoff/pending`. On this machine, with 8 cores, the clean-clone `.ci/run` of
-commit 321f05c took 19 min 43 s of wall time and 5,841 s of user plus system
-CPU time (5,748.5 s user and 92.9 s system, 1.62 CPU-hours, /usr/bin/time -v,
-`nproc` 8, signoff at eight jobs). By the times of their run folders the 124
-hd2 runs take about 2,860 s of it, the recovery bench (34 runs) 630 s, the
-60 us hd2long record 435 s, the modelhd2 bench 340 s, the model bench 240 s,
-the echo runs 180 s and the tile's echo and cmloop runs 165 s. The first
-clean-clone run with the tile (commit 5d677fd) took 28 min 43 s and 9,049 s
-of CPU, over two hours, before the hd2 and echo testbenches moved to a 0.5 ns
-step (design notes, note 40).
+`signoff/pending`. On this machine, with 8 cores (`nproc` 8, signoff at eight
+jobs), the closing clean-clone `.ci/run` of commit fec342e took 23 min 26 s
+of wall time and 7,144 s of user plus system CPU time (7,034.8 s user and
+109.2 s system, 1.98 CPU-hours, /usr/bin/time -v), and that of commit
+321f05c, with the same figures, took 19 min 43 s and 5,841 s (5,748.5 s user
+and 92.9 s system, 1.62 CPU-hours). The same runs differ by a fifth because
+this machine's speed varies; at the slower speed the run keeps only 56 s
+under two hours. By the times of their run folders in the run of commit
+fec342e, the 124 hd2 runs take about 3,340 s of it, the recovery bench
+(34 runs) 910 s, the 60 us hd2long record 550 s, the modelhd2 bench 390 s,
+the model bench 370 s, the echo runs 260 s and the tile's echo and cmloop
+runs 160 s. The first clean-clone run with the tile (commit 5d677fd)
+took 28 min 43 s and 9,049 s of CPU, over two hours, before the hd2 and echo
+testbenches moved to a 0.5 ns step (design notes, note 40).
 
 The following targets run outside CI.
 
