@@ -22,8 +22,7 @@ The features are listed below.
 
 - Two gain ranges from one CMOS pin: 18 dB for weak deep echoes and 10 dB for
   near-field returns.
-- Second harmonic set by matching alone, with the pair and loads drawn in
-  common centroid.
+- Low second harmonic, with the pair and loads drawn in common centroid.
 - About 0.55 mW at 1.8 V with the reference current, within 0.65 mW.
 - 1.62 to 1.98 V supply, 0 to 85 C.
 - Drives one NMOS sampling switch into 1 pF on each output at 40 MHz.
@@ -106,11 +105,14 @@ testbench surroundings of every run: the transducer element (5 pF with a
 motional branch of 10 kOhm, 0.81 mH and 1.25 pF), a 10/0.15 um nfet_01v8
 sampler into a 1 pF MIM on each output, clocked at 40 MHz by two inverters
 with real edges, and the PTAT reference of section 5.1. Gains, amplitudes and
-noise are referred to the input pin. Min and Max are over the four locked
-corners (tt, slow_cold, slow_hot and fast_hot, with their samples where a row
-has them), Typ is tt (the median of its samples for a mismatch row), and
-Crossings is the worst over the crossings of section 3.2. The column From
-says which view gave each figure.
+noise are referred to the input pin. HD2 is read on the continuous
+differential output, with the samplers clocked from the channel's supply. The
+outputs also carry a common-mode tone at the signal frequency, which NMOS
+samplers mix into the held samples, so there HD2 misses -40 dBc at 1.62 V and
+85 C. Min and Max are over the four locked corners (tt, slow_cold, slow_hot
+and fast_hot, with their samples where a row has them), Typ is tt (the median
+of its samples for a mismatch row), and Crossings is the worst over the
+crossings of section 3.2. The column From says which view gave each figure.
 
 The table is written by ``python3 -m gurna.datasheet`` (``make tables``)
 from the clean-clone CI run of commit 321f05c (``.ci/run``, in which gurna
@@ -158,8 +160,9 @@ routes from the tile, in the same testbench surroundings as section 3.
 
 The differential gain from the pin in both ranges at the four locked corners
 (curves bench, ``make datasheet`` at commit 3d0811c) is shown below.
-The gain falls by less than 0.3 dB from 100 kHz to 5 MHz, and the high range
-rolls off first because its outputs see the larger resistance.
+The gain falls by a few tenths of a dB from 100 kHz to 5 MHz, most in the
+high range at slow_hot, and the high range rolls off first because its outputs
+see the larger resistance.
 
 .. image:: datasheet_gain.png
 
@@ -262,14 +265,11 @@ settle to a latched state that op also finds. With the CMFB's sense
 inverted, that figure reads 790 to 1,130 mV over the corners (startup
 bench, schematic, commit 22568e9).
 
-The channel may also be powered up with blank high. Until blank has been low
-once after power-up, a receive latch in the core keeps every blanking switch in
-its receive position and ties the gates and the pin to their replicas past
-their 1.2 MOhm, so they settle at low impedance whatever blank does. The
-startup bench's second run ramps the supply with blank high and lets it fall
-10 us later, and the row startup_blank holds the time from that fall until
-the output common mode lies within 50 mV of vcm and the differential output
-stays within 1 mV of its final value to 100 us at every corner (section 3).
+blank must be low while the supply rises. Driven from logic on the same
+supply, blank is still low when the receive latch decides, so the latch sets
+and blank acts from power-up. The channel then settles only after blank falls,
+and start-up with blank high fails the 100 us of row startup_blank at the slow
+corners, whose figures are for blank rising with the supply through 1 kOhm.
 
 5.4 Input coupling
 ~~~~~~~~~~~~~~~~~~
@@ -305,10 +305,9 @@ following table.
      - the element rings down with 2 Lm / Rm = 0.162 us, so the pin's
        residual is about 0.13 mV by then
    * - blank during start-up
-     - any level
-     - blank takes effect only once it has been low after power-up, so the
-       first transmit must follow a low period of blank; until then the
-       channel settles as with blank low (row startup_blank, section 5.3)
+     - low
+     - driven from logic on the same supply, blank acts from power-up, and
+       the channel settles only after it falls (section 5.3)
    * - recovery after blank falls, to within 1 mV
      - at most 2 us
      - at most 0.0012 us at every corner and 0 us on every mismatch sample

@@ -366,3 +366,8 @@ cell extracted, the routes from the tile), unless a row names another run.
      - medium
      - Not fixed in this release. A metal4 stub for the pad cut the coupling only to 0.198 fF, because most of it lies over the core's own in wiring. The blank line moves away from the core, or the core's in pin lower, when the four-channel release redraws the tile's top edge (design notes, note 41).
      - Recovery bench at tt by hand on the CI clone, with the route file's in-to-blank capacitor removed: pedestal -0.185 mV against -0.759 mV with it. recovery_blank in the closing run: 0 to 0.0012 us at the corners and 0 us on all 30 samples.
+   * - T2
+     - Four datasheet statements were false or left out a condition: start-up with blank high, where HD2 is read, gain flatness, the HD2 feature.
+     - low
+     - Datasheet sections 1, 3, 4.1, 5.3 and 5.5 reworded.
+     - None run here; text only.
