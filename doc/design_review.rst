@@ -370,4 +370,4 @@ cell extracted, the routes from the tile), unless a row names another run.
      - Four datasheet statements were false or left out a condition: start-up with blank high, where HD2 is read, gain flatness, the HD2 feature.
      - low
      - Datasheet sections 1, 3, 4.1, 5.3 and 5.5 reworded.
-     - None run here; text only.
+     - Text only, with no run.
